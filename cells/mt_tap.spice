@@ -1,0 +1,5 @@
+* mt_tap: one substrate tie under VSS, one NWell tie under VDD
+.subckt mt_tap VDD VSS
+R0 VSS sub! ptap1 w=0.42u l=0.64u
+R1 VDD VDD ntap1 w=0.42u l=0.64u
+.ends mt_tap

@@ -1,0 +1,54 @@
+"""Layers and rule values of IHP SG13G2, read from the kit's own files."""
+
+import json
+import os
+import re
+import xml.etree.ElementTree as ElementTree
+from functools import lru_cache
+from pathlib import Path
+
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    tech = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "tech")
+    if not tech.is_dir():
+        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
+    return tech
+
+
+@lru_cache(maxsize=None)
+def layers():
+    """{'Activ.drawing': (1, 0), ...} from the kit's layer properties."""
+    found = {}
+    for entry in ElementTree.parse(kit_root() / "sg13g2.lyp").getroot().iter("properties"):
+        name, source = entry.findtext("name"), entry.findtext("source")
+        match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source or "")
+        if name and match:
+            found[name.strip()] = (int(match[1]), int(match[2]))
+    if not found:
+        raise RuntimeError("sg13g2.lyp names no layers")
+    return found
+
+
+def layer(name, purpose="drawing"):
+    key = f"{name}.{purpose}"
+    try:
+        return layers()[key]
+    except KeyError:
+        raise KeyError(f"the kit's layer table has no {key}") from None
+
+
+@lru_cache(maxsize=None)
+def rules():
+    """Rule values in um (areas in um2), keyed as the kit writes them: 'Act_b', 'NW_c1'."""
+    path = kit_root() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+def rule(name):
+    try:
+        return float(rules()[name])
+    except KeyError:
+        raise KeyError(f"the kit's rule table has no {name}") from None

@@ -1,0 +1,48 @@
+# Row template
+
+Every meter-taps row cell is drawn on one template, so that any two cells abut in any flip and a row needs nothing at its ends. The values below live in pcells/template.py, which reads every rule value from the kit's rule table (sg13g2_tech_default.json) and the track pitches from the kit's technology LEF. Coordinates are in um from the cell's lower left corner, with the VSS rail's centre line at y = 0.
+
+## Site and tracks
+
+| item | value | reason |
+|---|---|---|
+| site | `mt_site`, CLASS CORE, SYMMETRY Y | our own site, apart from the kit's CoreSite, in lef/mt_site.lef |
+| site width | 0.48 | the kit's Metal2 pitch, so every site edge lies on a Metal2 track |
+| row height | 4.62 (11 Metal1 tracks of 0.42) | the smallest whole number of tracks that holds a 0.90 um NMOS and a 1.74 um PMOS with the 0.62 um NWell rules of thick-oxide diffusion |
+| Metal1 tracks | horizontal, pitch 0.42, offset 0 from the row origin | the kit's technology LEF, and each rail then sits on a track |
+| Metal2 tracks | vertical, pitch 0.48, offset 0 from the row origin | the same pitch as the site, from a core origin on the grid |
+| rails | Metal1, 0.30 wide, centred on y = 0 (VSS) and y = 4.62 (VDD), across the whole width | rails merge when rows flip, and at 0.30 a rail is not a wide line for M1.e |
+| pin layer | Metal1 | every signal pin is a Metal1 strip that Metal2 tracks cross where a Via1 fits |
+
+A Via1 pad on a Metal1 pin needs 0.21 um across the track (V1.a plus twice V1.c) and 0.29 um along it (the V1.c1 endcaps), so every signal pin is 0.22 um wide, centred on a Metal2 track, and runs over at least two Metal1 tracks.
+
+## Vertical bands
+
+| item | y | reason |
+|---|---|---|
+| NMOS diffusion | 0.34 to 1.24 | 0.34 from the outline keeps the gate TGO.c inside the thick oxide and the poly endcap half of Gat.b from the mirrored row |
+| NWell and pSD edge | 1.86 | NW.d1 (0.62) above the NMOS, and more than pSD.j1 (0.40) from its gate |
+| PMOS diffusion | 2.48 to 4.22 | NW.c1 (0.62) inside the NWell, and pSD.i1 (0.40) below the cell's top so that pSD can stop at the outline |
+| NWell top | 4.97 (0.35 above the outline) | NW.c1 above the PMOS and NW.e1 around mt_tap's NWell tie; it merges with the flipped row above |
+| NWell sides | 0.35 beyond the outline | a row ends cleanly, with NW.c1 kept for the last cell's PMOS and NW.e1 for an end tap |
+| pSD band | 1.86 to 4.62, full width | implants merge at every junction, with no notch |
+| ThickGateOx | the cell outline exactly | no TGO.e spacing appears at a junction, and TGO.a and TGO.c hold at a row end because no diffusion lies within 0.27 and no gate within 0.34 of a side |
+
+nSD (7/0) is not drawn. N+ diffusion is Activ outside pSD, as in the kit's own cells, and the kit's LVS deck drops a transistor that nSD covers.
+
+The kit's DigiBnd layer would relax NW.c1, NW.d1, NW.e1 and NW.f1 for thick oxide, but we don't draw it. The cells then pass the analog rule set, which also holds on the die, where the test arrays sit outside any digital area.
+
+## Devices
+
+| device | gate length | width in one finger |
+|---|---|---|
+| sg13_hv_nmos | 0.60 | up to 0.90 |
+| sg13_hv_pmos | 0.50 | up to 1.74 |
+
+The SG13G2 Process Specification (sections 2.4 and 2.5) rates the thick-oxide devices for 3.3 V at these lengths, which are longer than the 0.45 and 0.40 um minimums of Gat.a3 and Gat.a4. The PMOS gate is centred between the same contact columns as the NMOS gate, so the two devices share their source and drain columns and a finger is 0.98 um of diffusion pitch. Gates are contacted in the gap between the devices, at y = 1.68.
+
+## Taps
+
+Logic cells hold no tap. mt_tap is two sites wide and holds one ptap1 (pSD Activ, 0.42 by 0.64, at y = 0.27) above the VSS rail and one ntap1 (Activ without pSD, 0.42 by 0.64, ending 0.27 below the top) under the VDD rail, each joined to its rail by Metal1. In mt_tap the pSD band stops 0.05 below the NWell tie.
+
+LU.a and LU.b allow at most 20 um from any diffusion to a tie of its well. A block is therefore tapped with mt_tap at a pitch of at most 38.4 um (80 sites): a diffusion halfway between two tap columns then lies at most 19.2 um from a tie, whatever its width.
