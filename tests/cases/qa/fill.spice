@@ -1,0 +1,3 @@
+* fill, no devices
+.subckt fill VDD VSS
+.ends fill

@@ -1,0 +1,5 @@
+* an M line one node short
+.subckt inv A Y VDD VSS
+MN0 Y A VSS sg13_hv_nmos w=0.9u l=0.6u
+MP0 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u
+.ends inv

@@ -1,0 +1,2 @@
+* devices but no subcircuit
+MP0 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u
