@@ -1,0 +1,338 @@
+#!/usr/bin/env python3
+"""Write the LEF abstract of each drawn cell, and the site, from build/gds and the schematics in cells/."""
+
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "pcells"))
+import tech  # noqa: E402
+from template import ROW_HEIGHT, SITE_NAME, SITE_WIDTH  # noqa: E402
+
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
+CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
+LABEL_PURPOSES = ["drawing", "pin", "label", "text"]
+
+SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
+CLASSES = [
+    (r"mt_tap", "CORE WELLTAP"),
+    (r"mt_fill_\d+", "CORE SPACER"),
+    (r"mt_tiehi", "CORE TIEHIGH"),
+    (r"mt_tielo", "CORE TIELOW"),
+]
+
+
+class LefError(Exception):
+    pass
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
+
+
+def um(value):
+    return f"{value / 1000:.3f}"
+
+
+# Schematic
+
+def read_schematic(path, cell):
+    """(ports in order, the ports driven by a transistor's drain or source)."""
+    if not path.is_file():
+        raise LefError(f"no schematic {shown(path)}")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        line = line.split("$")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    ports, driven, inside = None, set(), False
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
+            ports, inside = [word for word in words[2:] if "=" not in word], True
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("m"):
+            if len(words) < 6:
+                raise LefError(f"{shown(path)}: transistor line too short: {line}")
+            driven |= {words[1], words[3]}
+        elif inside and keyword.startswith("x"):
+            raise LefError(f"{shown(path)}: {words[0]} places a subcircuit, and only flat schematics are read")
+    if ports is None:
+        raise LefError(f"{shown(path)} has no .subckt {cell}")
+    if not ports:
+        raise LefError(f"{shown(path)}: .subckt {cell} has no ports")
+    return ports, {port for port in ports if port in driven and port not in SUPPLIES}
+
+
+# Layout
+
+class Drawing:
+    def __init__(self, path, cell):
+        if not path.is_file():
+            raise LefError(f"no layout {shown(path)}")
+        self.layout = db.Layout()
+        try:
+            self.layout.read(str(path))
+        except RuntimeError as error:
+            raise LefError(f"cannot read {shown(path)}: {error}") from None
+        self.cell = self.layout.cell(cell)
+        if self.cell is None:
+            raise LefError(f"{shown(path)} has no cell {cell}")
+        self.scale = db.ICplxTrans(self.layout.dbu / 0.001)
+        self.path = path
+
+    def region(self, name, purpose="drawing"):
+        index = self.layout.find_layer(*tech.layer(name, purpose))
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).transformed(self.scale)
+
+    def texts(self, name):
+        """(text, point in nm) on every layer of the metal that can carry a port's name."""
+        found = []
+        for purpose in LABEL_PURPOSES:
+            index = self.layout.find_layer(*tech.layer(name, purpose))
+            if index is None:
+                continue
+            shapes = self.cell.begin_shapes_rec(index)
+            while not shapes.at_end():
+                if shapes.shape().is_text():
+                    text = shapes.shape().text.transformed(self.scale * shapes.trans())
+                    found.append((text.string, db.Point(text.x, text.y)))
+                shapes.next()
+        return sorted(found, key=lambda entry: (entry[0], entry[1].x, entry[1].y))
+
+    def outline(self):
+        boundary = self.region("prBoundary", "boundary")
+        if boundary.is_empty():
+            number, datatype = tech.layer("prBoundary", "boundary")
+            raise LefError(f"{shown(self.path)} has no prBoundary.boundary ({number}/{datatype}) box")
+        box = boundary.bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise LefError(f"{shown(self.path)}: the boundary starts at ({um(box.left)}, {um(box.bottom)}), not at the origin")
+        return box
+
+
+class Nets:
+    """Everything connected through contacts and vias, with poly and the diffusion beside each gate as conductors."""
+
+    def __init__(self, drawing):
+        self.tracer = db.LayoutToNetlist(drawing.cell.name, 0.001)
+        self.poly = drawing.region("GatPoly")
+        self.active = drawing.region("Activ")
+        self.metals = {name: drawing.region(name) for name in METALS}
+        held = [self.poly, self.active - self.poly, *self.metals.values()]
+        for index, region in enumerate(held):
+            self.tracer.register(region, f"conductor{index}")
+            self.tracer.connect(region)
+
+        below = held[:2]
+        for cut_name, metal in zip(CUTS, self.metals.values()):
+            cut = drawing.region(cut_name)
+            self.tracer.register(cut, cut_name)
+            self.tracer.connect(cut)
+            for other in [*below, metal]:
+                self.tracer.connect(cut, other)
+            below = [metal]
+            held.append(cut)
+        # The regions must outlive the tracer, which refers to them.
+        self.held = held
+        self.tracer.extract_netlist()
+
+    def at(self, metal, point):
+        return self.tracer.probe_net(self.metals[metal], point)
+
+    def metal_of(self, nets):
+        found = {}
+        for name, region in self.metals.items():
+            found[name] = sum((self.tracer.shapes_of_net(net, region, True) for net in nets), db.Region()).merged()
+        return found
+
+    def gate_area(self, nets):
+        """Gate poly over Activ on these nets, in nm2."""
+        poly = sum((self.tracer.shapes_of_net(net, self.poly, True) for net in nets), db.Region())
+        return (poly & self.active).area()
+
+
+# Geometry
+
+def stretched(box, piece, bounds, upward):
+    """The box grown along one axis as far as the piece covers its whole span."""
+    if upward:
+        gaps = [gap.bbox() for gap in (db.Region(db.Box(box.left, bounds.bottom, box.right, bounds.top)) - piece).each()]
+        top = min([gap.bottom for gap in gaps if gap.bottom >= box.top], default=bounds.top)
+        bottom = max([gap.top for gap in gaps if gap.top <= box.bottom], default=bounds.bottom)
+        return db.Box(box.left, bottom, box.right, top)
+    gaps = [gap.bbox() for gap in (db.Region(db.Box(bounds.left, box.bottom, bounds.right, box.top)) - piece).each()]
+    right = min([gap.left for gap in gaps if gap.left >= box.right], default=bounds.right)
+    left = max([gap.right for gap in gaps if gap.right <= box.left], default=bounds.left)
+    return db.Box(left, box.bottom, right, box.top)
+
+
+def rectangles(region, where):
+    """Cover each merged polygon with the widest rectangles that fit in it, overlapping as they must."""
+    found = set()
+    for polygon in region.merged().each():
+        if not polygon.is_rectilinear():
+            raise LefError(f"the shape at ({um(polygon.bbox().center().x)}, {um(polygon.bbox().center().y)}) on {where} is not Manhattan")
+        piece, bounds = db.Region(polygon), polygon.bbox()
+        for mode, upward in ((db.Polygon.TD_htrapezoids, True), (db.Polygon.TD_vtrapezoids, False)):
+            for slab in polygon.decompose_trapezoids(mode):
+                found.add(stretched(slab.bbox(), piece, bounds, upward))
+    kept = [box for box in found if not any(other != box and (other & box) == box for other in found)]
+    return sorted(kept, key=lambda box: (box.bottom, box.left, box.top, box.right))
+
+
+def shape_lines(metals, indent):
+    lines = []
+    for name in METALS:
+        boxes = rectangles(metals[name], name)
+        if boxes:
+            lines.append(f"{indent}LAYER {name} ;")
+            lines += [f"{indent}  RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in boxes]
+    return lines
+
+
+# Abstract
+
+def macro_class(cell):
+    return next((kind for pattern, kind in CLASSES if re.fullmatch(pattern, cell)), "CORE")
+
+
+def abstract(cell, gds, spice):
+    """The LEF text of one cell."""
+    drawing = Drawing(gds, cell)
+    box = drawing.outline()
+    ports, outputs = read_schematic(spice, cell)
+    nets = Nets(drawing)
+
+    labelled = {}
+    for metal in METALS:
+        for text, point in drawing.texts(metal):
+            if text not in ports:
+                continue
+            net = nets.at(metal, point)
+            if net is None:
+                raise LefError(f"the label {text} at ({um(point.x)}, {um(point.y)}) lies on no {metal}")
+            labelled.setdefault(text, {})[net.cluster_id] = net
+    if missing := [port for port in ports if port not in labelled]:
+        raise LefError(f"{shown(gds)} has no label on metal for the port{'s' if len(missing) > 1 else ''} {' '.join(missing)}")
+    owners = {}
+    for port in ports:
+        for key in labelled[port]:
+            if key in owners:
+                raise LefError(f"the ports {owners[key]} and {port} are labelled on one net")
+            owners[key] = port
+
+    lines = [
+        f"# Generated by lef/make_lef.py from {shown(gds)} and {shown(spice)}",
+        "VERSION 5.8 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {cell}",
+        f"  CLASS {macro_class(cell)} ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {cell} 0 0 ;",
+        f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {SITE_NAME} ;",
+    ]
+
+    covered = {name: db.Region() for name in METALS}
+    for port in ports:
+        own = list(labelled[port].values())
+        metals = nets.metal_of(own)
+        for name in METALS:
+            covered[name] += metals[name]
+        if port in SUPPLIES:
+            head = ["DIRECTION INOUT ;", f"USE {SUPPLIES[port]} ;", "SHAPE ABUTMENT ;"]
+        elif port in outputs:
+            head = ["DIRECTION OUTPUT ;", "USE SIGNAL ;"]
+        else:
+            head = ["DIRECTION INPUT ;", "USE SIGNAL ;"]
+            if area := nets.gate_area(own):
+                head.append(f"ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1 ;")
+        lines += [f"  PIN {port}", *(f"    {line}" for line in head), "    PORT"]
+        lines += shape_lines(metals, "      ")
+        lines += ["    END", f"  END {port}"]
+
+    rest = {name: nets.metals[name] - covered[name] for name in METALS}
+    if obstruction := shape_lines(rest, "    "):
+        lines += ["  OBS", *obstruction, "  END"]
+    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def site():
+    return "\n".join([
+        "# Generated by lef/make_lef.py from pcells/template.py",
+        "VERSION 5.8 ;",
+        "",
+        f"SITE {SITE_NAME}",
+        "  CLASS CORE ;",
+        "  SYMMETRY Y ;",
+        f"  SIZE {um(round(SITE_WIDTH * 1000))} BY {um(round(ROW_HEIGHT * 1000))} ;",
+        f"END {SITE_NAME}",
+        "",
+        "END LIBRARY",
+        "",
+    ])
+
+
+def one(job):
+    cell, gds, spice = job
+    try:
+        return cell, abstract(cell, gds, spice), None
+    except (LefError, KeyError, RuntimeError) as error:
+        return cell, None, str(error).strip("'\"")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cell names (default: every build/gds/*.gds)")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds")
+    parser.add_argument("--schematics", type=Path, default=ROOT / "cells", help="folder of CELL.spice")
+    parser.add_argument("--out", type=Path, default=ROOT / "lef", help="folder for CELL.lef and the site")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+
+    names = args.cells or sorted(path.stem for path in args.gds.glob("*.gds"))
+    if not names:
+        print(f"FAIL  no cell given and no GDS in {shown(args.gds)}", file=sys.stderr)
+        return 1
+    jobs = [(name, args.gds / f"{name}.gds", args.schematics / f"{name}.spice") for name in names]
+
+    if args.jobs > 1 and len(jobs) > 1:
+        with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:
+            results = list(pool.map(one, jobs))
+    else:
+        results = [one(job) for job in jobs]
+
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / f"{SITE_NAME}.lef").write_text(site())
+    failed = False
+    for cell, text, error in results:
+        if error:
+            print(f"FAIL  {cell}: {error}", file=sys.stderr)
+            failed = True
+        else:
+            (args.out / f"{cell}.lef").write_text(text)
+            print(f"wrote {shown(args.out / f'{cell}.lef')}")
+    return int(failed)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
