@@ -25,7 +25,7 @@ def sites(span):
     return math.ceil(round(span / SITE_WIDTH, 6)) * SITE_WIDTH
 
 
-def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PMOS_BOTTOM):
+def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PMOS_BOTTOM, cell=None):
     """One inverter finger: source on the left, drain on the Metal2 track at three sites."""
     rule = tech.rule
     contact, enclosure, to_gate = rule("Cnt_a"), rule("Cnt_c"), rule("Cnt_f")
@@ -37,7 +37,7 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     if left < rule("TGO_a"):
         raise ValueError(f"{name}: diffusion at x = {left:g} is closer than TGO.a to the cell's side")
 
-    drawing = Drawing(layout, name)
+    drawing = Drawing(layout, name, cell)
     frame(drawing, width)
 
     # Diffusion
@@ -81,7 +81,7 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     return drawing.cell
 
 
-def tap(layout, name="mt_tap"):
+def tap(layout, name="mt_tap", cell=None):
     """One ptap1 above the VSS rail and one ntap1 below the VDD rail, in two sites."""
     rule = tech.rule
     width = 2 * SITE_WIDTH
@@ -92,7 +92,7 @@ def tap(layout, name="mt_tap"):
 
     # The band stops short of the NWell tie, with margin over pSD.d1
     psd_top = snap(ntap_bottom - rule("pSD_d1") - 0.02)
-    drawing = Drawing(layout, name)
+    drawing = Drawing(layout, name, cell)
     frame(drawing, width, psd_top)
 
     contact, enclosure, cap = rule("Cnt_a"), rule("Cnt_c"), rule("M1_c1")
@@ -114,8 +114,8 @@ def tap(layout, name="mt_tap"):
     return drawing.cell
 
 
-def fill(layout, name="mt_fill_1", count=1):
-    drawing = Drawing(layout, name)
+def fill(layout, name="mt_fill_1", count=1, cell=None):
+    drawing = Drawing(layout, name, cell)
     frame(drawing, count * SITE_WIDTH)
     return drawing.cell
 

@@ -7,9 +7,9 @@ from template import GRID, snap
 
 
 class Drawing:
-    def __init__(self, layout, name):
+    def __init__(self, layout, name, cell=None):
         self.layout = layout
-        self.cell = layout.create_cell(name)
+        self.cell = cell or layout.create_cell(name)
 
     def index(self, name, purpose="drawing"):
         return self.layout.layer(*tech.layer(name, purpose))
