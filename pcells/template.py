@@ -60,16 +60,34 @@ TIE_INSET = rule("TGO_a")
 TAP_PITCH = snap(80 * SITE_WIDTH)
 
 
-def check():
-    assert NWELL_EDGE - NMOS_TOP >= rule("NW_d1") - 1e-9
-    assert PMOS_BOTTOM - NWELL_EDGE >= rule("NW_c1") - 1e-9
-    assert PSD_EDGE - NMOS_TOP >= rule("pSD_j1") - 1e-9
-    assert PMOS_BOTTOM - PSD_EDGE >= rule("pSD_i1") - 1e-9
-    assert ROW_HEIGHT - PMOS_TOP >= rule("TGO_c") - 1e-9
-    assert NMOS_BOTTOM - rule("Gat_c") >= rule("Gat_b") / 2 - 1e-9
-    assert ROW_HEIGHT - PMOS_TOP - rule("Gat_c") >= rule("Gat_b") / 2 - 1e-9
-    assert NMOS_LENGTH >= rule("Gat_a3") and PMOS_LENGTH >= rule("Gat_a4")
-    assert TAP_PITCH / 2 <= min(rule("LU_a"), rule("LU_b"))
+def bands():
+    return {"NMOS_BOTTOM": NMOS_BOTTOM, "NMOS_TOP": NMOS_TOP, "NWELL_EDGE": NWELL_EDGE, "PMOS_BOTTOM": PMOS_BOTTOM,
+            "PMOS_TOP": PMOS_TOP, "PSD_EDGE": PSD_EDGE, "ROW_HEIGHT": ROW_HEIGHT, "NMOS_LENGTH": NMOS_LENGTH,
+            "PMOS_LENGTH": PMOS_LENGTH, "TAP_PITCH": TAP_PITCH}
 
 
-check()
+def faults(values):
+    """The template's own rules that a change of band could break, as a list of what fails."""
+    slack = 1e-9
+    found = []
+
+    def need(name, value, limit):
+        if value < limit - slack:
+            found.append(f"{name}: {value:.3f} < {limit:g}")
+
+    need("NW.d1 above the NMOS", values["NWELL_EDGE"] - values["NMOS_TOP"], rule("NW_d1"))
+    need("NW.c1 below the PMOS", values["PMOS_BOTTOM"] - values["NWELL_EDGE"], rule("NW_c1"))
+    need("pSD.j1 to the NMOS gate", values["PSD_EDGE"] - values["NMOS_TOP"], rule("pSD_j1"))
+    need("pSD.i1 below the PMOS gate", values["PMOS_BOTTOM"] - values["PSD_EDGE"], rule("pSD_i1"))
+    need("pSD.i1 above the PMOS gate", values["ROW_HEIGHT"] - values["PMOS_TOP"], rule("pSD_i1"))
+    need("TGO.c below the NMOS gate", values["NMOS_BOTTOM"], rule("TGO_c"))
+    need("TGO.c above the PMOS gate", values["ROW_HEIGHT"] - values["PMOS_TOP"], rule("TGO_c"))
+    need("Gat.b between mirrored endcaps", 2 * (values["NMOS_BOTTOM"] - rule("Gat_c")), rule("Gat_b"))
+    need("Gat.a3", values["NMOS_LENGTH"], rule("Gat_a3"))
+    need("Gat.a4", values["PMOS_LENGTH"], rule("Gat_a4"))
+    need("LU.a and LU.b at half the tap pitch", min(rule("LU_a"), rule("LU_b")), values["TAP_PITCH"] / 2)
+    return found
+
+
+if faults(bands()):
+    raise RuntimeError("the row template breaks: " + "; ".join(faults(bands())))
