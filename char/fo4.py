@@ -1,0 +1,95 @@
+#!/usr/bin/env python3
+"""Simulate a fan-out-of-four chain of mt_inv_1 and compare its stage delay with the typical Liberty."""
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from char import characterise, liberty, measure, spice  # noqa: E402
+from char.spice import CharError  # noqa: E402
+
+CELL = "mt_inv_1"
+STAGES = 5
+MEASURED = 3  # Its input comes from a real stage, and the stage after it is loaded as it is.
+FANOUT = 4
+INPUT_SLEW = 100e-12
+SETTLE = 3e-9
+PROBES = [f"v(n{stage})" for stage in (MEASURED - 1, MEASURED)]
+
+
+def chain(ports, inputs, output):
+    """Instance lines: each stage drives the next one and FANOUT - 1 more of its own kind, whose outputs are left open."""
+    def instance(name, driven_by, driving):
+        nodes = {inputs[0]: driven_by, output: driving, "VDD": "vdd", "VSS": "vss"}
+        return f"x{name} {' '.join(nodes[port] for port in ports)} {CELL}"
+
+    lines = []
+    for stage in range(1, STAGES + 1):
+        lines.append(instance(f"s{stage}", f"n{stage - 1}", f"n{stage}"))
+        lines += [instance(f"s{stage}_{other}", f"n{stage}", f"open{stage}_{other}") for other in range(1, FANOUT)]
+    return lines
+
+
+def predicted(library, capacitance_load, slews):
+    """{edge: delay} from the tables at each edge's measured input slew and FANOUT pin capacitances."""
+    cell = library.one("cell", CELL)
+    timing = cell.one("pin", "Y").one("timing")
+    found = {}
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        first, second, values = timing.one(kind).table()
+        found[edge] = liberty.interpolate(first, second, values, slews[edge] / liberty.TIME, capacitance_load / liberty.CAPACITANCE) * liberty.TIME
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--lib", default="lib/mt_typ_3p30V_25C.lib", help="the typical Liberty")
+    parser.add_argument("--schematic", action="store_true", help="simulate cells/mt_inv_1.spice instead of the extracted netlist")
+    args = parser.parse_args(argv)
+    try:
+        corner = next((corner for corner in spice.corners() if corner.process == "tt"), None)
+        if corner is None:
+            raise CharError(f"{spice.LIMITS} has no typical (tt) corner")
+        library = liberty.read(spice.ROOT / args.lib)
+        source = spice.netlist_path(CELL, args.schematic)
+        ports = spice.ports(source, CELL)
+        if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
+            raise CharError(f"{CELL} has ports {' '.join(ports)}, not A, Y, VDD and VSS")
+        folder = spice.fresh(characterise.BUILD / "fo4")
+        netlist = spice.prepared(source, folder)
+        vdd, ramp = corner.vdd, round(measure.ramp_length(INPUT_SLEW), 15)
+        fall = round(characterise.LEAD + ramp + SETTLE, 15)
+        end = round(fall + ramp + SETTLE, 15)
+        points = [(0, 0), (characterise.LEAD, 0), (characterise.LEAD + ramp, vdd), (fall, vdd), (fall + ramp, 0), (2 * end, 0)]
+        body = characterise.template("fo4.sp").substitute(
+            netlist=netlist, vdd=f"{vdd:g}", ramp=" ".join(f"{at:.15g} {volts:g}" for at, volts in points), stages="\n".join(chain(ports, ["A"], "Y")),
+            options=characterise.OPTIONS, probes=" ".join(PROBES), step=f"{end / characterise.STEPS / 10:.4g}", end=f"{end:.15g}",
+            longest=f"{end / characterise.STEPS:.4g}")
+        done = spice.run(folder / "chain", f"FO4 chain of {CELL}", corner, body)
+        times, (before, after) = spice.waves(done.folder / "fo4.txt", len(PROBES))
+        rising = MEASURED % 2 == 1  # The stage input moves with the source for an odd stage, as two inversions come before it.
+        delays, slews = {}, {}
+        for start, stop, input_rising in ((characterise.LEAD, fall, rising), (fall, end, not rising)):
+            window = slice(measure.breakpoint_index(times, start, "fo4.txt"), measure.breakpoint_index(times, stop, "fo4.txt") + 1)
+            what = f"stage {MEASURED} with its input {'rising' if input_rising else 'falling'}"
+            edge = "fall" if input_rising else "rise"
+            delays[edge], _ = measure.edge(times[window], before[window], after[window], vdd, input_rising, not input_rising, what)
+            slews[edge] = measure.transition(times[window], before[window], vdd, input_rising, f"the input of {what}")
+        capacitance = float(library.one("cell", CELL).one("pin", "A").get("capacitance")) * liberty.CAPACITANCE
+        table = predicted(library, FANOUT * capacitance, slews)
+        print(f"FO4 of {CELL} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {args.lib}")
+        print(f"{'edge':6}{'input slew ps':>15}{'simulated ps':>14}{'Liberty ps':>12}{'difference':>12}")
+        for edge in ("rise", "fall"):
+            print(f"{edge:6}{slews[edge] * 1e12:15.1f}{delays[edge] * 1e12:14.1f}{table[edge] * 1e12:12.1f}{100 * (table[edge] / delays[edge] - 1):+11.1f}%")
+        simulated, expected = sum(delays.values()) / 2, sum(table.values()) / 2
+        print(f"{'mean':6}{'':15}{simulated * 1e12:14.1f}{expected * 1e12:12.1f}{100 * (expected / simulated - 1):+11.1f}%")
+    except CharError as error:
+        print(f"fo4: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,221 @@
+"""Corners, model cards, run folders and ngspice runs for the characteriser."""
+
+import dataclasses
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import time
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = Path("signoff/mt.limits.toml")
+PROCESSES = ("tt", "ss", "ff")
+SUPPLIES = {"VDD": "vdd", "VSS": "0"}
+KIT_DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)|rfnmos|rfpmos|rfnmoshv|rfpmoshv", re.I)
+
+
+class CharError(Exception):
+    """A characterisation step that cannot give a trustworthy figure."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+def corners(path=LIMITS):
+    """Every [[corner]] of the limits file, in its order."""
+    path = ROOT / path
+    if not path.is_file():
+        raise CharError(f"{path} is missing; the corners are read from it")
+    try:
+        entries = tomllib.loads(path.read_text()).get("corner")
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{path} is not TOML: {error}") from None
+    if not entries:
+        raise CharError(f"{path} has no [[corner]]")
+    found = []
+    for entry in entries:
+        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        if missing:
+            raise CharError(f"{path}: a corner lacks {', '.join(missing)}")
+        if entry["process"] not in PROCESSES:
+            raise CharError(f"{path}: corner {entry['name']} has process {entry['process']!r}, not one of {', '.join(PROCESSES)}")
+        found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
+                            entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
+    return found
+
+
+def pick_corners(available, wanted):
+    if wanted in (None, [], ["all"]):
+        return available
+    names = {corner.name: corner for corner in available}
+    unknown = [name for name in wanted if name not in names]
+    if unknown:
+        raise CharError(f"no corner {', '.join(unknown)} in {LIMITS}; it has {', '.join(names)}")
+    return [names[name] for name in wanted]
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "ihp-sg13g2").is_dir():
+        raise CharError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return Path(root, "ihp-sg13g2")
+
+
+def model_cards(corner):
+    """The same model sections that signoff loads for this corner."""
+    folder = kit() / "libs.tech/ngspice/models"
+    diode = corner.process if corner.process in ("ss", "ff") else "tt"
+    sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
+                ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}")]
+    lines = [f".lib {folder}/corner{name}.lib {section}" for name, section in sections]
+    return lines + [f".include {folder}/sg13g2_bondpad.lib", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+
+
+def start_up_lines():
+    osdi = sorted((kit() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    if not osdi:
+        raise CharError("the kit has no OSDI models under libs.tech/ngspice/osdi")
+    return ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=15", *(f"osdi {path}" for path in osdi)]
+
+
+# Netlists
+
+def netlist_path(cell, schematic=False):
+    path = ROOT / ("cells" if schematic else "build/extracted") / f"{cell}.spice"
+    if not path.is_file():
+        how = "it is hand-written" if schematic else f"run: signoff extract signoff/mt.toml {cell}"
+        raise CharError(f"{shown(path)} is missing ({how})")
+    return path
+
+
+def ports(path, cell):
+    text = re.sub(r"\n\+", " ", path.read_text())
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
+    if not match:
+        raise CharError(f"{path.name} holds no .subckt {cell}")
+    return [word for word in match[1].split() if "=" not in word]
+
+
+def prepared(path, folder):
+    """The netlist as ngspice runs it. Kit MOS devices are subcircuits, so an M line of a schematic becomes an X line."""
+    text = path.read_text()
+    lines = []
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0][0] in "Mm" and any(KIT_DEVICE.fullmatch(word) for word in words[1:] if "=" not in word):
+            line = "X" + line
+        lines.append(line)
+    changed = "\n".join(lines)
+    if changed == text:
+        return path
+    copy = Path(folder) / path.name
+    copy.write_text(changed)
+    return copy
+
+
+def shown(path):
+    """A path as the project names it: from the repository's root where it lies inside."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def digest(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+# Runs
+
+@dataclasses.dataclass
+class Run:
+    folder: Path
+    log: str
+    wall: float
+    cpu: float
+
+
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|"
+                    r"Unable to open input file|could not find a valid modelname|^Too (few|many) parameters for subcircuit|"
+                    r"doAnalyses: .*|unknown subckt", re.M)
+
+
+def fresh(folder):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("\n".join(start_up_lines()) + "\n")
+    return folder
+
+
+def run(folder, title, corner, body):
+    """Write deck.sp in a fresh folder and run it in ngspice. Raises CharError on any error line or exit code."""
+    folder = fresh(folder)
+    deck = folder / "deck.sp"
+    deck.write_text("\n".join([f"* {title}", *model_cards(corner), body.rstrip(), ".end", ""]))
+    environment = os.environ | {"SPICE_USERINIT_DIR": str(folder), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    started = time.monotonic()
+    with open(folder / "ngspice.log", "wb") as log:
+        # Without stdbuf a message on stderr can land in the middle of a printed number.
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall = time.monotonic() - started
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    found = [line.strip() for line in text.split("\n") if ERRORS.search(line)]
+    where = shown(folder)
+    if found:
+        raise CharError(f"ngspice failed in {where}: {found[0][:160]}")
+    if process.returncode:
+        raise CharError(f"ngspice exited with {process.returncode} in {where}")
+    return Run(folder, text, wall, usage.ru_utime + usage.ru_stime)
+
+
+def waves(path, columns):
+    """(time, [each column]) of a wrdata file written with wr_singlescale: one time, then the columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharError(f"ngspice wrote no {path.name} in {path.parent}")
+    try:
+        data = np.array(path.read_text().split(), float)
+    except ValueError:
+        raise CharError(f"{path} holds something other than numbers") from None
+    width = 1 + columns
+    if data.size < 2 * width or data.size % width:
+        raise CharError(f"{path} holds {data.size} numbers, not rows of {width}")
+    data = data.reshape(-1, width)
+    if not np.isfinite(data).all():
+        raise CharError(f"{path} holds a value that is not finite")
+    if (np.diff(data[:, 0]) <= 0).any():
+        raise CharError(f"{path}: time does not rise")
+    return data[:, 0], data[:, 1:].T
+
+
+def printed(log, names):
+    """{name: value} of the lines 'name = number' in an ngspice log; every name must be there, once."""
+    found = {}
+    for name in names:
+        values = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+        if len(values) != 1:
+            raise CharError(f"the ngspice log prints {name} {len(values)} times, not once")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise CharError(f"the ngspice log gives {name} = {values[0]!r}, which is no number") from None
+        if not np.isfinite(found[name]):
+            raise CharError(f"the ngspice log gives {name} = {values[0]}")
+    return found

@@ -1,0 +1,4 @@
+[[corner]]
+name = "odd"
+process = "tt"
+temp = 25

@@ -1,0 +1,453 @@
+"""Characteriser parts that need no ngspice: readers, measurements, pickers and writers."""
+
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "char"
+sys.path.insert(0, str(ROOT))
+
+from char import cells, characterise, liberty, logic, measure, spice, verilog  # noqa: E402
+from char.spice import CharError  # noqa: E402
+
+
+# Waveform files and logs
+
+def test_waves_reads_a_single_scale_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" 0 0 3.3\n 1e-12 0.5 3.2\n 2e-12 1 3.1\n")
+    times, (first, second) = spice.waves(path, 2)
+    assert list(times) == [0, 1e-12, 2e-12]
+    assert list(first) == [0, 0.5, 1] and list(second) == [3.3, 3.2, 3.1]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("wave_empty.txt", "numbers, not rows"),
+    ("wave_garbled.txt", "something other than numbers"),
+    ("wave_cut.txt", "not rows of 3"),
+    ("wave_backwards.txt", "time does not rise"),
+    ("wave_absent.txt", "wrote no"),
+])
+def test_bad_waves_fail(name, words):
+    with pytest.raises(CharError, match=words):
+        spice.waves(CASES / name, 2)
+
+
+def test_printed_reads_a_recorded_log():
+    values = spice.printed((CASES / "leakage.log").read_text(), ["leak0", "out0", "leak1", "out1"])
+    assert values["leak0"] == pytest.approx(6.9524399259e-14)
+    assert values["out1"] == pytest.approx(3.7178213124e-10)
+
+
+@pytest.mark.parametrize("name, words", [("leakage_garbled.log", "no number"), ("leakage_cut.log", "0 times")])
+def test_printed_fails_on_a_bad_log(name, words):
+    with pytest.raises(CharError, match=words):
+        spice.printed((CASES / name).read_text(), ["leak0", "leak1"])
+
+
+def test_printed_fails_on_a_value_given_twice():
+    with pytest.raises(CharError, match="2 times"):
+        spice.printed("leak0 = 1e-12\nleak0 = 2e-12\n", ["leak0"])
+
+
+def test_printed_fails_on_an_empty_log():
+    with pytest.raises(CharError, match="0 times"):
+        spice.printed("", ["leak0"])
+
+
+# Netlists
+
+def test_a_missing_netlist_fails():
+    with pytest.raises(CharError, match=r"build/extracted/mt_absent\.spice is missing \(run: signoff extract"):
+        spice.netlist_path("mt_absent")
+    with pytest.raises(CharError, match=r"cells/mt_absent\.spice is missing"):
+        spice.netlist_path("mt_absent", schematic=True)
+
+
+def test_a_missing_netlist_stops_a_bench(tmp_path):
+    table = cells.read()
+    cell = cells.Cell("mt_absent", {"Y": "!A"}, loads=table.loads)
+    with pytest.raises(CharError, match="is missing"):
+        characterise.Bench(cell, spice.corners()[0], table, build=tmp_path)
+
+
+def test_a_port_that_the_netlist_lacks_stops_a_bench(tmp_path):
+    table = cells.read()
+    cell = cells.Cell("mt_inv_1", {"Z": "!A"}, loads=table.loads)
+    with pytest.raises(CharError, match="has no port Z"):
+        characterise.Bench(cell, spice.corners()[0], table, schematic=True, build=tmp_path)
+
+
+def test_ports_need_the_subcircuit():
+    with pytest.raises(CharError, match="no .subckt mt_tap"):
+        spice.ports(ROOT / "cells" / "mt_inv_1.spice", "mt_tap")
+    assert spice.ports(ROOT / "cells" / "mt_inv_1.spice", "mt_inv_1") == ["A", "Y", "VDD", "VSS"]
+
+
+def test_a_schematic_gets_kit_devices_as_subcircuits(tmp_path):
+    source = ROOT / "cells" / "mt_inv_1.spice"
+    copy = spice.prepared(source, tmp_path)
+    assert copy != source
+    devices = [line for line in copy.read_text().split("\n") if "sg13_hv_" in line]
+    assert devices and all(line.startswith("XMN") or line.startswith("XMP") for line in devices)
+
+
+def test_a_netlist_with_x_lines_is_used_as_it_is(tmp_path):
+    path = tmp_path / "mt_x.spice"
+    path.write_text(".subckt mt_x A Y VDD VSS\nX0 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.6u\nCw0 A Y 1e-16\n.ends mt_x\n")
+    assert spice.prepared(path, tmp_path / "elsewhere") == path
+
+
+# Corners and the cell table
+
+def test_corners_follow_the_limits_file():
+    import tomllib
+
+    written = tomllib.loads((ROOT / "signoff" / "mt.limits.toml").read_text())["corner"]
+    found = spice.corners()
+    assert [corner.name for corner in found] == [entry["name"] for entry in written]
+    assert [(corner.process, corner.vdd, corner.temp) for corner in found] == [(entry["process"], entry["vdd"], entry["temp"]) for entry in written]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("limits_garbled.toml", "not TOML"),
+    ("limits_no_vdd.toml", "lacks vdd"),
+    ("limits_bad_process.toml", "process 'nokit'"),
+    ("limits_no_corner.toml", r"no \[\[corner\]\]"),
+    ("limits_absent.toml", "is missing"),
+])
+def test_bad_limits_fail(name, words):
+    with pytest.raises(CharError, match=words):
+        spice.corners(CASES / name)
+
+
+def test_an_unknown_corner_fails():
+    with pytest.raises(CharError, match="no corner nowhere"):
+        spice.pick_corners(spice.corners(), ["nowhere"])
+
+
+def test_the_cell_table_reads():
+    table = cells.read()
+    assert table.slews == tuple(sorted(table.slews))
+    assert "mt_inv_1" in table.cells and table.cells["mt_tap"].physical == "tap"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("cells_both.toml", "either a function or physical"),
+    ("cells_falling_slews.toml", "must rise"),
+    ("cells_unknown_key.toml", "unknown keys strength"),
+    ("cells_bad_function.toml", "cannot read the function"),
+])
+def test_bad_cell_tables_fail(name, words):
+    with pytest.raises(CharError, match=words):
+        cells.read(CASES / name)
+
+
+def test_an_unknown_cell_fails():
+    with pytest.raises(CharError, match="mt_nothing is not in"):
+        cells.pick(cells.read(), ["mt_nothing"])
+
+
+def test_lef_size_is_read():
+    assert cells.lef_size(CASES / "macro.lef", "odd") == (1.92, 4.62)
+
+
+def test_lef_without_size_fails():
+    with pytest.raises(CharError, match="has no SIZE"):
+        cells.lef_size(CASES / "macro_no_size.lef", "odd")
+    with pytest.raises(CharError, match="has no MACRO other"):
+        cells.lef_size(CASES / "macro.lef", "other")
+
+
+def test_a_cell_without_lef_or_gds_has_no_area():
+    with pytest.raises(CharError, match="neither lef/mt_absent.lef nor build/gds/mt_absent.gds"):
+        cells.area("mt_absent")
+
+
+# Functions
+
+@pytest.mark.parametrize("text, levels, value", [
+    ("!A", {"A": 0}, 1), ("!A", {"A": 1}, 0), ("A", {"A": 1}, 1), ("1", {}, 1), ("0", {}, 0),
+    ("A & B | C", {"A": 0, "B": 1, "C": 1}, 1), ("A & (B | C)", {"A": 0, "B": 1, "C": 1}, 0),
+    ("A'", {"A": 1}, 0), ("A ^ B", {"A": 1, "B": 1}, 0), ("A*B+C", {"A": 1, "B": 0, "C": 0}, 0),
+])
+def test_functions_evaluate(text, levels, value):
+    assert logic.evaluate(logic.parse(text), levels) == value
+
+
+@pytest.mark.parametrize("text", ["", "!", "A &", "(A", "A B)", "A $ B"])
+def test_garbled_functions_fail(text):
+    with pytest.raises(CharError):
+        logic.parse(text)
+
+
+def test_a_function_naming_an_unknown_pin_fails():
+    with pytest.raises(CharError, match="names B"):
+        logic.evaluate(logic.parse("A & B"), {"A": 1})
+
+
+def test_verilog_keeps_the_liberty_order():
+    assert logic.verilog(logic.parse("!A")) == "~A"
+    assert logic.verilog(logic.parse("A & B ^ C")) == "(A & (B ^ C))"
+    assert logic.verilog(logic.parse("1")) == "1'b1"
+
+
+# Measurements
+
+def ramp(times, start, length, vdd, rising=True):
+    share = np.clip((times - start) / length, 0, 1)
+    return vdd * (share if rising else 1 - share)
+
+
+def test_an_edge_gives_delay_and_slew():
+    times = np.linspace(0, 2e-9, 20001)
+    vin = ramp(times, 0.1e-9, 0.5e-9, 3.3)
+    vout = ramp(times, 0.4e-9, 1e-9, 3.3, rising=False)
+    delay, slew = measure.edge(times, vin, vout, 3.3, True, False, "a test edge")
+    assert delay == pytest.approx(0.55e-9, abs=1e-15)
+    assert slew == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_an_edge_that_never_comes_or_comes_twice_fails():
+    times = np.linspace(0, 1e-9, 101)
+    flat = np.full_like(times, 3.3)
+    with pytest.raises(CharError, match="0 times"):
+        measure.one_crossing(times, flat, 1.65, False, "a flat wave")
+    twice = np.where((times > 0.2e-9) & (times < 0.4e-9) | (times > 0.6e-9), 0.0, 3.3)
+    with pytest.raises(CharError, match="2 times"):
+        measure.one_crossing(times, twice, 1.65, False, "a glitch")
+
+
+def test_ramp_length():
+    assert measure.ramp_length(60e-12) == pytest.approx(100e-12)
+
+
+def test_charge_leaves_out_the_standing_current():
+    times = np.linspace(0, 1e-9, 1001)
+    standing = np.full_like(times, 1e-6)
+    assert measure.charge(times, standing) == pytest.approx(0, abs=1e-24)
+    pulse = standing + np.where((times >= 0.2e-9) & (times <= 0.4e-9), 1e-3, 0)
+    assert measure.charge(times, pulse) == pytest.approx(0.2e-12, rel=0.01)
+
+
+def test_rise_and_fall_energy_add_up_to_the_supply_less_cv2():
+    vdd, load, inner = 3.3, 10e-15, 2e-15
+    rise = measure.internal_energy((load + inner) * vdd + 1e-15, 1e-15, vdd, load)
+    fall = measure.internal_energy(2e-15, (load + inner) * vdd + 2e-15, vdd, load)
+    supplied = (load + inner) * vdd + 1e-15 + 2e-15
+    assert rise + fall == pytest.approx(supplied * vdd - load * vdd ** 2)
+    assert rise > 0 and fall > 0
+
+
+@pytest.mark.parametrize("end, passes", [(3.3 * 0.998 + 1e-6, True), (3.3 * 0.998 - 1e-6, False)])
+def test_settled_just_inside_and_just_past(end, passes):
+    volts = np.array([0.0, 1.0, end])
+    if passes:
+        measure.settled(volts, 3.3, 3.3, "a wave")
+    else:
+        with pytest.raises(CharError, match="too short to settle"):
+            measure.settled(volts, 3.3, 3.3, "a wave")
+
+
+def test_breakpoint_index_takes_only_a_point_on_the_breakpoint():
+    times = np.array([0, 1e-9, 1e-9 + 2e-15, 2e-9])
+    assert measure.breakpoint_index(times, 1e-9, "a wave") == 1
+    with pytest.raises(CharError, match="no time point"):
+        measure.breakpoint_index(times, 1.5e-9, "a wave")
+
+
+@pytest.mark.parametrize("rise, fall", [(2e-10, 1e-10), (1e-10, 2e-10)])
+def test_slower_takes_the_larger_transition_either_way(rise, fall):
+    assert measure.slower({"rise": (0, rise, 0), "fall": (0, fall, 0)}) == 2e-10
+
+
+def test_bracket_interpolates():
+    assert measure.bracket([1, 2, 3], [10, 20, 40], 30) == pytest.approx(2.5)
+    assert measure.bracket([1, 2, 3], [10, 20, 40], 40) == pytest.approx(3)
+    assert measure.bracket([1, 2, 3], [10, 20, 40], 10) == pytest.approx(1)
+
+
+@pytest.mark.parametrize("target", [40 * (1 + 1e-9), 10 * (1 - 1e-9)])
+def test_bracket_just_past_either_end_is_none(target):
+    assert measure.bracket([1, 2, 3], [10, 20, 40], target) is None
+
+
+def test_bracket_needs_rising_loads_and_growing_slews():
+    with pytest.raises(CharError, match="rising loads"):
+        measure.bracket([3, 2, 1], [10, 20, 40], 30)
+    with pytest.raises(CharError, match="does not grow"):
+        measure.bracket([1, 2, 3], [40, 20, 10], 30)
+
+
+def test_estimate_carries_on_past_the_ends():
+    assert measure.estimate([1, 2], [10, 20], 40) == pytest.approx(4)
+    assert measure.estimate([2, 4], [20, 40], 10) == pytest.approx(1)
+    with pytest.raises(CharError, match="even the lightest"):
+        measure.estimate([2, 4], [20, 30], 5)
+
+
+@pytest.mark.parametrize("values, target, index", [
+    ([1, 3], 2.01, 1), ([3, 1], 2.01, 0), ([1, 3], 1.99, 0), ([3, 1], 1.99, 1), ([1, 3], 2, 0), ([3, 1], 2, 1),
+])
+def test_nearest_either_order_and_at_the_midpoint(values, target, index):
+    assert measure.nearest(values, target) == index
+
+
+def test_nearest_of_nothing_fails():
+    with pytest.raises(CharError):
+        measure.nearest([], 1)
+
+
+# Leakage states and run figures
+
+def test_leakage_states_read():
+    values = {"leak0": 1e-13, "out0": 3.3, "leak1": 5e-13, "out1": 0.0}
+    found = characterise.leakage_states(values, [[0], [1]], ["A"], [1, 0], 3.3, "a cell")
+    assert found == [{"when": "!A", "watts": 1e-13}, {"when": "A", "watts": 5e-13}]
+
+
+@pytest.mark.parametrize("out, passes", [(3.3 * 0.9 + 1e-6, True), (3.3 * 0.9 - 1e-6, False)])
+def test_leakage_state_output_just_inside_and_just_past(out, passes):
+    values = {"leak0": 1e-13, "out0": out}
+    if passes:
+        characterise.leakage_states(values, [[0]], ["A"], [1], 3.3, "a cell")
+    else:
+        with pytest.raises(CharError, match="sits at"):
+            characterise.leakage_states(values, [[0]], ["A"], [1], 3.3, "a cell")
+
+
+def test_leakage_of_zero_fails():
+    with pytest.raises(CharError, match="not above zero"):
+        characterise.leakage_states({"leak0": 0.0, "out0": 3.3}, [[0]], ["A"], [1], 3.3, "a cell")
+
+
+@pytest.mark.parametrize("walls", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
+def test_summary_takes_the_longest_run_in_any_order(walls):
+    runs = [spice.Run(Path("."), "", wall, wall / 2) for wall in walls]
+    assert characterise.summary(runs) == (3, 6.0, 3.0, 3.0)
+
+
+def test_summary_of_no_run_fails():
+    with pytest.raises(CharError):
+        characterise.summary([])
+
+
+def test_a_waveform_in_the_configuration_stops_the_characteriser(tmp_path):
+    path = tmp_path / "mt.toml"
+    path.write_text("[models]\nwaveform = [[0, 0], [1, 0.7], [3, 1]]\n")
+    with pytest.raises(CharError, match="straight ramp"):
+        characterise.straight_ramp_only(path)
+    path.write_text("[library]\ncells = []\n")
+    characterise.straight_ramp_only(path)
+
+
+# Stored results
+
+def result_for(cell, corner, source):
+    return {"cell": cell, "corner": corner, "netlist": spice.shown(source), "digest": spice.digest(source), "leakage": [], "inputs": {}, "outputs": {}}
+
+
+def test_assemble_takes_a_current_result(tmp_path):
+    table = cells.read()
+    corner = spice.corners()[0]
+    source = spice.netlist_path("mt_inv_1", schematic=True)
+    only = cells.Table(table.slews, table.loads, {"mt_inv_1": table.cells["mt_inv_1"]})
+    folder = tmp_path / corner.name / "mt_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps(result_for("mt_inv_1", corner.name, source)))
+    found = characterise.assemble(only, corner, True, tmp_path)
+    assert found[0]["cell"] == "mt_inv_1" and found[0]["area"] > 0
+
+
+def test_assemble_refuses_a_missing_or_stale_result(tmp_path):
+    table = cells.read()
+    corner = spice.corners()[0]
+    only = cells.Table(table.slews, table.loads, {"mt_inv_1": table.cells["mt_inv_1"]})
+    with pytest.raises(CharError, match="has no result"):
+        characterise.assemble(only, corner, True, tmp_path)
+    stale = result_for("mt_inv_1", corner.name, spice.netlist_path("mt_inv_1", schematic=True)) | {"digest": "0" * 64}
+    folder = tmp_path / corner.name / "mt_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps(stale))
+    with pytest.raises(CharError, match="another netlist"):
+        characterise.assemble(only, corner, True, tmp_path)
+
+
+# Liberty and Verilog
+
+SLEWS, LOADS = [20e-12, 100e-12, 400e-12], [1e-15, 10e-15, 100e-15]
+
+
+def written(tmp_path):
+    """A small library with one inverter and one fill cell, whose tables follow a plain formula."""
+    grid = [[slew / 2 + 1e3 * load for load in LOADS] for slew in SLEWS]
+    arc = {"related": "A", "sense": "negative_unate", "slews": SLEWS, "loads": LOADS, **{kind: grid for kind in (
+        "cell_rise", "rise_transition", "cell_fall", "fall_transition")}, "rise_power": grid, "fall_power": grid}
+    inverter = {"cell": "mt_odd", "area": 8.8704, "footprint": "inv", "physical": "",
+                "leakage": [{"when": "!A", "watts": 1e-13}, {"when": "A", "watts": 3e-13}],
+                "inputs": {"A": {"rise_capacitance": 5e-15, "fall_capacitance": 7e-15}},
+                "outputs": {"Y": {"function": "!A", "max_capacitance": 80e-15, "arcs": [arc]}}}
+    fill = {"cell": "mt_gap", "area": 2.2176, "footprint": "fill", "physical": "fill"}
+    tie = {"cell": "mt_high", "area": 4.4352, "physical": "", "leakage": [{"when": "1", "watts": 2e-13}], "inputs": {},
+           "outputs": {"HI": {"function": "1", "arcs": []}}}
+    path = tmp_path / "odd.lib"
+    liberty.write(path, spice.Corner("odd", "tt", 3.3, 25), SLEWS, LOADS, [inverter, fill, tie], "test figures")
+    return path
+
+
+def test_liberty_reads_back(tmp_path):
+    path = written(tmp_path)
+    assert path.read_text().startswith("/* Generated by char/characterise.py")
+    library = liberty.read(path)
+    assert library.name == "mt_odd"
+    cell = library.one("cell", "mt_odd")
+    assert float(cell.get("cell_leakage_power")) == pytest.approx(0.2)
+    assert float(cell.one("pin", "A").get("capacitance")) == pytest.approx(0.006)
+    first, second, values = cell.one("pin", "Y").one("timing").one("cell_rise").table()
+    assert list(first) == pytest.approx([0.02, 0.1, 0.4]) and list(second) == pytest.approx([0.001, 0.01, 0.1])
+    assert values[2, 1] == pytest.approx(0.4 / 2 + 0.01)
+    gap = library.one("cell", "mt_gap")
+    assert gap.get("is_filler_cell") == "true" and not gap.all("pin") and len(gap.all("pg_pin")) == 2
+    high = library.one("cell", "mt_high")
+    assert high.one("pin", "HI").get("function") == "1" and not high.one("pin", "HI").all("timing")
+    assert not high.all("leakage_power") and float(high.get("cell_leakage_power")) == pytest.approx(0.2)
+
+
+def test_a_cut_liberty_fails():
+    with pytest.raises(CharError, match="cut off"):
+        liberty.read(CASES / "cut.lib")
+
+
+def test_a_missing_liberty_fails(tmp_path):
+    with pytest.raises(CharError, match="is missing"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_interpolate_meets_the_grid_and_lies_between():
+    first, second = np.array([1.0, 2.0, 4.0]), np.array([10.0, 20.0])
+    values = np.array([[1.0, 2.0], [3.0, 5.0], [7.0, 11.0]])
+    assert liberty.interpolate(first, second, values, 2.0, 20.0) == pytest.approx(5.0)
+    assert liberty.interpolate(first, second, values, 1.5, 15.0) == pytest.approx((1 + 2 + 3 + 5) / 4)
+    assert liberty.interpolate(first, second, values, 5.0, 20.0) == pytest.approx(14.0)
+
+
+def test_verilog_takes_the_entry_it_names(tmp_path):
+    library = liberty.read(written(tmp_path))
+    text = verilog.cell_text(library.one("cell", "mt_odd"))
+    assert text.startswith("// Generated by char/verilog.py")
+    assert "assign Y = ~A;" in text
+    # 0.1 ns is an index slew; four times 6 fF lies nearest the 10 fF load.
+    assert "(A => Y) = (0.0600, 0.0600);" in text
+    assert "module mt_gap ();" in verilog.cell_text(library.one("cell", "mt_gap"))
+    high = verilog.cell_text(library.one("cell", "mt_high"))
+    assert "assign HI = 1'b1;" in high and "specify" not in high
+
+
+@pytest.mark.parametrize("capacitance, column", [(13.74e-3 / 4, 1), (13.76e-3 / 4, 2)])
+def test_specify_load_just_either_side_of_the_midpoint(capacitance, column):
+    slews, loads = [0.02, 0.1, 0.4], [1e-3, 4.5e-3, 23e-3]
+    assert verilog.specify_point(slews, loads, capacitance) == (1, column)

@@ -1,0 +1,86 @@
+# Characterisation
+
+Our Liberty files come from char/characterise.py, which simulates every logic cell in ngspice and writes lib/mt_CORNER.lib, one library (named mt_CORNER) for each corner of signoff/mt.limits.toml. It simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice), included as it is and instantiated by its .subckt name, with the model sections that signoff loads for the same corner. signoff's arcs check simulates the same netlist again, so the two must agree within its bounds, and they only do if both measure in the same way. This page says how we measure.
+
+The cells and the table indexes are data in char/cells.toml. A new cell needs an entry there with the Liberty function of its output and a drive, and nothing in the code.
+
+## Running it
+
+| command | what it does |
+|---|---|
+| `python3 char/characterise.py` | every cell of char/cells.toml at every corner, into lib/ |
+| `python3 char/characterise.py --cells mt_inv_1 mt_tap mt_fill_1 --corners all --jobs 2` | some cells, all corners, two ngspice runs at a time |
+| `python3 char/characterise.py --out build/lib` | the same into build/lib, which `make lib` uses |
+| `python3 char/characterise.py --schematic` | on cells/CELL.spice, into build/char/schematic, for work before a layout exists |
+| `python3 char/verilog.py` | verilog/CELL.v from lib/mt_typ_3p30V_25C.lib |
+| `python3 char/fo4.py` | the FO4 bench below |
+
+`--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
+
+Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from. A Liberty file always holds every cell of the table, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or was made from a netlist that has changed since.
+
+The characteriser prints, and writes to build/char/timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run, for the CI budget.
+
+## Benches
+
+A logic cell has three kinds of run at each corner.
+
+| run | count | what it holds |
+|---|---|---|
+| slewN | one for each index slew | for each index load in turn, one transient with the input rising and then falling |
+| leakage | one | a DC operating point for each input state |
+| maxcapN | one, seldom up to three | the largest slew at five loads around the expected max_capacitance |
+
+The input is a straight ramp from rail to rail whose 20 to 80 % part lasts the table's slew, so the whole ramp lasts slew / 0.6. The output carries an ideal capacitor of the table's load. After each edge the bench waits 2 ns plus 40 ps for every fF of load divided by the cell's drive, and a measurement fails if the output has not come within 0.2 % of its rail by then, because the charge figures below need a settled end.
+
+The deck templates are in char/templates. Transients use `method=gear reltol=1e-4 trtol=0.15` with a largest step of a thousandth of the run. On mt_inv_1 at three slews and all seven loads, that gave delays and slews within 0.4 ps and 0.25 % of runs with `reltol=1e-5` and a step 200 times shorter, at about 1 % of their CPU time. ngspice prints 15 digits (`numdgt=15` in the start-up file), because with fewer the first time points after a late breakpoint can print as the same time.
+
+## Measurements
+
+The library header states the thresholds, and char/measure.py uses the same constants, so the two cannot drift apart.
+
+| quantity | definition |
+|---|---|
+| delay | from the input's 50 % crossing to the output's 50 % crossing |
+| transition | the output's 20 to 80 % time, with `slew_derate_from_library : 1` |
+| pin capacitance | charge delivered by the input source over one edge, less its standing current, divided by VDD; measured at the lightest load and the index slew nearest 50 ps, given for each input edge as rise_capacitance and fall_capacitance, with capacitance their mean |
+| internal energy | for each output edge, half the sum of the energy that VDD delivers and the charge that VSS takes in times VDD, less half of C V2 of the load, each charge less its standing current |
+| leakage | DC power from all sources (supplies and input), in each input state with `when`, and cell_leakage_power as their mean |
+
+The energy definition gives each edge its own short-circuit and inner energy, both positive, and a rise plus a fall adds up to what the supply gave less C V2, which is the sum that signoff compares. For example, for mt_inv_1 at the typical corner, 20 ps and 1 fF, rise_power plus fall_power is about 30 fJ, while C V2 of the load itself is about 11 fJ.
+
+The leakage operating points run at gmin = 1e-15 S. At ngspice's default of 1e-12 S the junction conductances carry picoamperes, which is more than a thick-oxide inverter leaks at 25 C.
+
+Charge over swing is the capacitance that a driver sees, with the Miller charge through the gate-drain overlap included, which is also how signoff measures it. It hardly depends on slew or load, because the integral runs until the output has settled.
+
+## Tables
+
+Delay, transition and energy tables are 7 by 7 in input slew and output load. The slews run from 20 ps to 1.6 ns for every cell, and the loads run from 1 to 250 fF times the cell's drive, so that mt_inv_4 gets four times the loads of mt_inv_1. The largest slew is the library's max_transition (`default_max_transition` and each input's `max_transition`). A ring stage of mt_inv_1 presents about one input capacitance plus wire, which sits between the second and third load points, and an FO4 chain stays well inside the tables.
+
+## max_capacitance
+
+max_capacitance is the load at which the slower output transition (the larger of rise and fall), with the input at the largest table slew, reaches that same slew, which is the library's max_transition. A cell loaded up to max_capacitance therefore hands the next stage a slew that is still inside the tables.
+
+We find it by simulation. The first guess is interpolated in the last row of the transition tables, or carried on straight past their last load. The maxcap run simulates the largest slew at 0.94, 0.97, 1.00, 1.03 and 1.06 times the guess, and the answer is interpolated between the two loads that bracket max_transition. If none do, the next guess is carried on from those runs, and after three rounds the characteriser stops with an error.
+
+signoff does not simulate max_capacitance, so tests/test_char_ngspice.py checks it at one point. It finds max_capacitance of mt_inv_1 on its schematic at the typical corner, and then a separate deck with plain `.meas` statements drives a 1.6 ns ramp into that load and into half of it. The slower transition must lie within 2 % of 1.6 ns at the full load and below 75 % of it at half, so a result twice too large or too small fails.
+
+## Physical cells
+
+mt_tap and mt_fill_1 have no logic and are not simulated. Like the kit's fill cells, they get their area, `dont_touch`, `dont_use`, a footprint and a cell_leakage_power of 0, and mt_fill_1 is marked `is_filler_cell`. Both get the VDD and VSS pg_pins like every other cell. Their Verilog is an empty module with no ports, as in the kit's own sg13g2_fill cells.
+
+Area is the LEF SIZE of lef/CELL.lef or, where there is no LEF yet, the prBoundary (189/4) of build/gds/CELL.gds. The characteriser stops if neither exists.
+
+## Verilog
+
+char/verilog.py writes one behavioural module for each cell of the typical Liberty, with an `assign` of the Liberty function and a `specify` path for each timing arc. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
+
+## FO4 bench
+
+char/fo4.py is a second look at the tables as a whole. It simulates a chain of five mt_inv_1, each driving the next stage and three more mt_inv_1 whose outputs are left open, on the extracted netlist at the typical corner, and measures the third stage. It then looks up cell_rise and cell_fall of the typical Liberty at the input slew that the third stage actually received and at four times the pin capacitance, with no wire added, because the extracted netlist holds the wiring of each cell's own output. It prints both figures and their difference for each edge and for the mean.
+
+## Limits
+
+The characteriser handles cells with one output and at most one input, which covers every cell of the plan. A cell with no input (a tie cell) gets its leakage and function but no arcs. A multi-input cell fails with a clear message, because its side inputs would need a choice of state for every arc.
+
+The input edge is a straight ramp. signoff can drive a measured gate waveform given as `[models] waveform` in signoff/mt.toml, and the characteriser stops with an error while that is set, because the two would then measure different edges.
