@@ -38,12 +38,12 @@ def test_bad_waves_fail(name, words):
 
 
 def test_printed_reads_a_recorded_log():
-    values = spice.printed((CASES / "leakage.log").read_text(), ["leak0", "out0", "leak1", "out1"])
+    values = spice.printed((CASES / "leakage.txt").read_text(), ["leak0", "out0", "leak1", "out1"])
     assert values["leak0"] == pytest.approx(6.9524399259e-14)
     assert values["out1"] == pytest.approx(3.7178213124e-10)
 
 
-@pytest.mark.parametrize("name, words", [("leakage_garbled.log", "no number"), ("leakage_cut.log", "0 times")])
+@pytest.mark.parametrize("name, words", [("leakage_garbled.txt", "no number"), ("leakage_cut.txt", "0 times")])
 def test_printed_fails_on_a_bad_log(name, words):
     with pytest.raises(CharError, match=words):
         spice.printed((CASES / name).read_text(), ["leak0", "leak1"])

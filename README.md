@@ -33,3 +33,5 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
 | tools/ | the CI stage timer |
+| docs/ | the row template, characterisation and the review table |
+| doc/ | the second review of the plan, as rules for the parts not built yet |

@@ -1,6 +1,6 @@
 # Review findings and what answers them
 
-The plan was reviewed once before any layout was drawn (findings R1 to R8), and a second review of the plan added five cases. Each row names the test or run that answers the finding, or the later part that will.
+The plan was reviewed once before any layout was drawn (findings R1 to R8), and a second review of the plan added five cases (doc/design_review.rst). Each row names the test or run that answers the finding, or the later part that will.
 
 ## First review
 
@@ -17,12 +17,4 @@ The plan was reviewed once before any layout was drawn (findings R1 to R8), and 
 
 ## Second review
 
-These cases were found by reading the plan. Every part that they concern is not built yet, so each is a rule for that part and a row in signoff/pending.
-
-| case | rule for the part | state |
-|---|---|---|
-| 1. The arrays inject on the wrong side of the taps | In the array, the NMOS sources and the P-side injection terminal lie between the VSS tap line and the well edge, with h = 15 um between tap line and well edge, and the N side mirrors this. The estimator takes R at the sources, not at the terminal. | not built yet |
-| 2. The 1.2 V reference ring has no path to a pad | The reference ring is buffered by the kit's 1.2 V cells into a kit digital output pad, which shifts the level to 3.3 V, and that path is simulated to the pad at each corner. | not built yet |
-| 3. The 76.8 um array breaks LU.a and LU.b by design | The arrays are built at Xp = 9.6, 19.2 and 38.4 um (20, 40 and 80 sites), which keeps the 4 to 1 range with every diffusion within 20 um of a tie, so the die can be released. | not built yet |
-| 4. Rings without an enable can start in a higher mode | One inverter of each ring is a NAND2 whose enable has a pad. The bench holds it low until the ring settles and then releases it, and the prediction includes the NAND2. | not built yet |
-| 5. Die LVS passes with ground or injection pads swapped or open | The die gets a connectivity check on metals and vias only, with wells, substrate and taps left out, which compares each pad's connected ports with the structural description and is tested with one swap and one open. | not built yet |
+The five cases of the second review concern parts that are not built yet. They are written as rules for those parts in doc/design_review.rst, and each stands as a row in signoff/pending.
