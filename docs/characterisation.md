@@ -33,7 +33,7 @@ A logic cell has three kinds of run at each corner.
 
 The input is a straight ramp from rail to rail whose 20 to 80 % part lasts the table's slew, so the whole ramp lasts slew / 0.6. The output carries an ideal capacitor of the table's load. After each edge the bench waits 2 ns plus 40 ps for every fF of load divided by the cell's drive, and a measurement fails if the output has not come within 0.2 % of its rail by then, because the charge figures below need a settled end.
 
-The deck templates are in char/templates. Transients use `method=gear reltol=1e-4 trtol=0.15` with a largest step of a thousandth of the run. On mt_inv_1 at three slews and all seven loads, that gave delays and slews within 0.4 ps and 0.25 % of runs with `reltol=1e-5` and a step 200 times shorter, at about 1 % of their CPU time. ngspice prints 15 digits (`numdgt=15` in the start-up file), because with fewer the first time points after a late breakpoint can print as the same time.
+The deck templates are in char/templates. Transients use `method=gear reltol=1e-4 trtol=0.15` with a largest step of a thousandth of the run. These settings were compared once, while the characteriser was written, with runs at `reltol=1e-5` and a step 200 times shorter on mt_inv_1 at three slews and all seven loads. Delays and slews agreed within 0.4 ps and 0.25 % at about 1 % of the CPU time. That comparison is not kept as a script, so no command here repeats it. ngspice prints 15 digits (`numdgt=15` in the start-up file), because with fewer the first time points after a late breakpoint can print as the same time.
 
 ## Measurements
 
@@ -47,7 +47,7 @@ The library header states the thresholds, and char/measure.py uses the same cons
 | internal energy | for each output edge, half the sum of the energy that VDD delivers and the charge that VSS takes in times VDD, less half of C V2 of the load, each charge less its standing current |
 | leakage | DC power from all sources (supplies and input), in each input state with `when`, and cell_leakage_power as their mean |
 
-The energy definition gives each edge its own short-circuit and inner energy, both positive, and a rise plus a fall adds up to what the supply gave less C V2, which is the sum that signoff compares. For example, for mt_inv_1 at the typical corner, 20 ps and 1 fF, rise_power plus fall_power is about 30 fJ, while C V2 of the load itself is about 11 fJ.
+The energy definition gives each edge its own short-circuit and inner energy, both positive, and a rise plus a fall adds up to what the supply gave less C V2, which is the sum that signoff compares. For example, lib/mt_typ_3p30V_25C.lib (from `make lib`) gives mt_inv_1 at 20 ps and 1 fF a rise_power of 13.7 fJ and a fall_power of 16.2 fJ, about 30 fJ together, while C V2 of the load itself is about 11 fJ.
 
 The leakage operating points run at gmin = 1e-15 S. At ngspice's default of 1e-12 S the junction conductances carry picoamperes, which is more than a thick-oxide inverter leaks at 25 C.
 
@@ -78,6 +78,16 @@ char/verilog.py writes one behavioural module for each cell of the typical Liber
 ## FO4 bench
 
 char/fo4.py is a second look at the tables as a whole. It simulates a chain of five mt_inv_1, each driving the next stage and three more mt_inv_1 whose outputs are left open, on the extracted netlist at the typical corner, and measures the third stage. It then looks up cell_rise and cell_fall of the typical Liberty at the input slew that the third stage actually received and at four times the pin capacitance, with no wire added, because the extracted netlist holds the wiring of each cell's own output. It prints both figures and their difference for each edge and for the mean.
+
+After `make all`, `python3 char/fo4.py` printed this on the committed netlists and Liberty.
+
+| edge | input slew (ps) | simulated (ps) | Liberty (ps) | difference |
+|---|---|---|---|---|
+| rise | 212.2 | 229.1 | 228.6 | -0.2 % |
+| fall | 243.0 | 197.7 | 200.5 | +1.4 % |
+| mean | | 213.4 | 214.6 | +0.5 % |
+
+The FO4 delay of mt_inv_1 at the typical corner is therefore about 213 ps.
 
 ## Limits
 

@@ -1,6 +1,6 @@
 # Review findings and what answers them
 
-The plan was reviewed once before any layout was drawn (findings R1 to R8), and a second review of the plan added five cases (doc/design_review.rst). Each row names the test or run that answers the finding, or the later part that will.
+The design review of the plan lists findings R1 to R8, and a second review of the plan added five cases (doc/design_review.rst). Each row names the test or run that answers the finding, or the later part that will.
 
 ## First review
 
