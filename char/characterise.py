@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from char import cells, liberty, logic, measure, spice  # noqa: E402
 from char.spice import ROOT, CharError  # noqa: E402
+from tools.stage import record  # noqa: E402
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = ROOT / "build/char"
@@ -212,6 +213,8 @@ def timing(benches, path):
     for bench in benches:
         count, wall, cpu, longest = summary(bench.runs)
         lines.append([bench.cell.name, bench.corner.name, count, f"{wall:.2f}", f"{cpu:.2f}", f"{longest:.2f}"])
+        for run in bench.runs:
+            record(run.wall, f"ngspice {spice.shown(run.folder)}")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         csv.writer(stream).writerows(lines)

@@ -12,8 +12,6 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.stage import record
-
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = Path("signoff/mt.limits.toml")
 PROCESSES = ("tt", "ss", "ff")
@@ -184,7 +182,6 @@ def run(folder, title, corner, body):
         raise CharError(f"ngspice failed in {where}: {found[0][:160]}")
     if process.returncode:
         raise CharError(f"ngspice exited with {process.returncode} in {where}")
-    record(wall, f"ngspice {where}")
     return Run(folder, text, wall, usage.ru_utime + usage.ru_stime)
 
 

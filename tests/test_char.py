@@ -2,6 +2,7 @@
 
 import json
 import sys
+import types
 from pathlib import Path
 
 import numpy as np
@@ -329,6 +330,17 @@ def test_leakage_of_zero_fails():
 def test_summary_takes_the_longest_run_in_any_order(walls):
     runs = [spice.Run(Path("."), "", wall, wall / 2) for wall in walls]
     assert characterise.summary(runs) == (3, 6.0, 3.0, 3.0)
+
+
+def test_timing_reports_every_run_to_the_ci_stage(tmp_path, monkeypatch):
+    reported = tmp_path / "runs.tsv"
+    monkeypatch.setenv("STAGE_RUNS", str(reported))
+    runs = [spice.Run(tmp_path / "slew0", "", 0.5, 0.4), spice.Run(tmp_path / "leakage", "", 0.25, 0.2)]
+    bench = types.SimpleNamespace(cell=types.SimpleNamespace(name="mt_inv_1"), corner=types.SimpleNamespace(name="typ"), runs=runs)
+    characterise.timing([bench], tmp_path / "timing.csv")
+    lines = [line.split("\t") for line in reported.read_text().splitlines()]
+    assert [(float(seconds), what.rsplit("/", 1)[-1]) for seconds, what in lines] == [(0.5, "slew0"), (0.25, "leakage")]
+    assert "mt_inv_1,typ,2,0.75,0.60,0.50" in (tmp_path / "timing.csv").read_text()
 
 
 def test_summary_of_no_run_fails():

@@ -23,16 +23,6 @@ def test_ngspice_reads_the_start_up_file(tmp_path, typical):
     assert re.search(r"(?m)^threads=1\s*$", done.log)
 
 
-def test_a_run_reports_itself_to_the_ci_stage(tmp_path, typical, monkeypatch):
-    runs = tmp_path / "runs.tsv"
-    monkeypatch.setenv("STAGE_RUNS", str(runs))
-    done = spice.run(tmp_path / "probe", "probe", typical, "v1 a 0 1\nr1 a 0 1k\n.control\nop\nquit\n.endc")
-    [line] = runs.read_text().splitlines()
-    seconds, what = line.split("\t")
-    assert float(seconds) == pytest.approx(done.wall, abs=1e-3)
-    assert what.startswith("ngspice ") and what.endswith("probe")
-
-
 def test_every_deck_sets_one_thread(tmp_path, typical):
     table = cells.read()
     bench = characterise.Bench(table.cells["mt_inv_1"], typical, table, schematic=True, build=tmp_path)
