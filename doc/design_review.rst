@@ -1,7 +1,7 @@
 Second review of the plan
 =========================
 
-Five cases came from a second reading of the plan and the SG13G2 Process Specification. Nothing was simulated for them. Every part that they concern is not built yet, so each case is written here as a rule for that part and stands as a ``plan:review:`` row in signoff/pending until the part is built and the case is run. The first review (R1 to R8) and what answers it are in docs/review.md.
+Five cases came from a second reading of the plan and the SG13G2 Process Specification. Nothing was simulated for them. Every part that they concern is not built yet, so each case is written here as a rule for that part and stands as a ``plan:review:`` row in signoff/pending until the part is built and the case is run. The first review (R1 to R8) and what answers it are in doc/review.md.
 
 .. list-table::
    :header-rows: 1

@@ -1,4 +1,4 @@
-"""Row cells of the meter-taps library, drawn on the template of docs/template.md."""
+"""Row cells of the meter-taps library, drawn on the template of doc/template.md."""
 
 import math
 

@@ -1,4 +1,4 @@
-"""The row template that every meter-taps row cell keeps. docs/template.md gives the reasons."""
+"""The row template that every meter-taps row cell keeps. doc/template.md gives the reasons."""
 
 import os
 import re

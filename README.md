@@ -12,7 +12,7 @@ The cells drawn so far are the five central cells: mt_inv_1, mt_inv_4, mt_buf_4,
 | mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 |
 | mt_fill_1 | rails and wells, one site | 0.48 by 4.62 |
 
-The row template (site, tracks, rails, wells and implants) is in docs/template.md.
+The row template (site, tracks, rails, wells and implants) is in doc/template.md.
 
 ## Setting up
 
@@ -75,5 +75,4 @@ To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
 | block/ | the routed block: netlist generator, ORFS design and platform files, row check |
 | tools/ | the CI stage timer |
-| docs/ | the row template, characterisation and the review table |
-| doc/ | the second review of the plan, as rules for the parts not built yet |
+| doc/ | the row template, characterisation, pin access and the review table |
