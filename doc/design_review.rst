@@ -1,27 +1,108 @@
-Second review of the plan
-=========================
+Design review
+=============
 
-Five cases came from a second reading of the plan and the SG13G2 Process Specification. Nothing was simulated for them. Every part that they concern is not built yet, so each case is written here as a rule for that part and stands as a ``plan:review:`` row in signoff/pending until the part is built and the case is run. The first review (R1 to R8) and what answers it are in doc/review.md.
+The plan was read in three reviews before most of its parts were built, and every finding below changed it. In the first review (R1 to R8) three reviewers each hunted one kind of fault (ordinary operation, limits and errors and mode changes, and the budgets), and every finding was checked against the kit's files or signoff's manual. The second review (C1 to C5) read the plan and the SG13G2 Process Specification, and nothing was simulated for it. The third review (S1 to S5) read the changed plan, worked the cases with the kit's netlists and Liberty, and ran ngspice where numbers were needed. Where a later review changed the fix of an earlier one, the row gives the plan as it now stands.
+
+A finding is critical when, left in, the die or the latch-up study would give a wrong answer that no check shows, serious when a check or CI would fail a correct design, pass a wrong one or break its budget, and minor when it only costs CPU time or breaks a rule of the project.
+
+Where the part is built, the last column names the test or run that answers the finding and says what it leaves out. Where it is not, the finding stands in signoff/pending under the key given until the part is built and its case is run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 55 20
+   :widths: 14 28 8 30 20
 
-   * - Case
-     - Rule for the part
-     - State
-   * - 1. The arrays inject on the far side of the taps, away from the transistors
-     - The NMOS sources and the P-side injection terminal lie between the VSS tap line and the well edge, with h = 15 um from tap line to well edge. The N side mirrors this. The estimator takes R at the sources, not at the terminal.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1. The ptap1 fault is invisible to a cell's own LVS
+     - With its ptap1 deleted, mt_tap still passes signoff's lvs, because ntap1 and ptap1 are wires to it and a tap's ties to the wells are not judged in its own cell. A fault entry with fails = "lvs" is never caught, and the faults check then fails CI.
+     - serious
+     - One patch (tests/faults/mt_tap_no_ptap.patch) carries one named entry for each check that must catch it. In drc, LU.b fires on a row cell that signoff lays between two such taps. In routed:lvs, mt_tap's GDS is rebuilt and the block's GDS is restreamed without routing again, which leaves every NMOS body on an untied substrate. A third entry, a command that runs our tap QA check, comes with that check.
+     - The ``[[fault]]`` entries mt_tap_no_ptap (fails = "drc", build ``python3 pcells/make_gds.py mt_tap``) and mt_tap_no_ptap_routed (fails = "routed:lvs", build adds ``make block-gds``) in signoff/mt.toml, planted by the faults check of ``signoff run``, which ``make test`` runs. The QA entry is not built yet (plan:fault:mt_tap_no_ptap_qa).
+   * - R2. The injection terminals are ties, to LVS and to the kit's deck
+     - INJ_P is pSD Activ in the substrate and INJ_N is N+ Activ in the NWell apron. Extraction joins INJ_P to VSS and INJ_N to VDD, so an array schematic with four separate nets fails lvs ("the ports VSS and INJ_P are shorted"). On the die every sg13g2_io cell ties vss and iovss to the substrate, so every substrate-tied ground is one net.
+     - serious
+     - Array schematics draw each terminal as a ptap1 to VSS or an ntap1 to VDD. The die netlist joins every substrate-tied ground through ptap1 devices and keeps the pads separate. LVS therefore cannot tell those pads apart, and the die connectivity check (C5) covers their wires instead. The estimator states that it leaves out the substrate's return path through other ties.
+     - not built yet (plan:part:arrays, plan:part:die, plan:part:estimator)
+   * - R3. The ORFS platform's tracks are off the site grid
+     - The kit's ORFS platform puts Metal2 tracks every 0.42 um in x and Metal1 every 0.48 um in y, the reverse of the technology LEF. A site edge then meets a Metal2 track only every 7 sites, a pin with two access points on the 0.48 um grid can get one in the block, and the pin-access count says nothing about routing.
+     - serious
+     - Our platform copy (block/platform/make_tracks.tcl) sets Metal1 to Metal5 at 0.48 um in x and 0.42 um in y from a zero offset, and qa/pin_access.py reads its grid from that file.
+     - ``make block`` runs block/check_rows.py on the routed DEF, which fails a row whose origin is off the Metal1 or Metal2 tracks or whose site is not a whole number of Metal2 pitches (test_a_row_off_the_metal2_tracks_fails in tests/test_block.py). ``make pin-access-openroad``, in the qa stage of ``make test``, fails when the routed block's tracks are not those of make_tracks.tcl or when OpenROAD's on-grid via points differ from our count (test_block_tracks_apart_from_ours_disagree in tests/test_qa_pin_access.py).
+   * - R4. The strip model and the finite-difference solve modelled different structures
+     - A strip fed along one edge and drained along the other gives R = R_s h / Xp (0.78, 0.39 and 0.20 R_s at Xp = 19.2, 38.4 and 76.8 um), while a solve with a 1 um terminal and 1 um tap dots gives 1.44, 1.66 and 2.20 R_s. Every array misses 10 %, and the two models name opposite worst arrays.
+     - critical
+     - Both models use the drawn tie contacts, dotted every Xp and held at 0 V, and inject at the drawn terminals. The strip model is solved in closed form as a Fourier series in x for the periodic strip. The finite-difference grid is halved until R moves by less than 1 %. The two are compared on a plain rectangle first, then on every array, and arrays where they differ by more than 10 % are listed.
+     - not built yet (plan:part:estimator)
+   * - R5. The expected latch-up markers were wrong
+     - The deck counts the injection terminals as ties, so at Xp = 38.4 um no diffusion lies more than 19.2 um from one, and LU.a and LU.b stay clean there and mostly clean at 76.8 um. A pending row with nothing failing under it is itself a failure. Note that LU.a flags any portion of a diffusion beyond 20 um, while LU.b flags only a diffusion no part of which is in reach.
+     - serious
+     - Pending rows for LU markers are written only from a real run of the kit's deck. Our tap QA check measures from any point of a diffusion for both wells and counts only the supply ties of mt_tap. Its at-limit cases are run once through the kit's deck to show where each rule fires.
+     - not built yet (plan:part:tap_qa). signoff/pending holds no LU row today. block/check_rows.py holds each row of the routed block to taps at most 38.4 um apart, but it counts tap positions and measures no diffusion.
+   * - R6. The budget table fitted 8 cores only, and left stages out
+     - The shares added up to 58 of 60 minutes on 8 cores, with no row for the faults step, extraction, the array and die builds or the estimator. On 2 cores the parallel stages grow up to four times, to about 200 minutes, past CI's hard limit.
+     - serious
+     - Every stage is budgeted in core-minutes and by its longest single run, the total is held to 60 minutes on 2 cores (the plan, section Budgets), and CI prints both figures for each stage.
+     - tools/stage.py wraps the install step of CI and each stage of ``make test``. It counts the CPU time of the stage's whole process tree, orphans included, and prints the stage's wall time, core-minutes and longest run, then a total with its time on 2 cores (tests/test_stage.py). The characteriser reports each ngspice run to it. Nothing fails CI when the total passes 60 minutes, and the faults step is timed inside the signoff-run stage, not on its own.
+   * - R7. The ring benches would blow the budget or measure the wrong mode
+     - A thick-oxide stage is about 87 ps at the typical corner, so a 50 MHz ring needs about 115 stages, and the extracted mt_inv_8 ring at the slow corner takes about 12 minutes a run. A 101-stage ring started with ``uic`` had not reached its fundamental mode after 16 ns and would print about twice the frequency.
+     - serious
+     - Every ring is started from its enable (C4), which the bench holds low and then releases. The bench saves only the measured node and prints the frequency over three periods after the first, and its spec rows name the typical and the slow corner. The stage count is chosen from one measured run of the largest ring, whose extracted run at the slow corner must fit the budget.
+     - not built yet (plan:part:rings)
+   * - R8. ngspice runs two threads unless told
+     - Without ``set num_threads=1``, ngspice here runs two OpenMP threads and ignores OMP_NUM_THREADS, so every characterisation run costs 1.5 times the CPU and breaks the one-thread rule.
+     - minor
+     - Every deck we run sets ``num_threads=1`` in its start-up file.
+     - char/spice.py writes a .spiceinit with ``set num_threads=1`` into the folder of every run and points SPICE_USERINIT_DIR at it. tests/test_char_ngspice.py checks that ngspice reads it (test_ngspice_reads_the_start_up_file, where the deck echoes threads=1), that the leakage deck and one slew deck of mt_inv_1 carry it (test_every_deck_sets_one_thread), and that no other module of char/ calls Popen, subprocess.run or os.system (test_only_spice_run_starts_ngspice). The ring and array benches are not built yet (plan:part:rings, plan:part:arrays).
+   * - C1. The arrays injected on the far side of the taps
+     - INJ_P sat 15 um below the VSS tap line while every NMOS lay above it, so the taps collected the current before it reached a source. At Xp = 19.2 um the terminal sees about 1.9 R_s and an NMOS at most about 0.5 R_s, so I_trg+ came out about four times too low, and the silicon would not have tested h = 15 um.
+     - critical
+     - Each array stacks tap row, P apron, inverter row and N apron, ending on a tap row (the plan, section Latch-up arrays). The ptap1 line lies h = 15 um below the inverter row's NWell edge and the next tap row's ntap1 line h above it, so the NMOS sources lie between the ptap1 line and the edge and the PMOS sources between the edge and the ntap1 line, as in the latch-up thesis (chapter 6, section 6.2). mt_inj, placed midway between two tap columns, holds both terminals as close to the well edge as the rules allow. The estimator takes R at the nearest source.
      - not built yet (plan:review:arrays_injection_side)
-   * - 2. The 1.2 V reference ring has no working path to a pad
-     - The reference ring is buffered by the kit's 1.2 V cells into a kit digital output pad, which shifts the level to 3.3 V. That path is simulated up to the pad at each corner.
-     - not built yet (plan:review:reference_ring_pad)
-   * - 3. An array at Xp = 76.8 um breaks LU.a and LU.b by design, so no release could be cut
-     - The arrays are built at Xp = 9.6, 19.2 and 38.4 um (20, 40 and 80 sites). This keeps the 4 to 1 range while every diffusion stays within 20 um of a tie, so the die's DRC can be clean.
+   * - C2. The 1.2 V reference ring had no working path to a pad
+     - A 3.3 V mt_buf_8 with a 1.2 V input never toggles.
+     - critical
+     - The reference ring's output is divided by kit flip-flops (S4), and kit buffers drive sg13g2_IOPadOut16mA, which shifts the level to 3.3 V. That path is simulated to the pad at each corner.
+     - not built yet (plan:review:reference_ring_divider)
+   * - C3. The 76.8 um array broke LU.a and LU.b by design
+     - In the first geometry, diffusions midway between taps at Xp = 76.8 um lay about 38 um from a tap, so no release of the die could be cut.
+     - serious
+     - The die carries arrays at Xp = 9.6, 19.2, 38.4 and 76.8 um (20, 40, 80 and 160 sites). The second review's rule of 9.6, 19.2 and 38.4 um only is dropped, because in the stacked geometry every period holds a terminal that is a tie in the kit's sense, and the array PCell leaves out any cell beyond 20 um of every tie and terminal (S2).
      - not built yet (plan:review:array_pitches)
-   * - 4. A ring without an enable can start in a higher mode on silicon
-     - One inverter of each ring is replaced by a NAND2 whose enable has a pad. The bench holds the enable low until the ring has settled and then releases it, and the frequency prediction includes the NAND2.
+   * - C4. Rings without an enable can start in a higher mode
+     - The nodes of a plain ring leave mid-rail together on silicon. A 115-stage ring at 90 ps a stage should show about 48 MHz at the pad and may show about 145 MHz, and nothing off chip can tell.
+     - critical
+     - One stage of each ring is a NAND2 (mt_nand2_1, or mt_nand2_4 for the stronger rings) whose other input is the ring's enable, on its own pad and held low until the supply has settled. The bench holds the enable low, releases it and lets the ring settle before it measures, and the frequency prediction includes the NAND2 stage. The 3.3 V rings' enables come through IOPadAnalog pads (S1).
      - not built yet (plan:review:ring_enable)
-   * - 5. Die LVS passes with ground or injection pads swapped or left open
-     - The die gets a connectivity check on metals and vias only, with wells, substrate and taps left out. It compares the ports connected to each pad with the structural description, and its tests plant one swap and one open.
+   * - C5. Die LVS passes with ground or injection pads swapped or open
+     - The substrate joins INJ_P, VSS and every other substrate-tied ground, so a swapped or missing wire between those pads still matches.
+     - critical
+     - Our connectivity check extracts the die's nets from metals and vias alone, with wells, substrate and ties left out, and compares the ports reached from each pad cell's core-side pin (S5) with the die's structural description. Its tests plant one swap (INJ_P with VSS of one array) and one open (a ring's VSS wire), and both must fail.
+     - not built yet (plan:review:die_connectivity)
+   * - S1. The ring enables arrived at 1.2 V
+     - IOPadIn's p2c is driven by a thin-oxide inverter on the 1.2 V core supply. A 3.3 V NAND2 (hv NMOS 0.90/0.60 twice in series, hv PMOS 1.74/0.50) with B at the core high level keeps Y at 3.13 V (tt), 2.89 V (ss, 125 C) and 3.33 V (ff, -40 C), because B must pass 1.45 to 1.65 V to switch it. A bench that drives EN from a 3.3 V source passes anyway.
+     - critical
+     - The 3.3 V rings' enables come through IOPadAnalog pads, which pass 3.3 V, and IOPadIn serves only the reference ring. The structures configuration of signoff carries a die-level bench from each enable pad to its ring's first edge.
+     - not built yet (plan:review:ring_enable)
+   * - S2. The array pitches rested on two readings of "tie"
+     - With supply ties only, a diffusion midway between taps at Xp = 38.4 um lies sqrt(19.0^2 + 14.1^2) = 23.6 um from a tie, and the limit is an Xp of about 28.9 um. With terminals as ties, the kit's deck passes even 76.8 um (LU.b by whole polygon, LU.a by max(\|dx\|, \|dy\|) at about 19.0 um), while the straight-line distance there is about 21.7 um. The plan had dropped 76.8 um under one reading and kept 38.4 um under the other.
+     - serious
+     - We take the kit's reading. The terminals are ties, because INJ_P and INJ_N are held at VSS and VDD except while a trigger current is injected. The array PCell places mt_fill_1 instead of mt_inv_4 wherever a diffusion would lie beyond 20 um of every tie and terminal, measured in a straight line from any portion, so all four pitches pass the rules' text and not only the deck. Nothing is left out at 19.2 and 38.4 um, and at 76.8 um only a few cells of each period are, all far from the terminal. The tap QA check of blocks still counts only mt_tap, because blocks hold no terminals.
+     - not built yet (plan:review:array_pitches)
+   * - S3. Changing one characterisation term would break the ring that passes
+     - The mt_inv_1 ring is predicted within 0.2 % (typical) and 0.5 % (slow) because the straight ramp (-5.5 %) and the whole-edge pin capacitance (+7.9 %) cancel. Fixing either alone moves the prediction to 6 to 8 %, past the 5 % limit.
+     - serious
+     - The ring work measures both terms on every drive. If they stop cancelling, they change together (a ``[models] waveform`` shared with signoff and a switching capacitance) or not at all, and the 5 % limit never changes.
+     - not built yet (plan:review:ring_prediction_terms). Today char/characterise.py stops when signoff/mt.toml sets a ``[models] waveform``, because it drives a straight ramp (test_a_waveform_in_the_configuration_stops_the_characteriser in tests/test_char.py).
+   * - S4. The reference ring outruns its output pad
+     - sg13g2_inv_1 at about 28 ps a stage (tt) and 44 ps (ss) gives a 21-stage period of 1.2 and 1.85 ns. IOPadOut16mA's rise transition is 0.51 ns at 1 pF and 0.94 ns at 3 pF (tt), and 0.77 and 1.43 ns (ss), so at 3 pF the pad never swings fully.
+     - critical
+     - A divider of kit flip-flops sits between the ring and the kit buffers that drive the pad. Every output bench carries a stated load, the pad cell (about 0.26 pF) plus 5 pF, and the path to the pad is simulated at each corner.
+     - not built yet (plan:review:reference_ring_divider)
+   * - S5. A metal-only trace from the bond pad reaches nothing
+     - IOPadIn passes through an rppd resistor and an inverter, IOPadOut16mA through a level shifter and a driver, and IOPadAnalog's padres through an rppd resistor. A trace from the bond pad therefore reaches no port, and the check either fails a correct die or skips the signal pads.
+     - serious
+     - Each trace starts at the pad cell's core-side pin (pad for IOPadAnalog, p2c for IOPadIn, c2p for IOPadOut16mA, and the supply pins of the supply pads).
      - not built yet (plan:review:die_connectivity)
