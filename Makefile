@@ -1,8 +1,12 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CONFIG := signoff/mt.toml
-CELLS := mt_inv_1 mt_inv_4 mt_buf_4 mt_tap mt_fill_1
+CELLS := $(shell $(PYTHON) mt/cells.py names)
+ifeq ($(CELLS),)
+$(error the cell list cells/cells.toml cannot be read: run $(PYTHON) mt/cells.py names)
+endif
 TYPICAL := typ_3p30V_25C
+RUNS := build/runs
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -14,25 +18,25 @@ all: gds lef extract lib verilog
 # Layout
 gds: $(GDS)
 
-build/gds/%.gds: pcells/*.py
+build/gds/%.gds: pcells/*.py cells/cells.toml
 	$(PYTHON) pcells/make_gds.py $*
 
 # Abstracts, from the layout
 lef: gds
-	$(PYTHON) lef/make_lef.py --out build/lef $(CELLS)
+	$(PYTHON) views/make_lef.py --out build/lef $(CELLS)
 
 # Netlists with parasitics, the ones that every check simulates
 extract: $(EXTRACTED)
 
-build/extracted/%.spice: build/gds/%.gds cells/%.spice
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG) $*
 
 # Liberty for every corner, then Verilog from the typical one
 lib: extract lef
-	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib --cells $(CELLS)
+	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib --runs $(RUNS)/characterisation/ngspice.tsv --cells $(CELLS)
 
 verilog: lib
-	$(PYTHON) char/verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
+	$(PYTHON) views/make_verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
 
 # Copy freshly built views over the committed ones
 views: lef lib verilog
@@ -59,7 +63,7 @@ block: gds block-platform
 	cp $(RESULTS)/3_place.sdc $(RESULTS)/4_cts.sdc
 	$(FLOW) do-route do-finish do-gds
 	$(PYTHON) block/check_rows.py $(RESULTS)/6_final.def
-	$(PYTHON) block/flow_times.py $(LOGS)
+	$(PYTHON) block/flow_times.py $(LOGS) --runs $(RUNS)/block/orfs.tsv
 	cp $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(BLOCK)/
 
 # The kit's platform without its cells, then our own files over it

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the routed block's structural Verilog: chains and fan-outs of every logic cell in char/cells.toml."""
+"""Write the routed block's structural Verilog: chains and fan-outs of every logic cell of the cell list."""
 
 import argparse
 import sys
@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from char import cells, spice  # noqa: E402
-from char.spice import CharError  # noqa: E402
+from mt import cells  # noqa: E402
+from mt.cells import ListError  # noqa: E402
 
 TOP = "mt_block"
 CHAINS = 4
@@ -30,7 +30,7 @@ class Netlist:
 
     def text(self):
         ports = self.inputs + self.outputs
-        lines = ["// Written by block/make_block.py from char/cells.toml; do not edit.", f"module {TOP} ("]
+        lines = ["// Written by block/make_block.py from cells/cells.toml; do not edit.", f"module {TOP} ("]
         lines += [f"  {port}{',' if at < len(ports) - 1 else ''}" for at, port in enumerate(ports)]
         lines += [");"]
         lines += [f"  input {port};" for port in self.inputs]
@@ -42,19 +42,17 @@ class Netlist:
         return "\n".join(lines + ["endmodule", ""])
 
 
-def logic_cells():
+def logic_cells(listed=None):
     """(cell, input, output) of every logic cell, each with one input and one output as the characteriser takes them."""
-    table = cells.read()
     found = []
-    for cell in table.cells.values():
-        if cell.physical:
+    for cell in (listed or cells.read()).values():
+        if cell.kind != "logic":
             continue
-        inputs = cell.inputs(spice.ports(spice.netlist_path(cell.name, schematic=True), cell.name))
-        if len(inputs) != 1 or len(cell.outputs) != 1:
-            raise CharError(f"{cell.name}: only cells with one input and one output are placed in the block")
-        found.append((cell, inputs[0], cell.outputs[0]))
+        if len(cell.inputs) != 1 or len(cell.outputs) != 1:
+            raise ListError(f"{cell.name}: only cells with one input and one output are placed in the block")
+        found.append((cell, cell.inputs[0], cell.outputs[0]))
     if not found:
-        raise CharError("char/cells.toml lists no logic cell")
+        raise ListError("the cell list has no logic cell")
     return found
 
 
@@ -104,7 +102,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         netlist = build(logic_cells())
-    except CharError as error:
+    except ListError as error:
         print(f"make_block: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

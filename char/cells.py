@@ -1,4 +1,4 @@
-"""The characteriser's cell table, and each cell's area from its LEF or GDS."""
+"""The cells to characterise, from the cell list, with the index of their tables, and each cell's area."""
 
 import dataclasses
 import re
@@ -7,8 +7,9 @@ from pathlib import Path
 
 from char import logic
 from char.spice import ROOT, SUPPLIES, CharError
+from mt import cells as cell_list
 
-TABLE = Path("char/cells.toml")
+TABLES = ROOT / "char" / "tables.toml"
 PHYSICAL = ("tap", "fill")
 
 
@@ -37,42 +38,39 @@ class Table:
     cells: dict
 
 
-def read(path=TABLE):
-    path = ROOT / path
+def index(path):
     try:
-        data = tomllib.loads(path.read_text())
+        data = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"cannot read {path}: {error}") from None
-    tables = data.get("tables", {})
-    slews, loads = tables.get("slews_ns"), tables.get("loads_ff")
-    for name, index in (("slews_ns", slews), ("loads_ff", loads)):
-        if not isinstance(index, list) or len(index) < 2 or not all(isinstance(value, (int, float)) and value > 0 for value in index):
-            raise CharError(f"{path}: [tables] {name} must be a list of positive numbers")
-        if any(b <= a for a, b in zip(index, index[1:])):
-            raise CharError(f"{path}: [tables] {name} must rise")
+    found = []
+    for name in ("slews_ns", "loads_ff"):
+        values = data.get(name)
+        if not isinstance(values, list) or len(values) < 2 or not all(isinstance(value, (int, float)) and value > 0 for value in values):
+            raise CharError(f"{path}: {name} must be a list of positive numbers")
+        if any(b <= a for a, b in zip(values, values[1:])):
+            raise CharError(f"{path}: {name} must rise")
+        found.append(values)
+    return found
+
+
+def read(listed=None, tables=TABLES):
+    """The table of every cell of the list; listed is {name: mt.cells.Cell}, by default the cell list."""
+    slews, loads = index(tables)
+    if listed is None:
+        try:
+            listed = cell_list.read()
+        except cell_list.ListError as error:
+            raise CharError(str(error)) from None
     found = {}
-    for entry in data.get("cell", []):
-        name = entry.get("name", "")
-        if not re.fullmatch(r"[A-Za-z]\w*", name) or name in found:
-            raise CharError(f"{path}: each [[cell]] needs a name of its own, not {name!r}")
-        unknown = set(entry) - {"name", "function", "drive", "footprint", "physical", "loads_ff"}
-        if unknown:
-            raise CharError(f"{path}: {name} has unknown keys {', '.join(sorted(unknown))}")
-        physical = entry.get("physical", "")
-        if physical and physical not in PHYSICAL:
-            raise CharError(f"{path}: {name} has physical = {physical!r}, not one of {', '.join(PHYSICAL)}")
-        functions = entry.get("function", {})
-        if bool(physical) == bool(functions):
-            raise CharError(f"{path}: {name} needs either a function or physical, not both or neither")
-        for output, text in functions.items():
+    for cell in listed.values():
+        if cell.kind not in ("logic", *PHYSICAL):
+            raise CharError(f"{cell.name} is a {cell.kind} cell, which the characteriser does not take yet")
+        for text in cell.functions.values():
             logic.parse(text)
-        drive = entry.get("drive", 1)
-        if not isinstance(drive, (int, float)) or drive <= 0:
-            raise CharError(f"{path}: {name} has drive {drive!r}")
-        own = entry.get("loads_ff", [value * drive for value in loads])
-        found[name] = Cell(name, dict(functions), drive, entry.get("footprint", ""), physical, tuple(value * 1e-15 for value in own))
-    if not found:
-        raise CharError(f"{path} lists no [[cell]]")
+        physical = cell.kind if cell.kind in PHYSICAL else ""
+        found[cell.name] = Cell(cell.name, dict(cell.functions), cell.drive, cell.footprint, physical,
+                                tuple(value * cell.drive * 1e-15 for value in loads))
     return Table(tuple(value * 1e-9 for value in slews), tuple(value * 1e-15 for value in loads), found)
 
 
@@ -81,7 +79,7 @@ def pick(table, wanted):
         return list(table.cells.values())
     unknown = [name for name in wanted if name not in table.cells]
     if unknown:
-        raise CharError(f"{', '.join(unknown)} is not in {TABLE}")
+        raise CharError(f"{', '.join(unknown)} is not in the cell list")
     return [table.cells[name] for name in wanted]
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Characterise the cells of char/cells.toml at the corners of signoff/mt.limits.toml into lib/mt_CORNER.lib."""
+"""Characterise the cells of cells/cells.toml at the corners of signoff/mt.limits.toml into mt_CORNER.lib."""
 
 import argparse
 import concurrent.futures
@@ -17,7 +17,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from char import cells, liberty, logic, measure, spice  # noqa: E402
 from char.spice import ROOT, CharError  # noqa: E402
-from tools.stage import record  # noqa: E402
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = ROOT / "build/char"
@@ -208,16 +207,17 @@ def summary(runs):
     return len(runs), sum(run.wall for run in runs), sum(run.cpu for run in runs), max(run.wall for run in runs)
 
 
-def timing(benches, path):
+def timing(benches, path, runs):
+    """A table of each cell and corner, and every ngspice run as a line 'seconds<TAB>what' in runs."""
     lines = [["cell", "corner", "runs", "wall_s", "cpu_s", "longest_run_s"]]
     for bench in benches:
         count, wall, cpu, longest = summary(bench.runs)
         lines.append([bench.cell.name, bench.corner.name, count, f"{wall:.2f}", f"{cpu:.2f}", f"{longest:.2f}"])
-        for run in bench.runs:
-            record(run.wall, f"ngspice {spice.shown(run.folder)}")
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         csv.writer(stream).writerows(lines)
+    runs.parent.mkdir(parents=True, exist_ok=True)
+    runs.write_text("".join(f"{run.wall:.3f}\tngspice {spice.shown(run.folder)}\n" for bench in benches for run in bench.runs))
     widths = [max(len(str(line[at])) for line in lines) for at in range(len(lines[0]))]
     for line in lines:
         print("  ".join(str(value).ljust(width) for value, width in zip(line, widths)).rstrip())
@@ -250,13 +250,14 @@ def straight_ramp_only(config=CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", help="cells of char/cells.toml (default: all)")
+    parser.add_argument("--cells", nargs="+", help="cells of the cell list (default: all)")
     parser.add_argument("--corners", nargs="+", default=["all"], help="corner names, or all")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
     parser.add_argument("--limits", default=str(spice.LIMITS), help="the file that holds the [[corner]] list")
-    parser.add_argument("--out", help="the folder for the Liberty files (default: lib)")
+    parser.add_argument("--out", help="the folder for the Liberty files (default: build/lib)")
+    parser.add_argument("--runs", type=Path, help="the file of ngspice run times (default: timing.csv's folder, runs.tsv)")
     parser.add_argument("--schematic", action="store_true",
-                        help="simulate cells/CELL.spice instead of the extracted netlist, and write to build/char/schematic")
+                        help="simulate cells/CELL.cdl instead of the extracted netlist, and write to build/char/schematic")
     args = parser.parse_args(argv)
     try:
         straight_ramp_only()
@@ -270,7 +271,7 @@ def main(argv=None):
         benches = [Bench(cell, corner, table, args.schematic, build) for corner in corners for cell in chosen if not cell.physical]
         for bench, result in characterise(benches, args.jobs).items():
             (bench.folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
-        output = ROOT / (args.out or ("build/char/schematic" if args.schematic else "lib"))
+        output = ROOT / (args.out or ("build/char/schematic" if args.schematic else "build/lib"))
         output.mkdir(parents=True, exist_ok=True)
         source = "the schematics in cells/" if args.schematic else "the netlists of signoff extract"
         for corner in corners:
@@ -278,7 +279,7 @@ def main(argv=None):
             liberty.write(path, corner, table.slews, table.loads, assemble(table, corner, args.schematic, build), source)
             print(f"wrote {spice.shown(path)}")
         if benches:
-            timing(benches, build / "timing.csv")
+            timing(benches, build / "timing.csv", args.runs or build / "runs.tsv")
         print(f"{sum(len(bench.runs) for bench in benches)} ngspice runs in {time.monotonic() - started:.1f} s with {args.jobs} jobs")
     except CharError as error:
         print(f"characterise: {error}", file=sys.stderr)

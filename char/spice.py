@@ -12,11 +12,11 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+from mt import ROOT, kit, netlist, shown
+
 LIMITS = Path("signoff/mt.limits.toml")
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
-KIT_DEVICE = re.compile(r"sg13_(hv|lv)_(nmos|pmos)|rfnmos|rfpmos|rfnmoshv|rfpmoshv", re.I)
 
 
 class CharError(Exception):
@@ -67,16 +67,16 @@ def pick_corners(available, wanted):
     return [names[name] for name in wanted]
 
 
-def kit():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "ihp-sg13g2").is_dir():
-        raise CharError("PDK_ROOT must name the folder that holds ihp-sg13g2")
-    return Path(root, "ihp-sg13g2")
+def kit_path(relative):
+    try:
+        return kit.path(relative)
+    except kit.KitError as error:
+        raise CharError(str(error)) from None
 
 
 def model_cards(corner):
     """The same model sections that signoff loads for this corner."""
-    folder = kit() / "libs.tech/ngspice/models"
+    folder = kit_path("libs.tech/ngspice/models")
     diode = corner.process if corner.process in ("ss", "ff") else "tt"
     sections = [("MOSlv", f"mos_{corner.process}"), ("MOShv", f"mos_{corner.process}"), ("RES", f"res_{corner.res}"),
                 ("CAP", f"cap_{corner.cap}"), ("HBT", f"hbt_{corner.hbt}"), ("DIO", f"dio_{diode}")]
@@ -85,7 +85,7 @@ def model_cards(corner):
 
 
 def start_up_lines():
-    osdi = sorted((kit() / "libs.tech/ngspice/osdi").glob("*.osdi"))
+    osdi = sorted(kit_path("libs.tech/ngspice/osdi").glob("*.osdi"))
     if not osdi:
         raise CharError("the kit has no OSDI models under libs.tech/ngspice/osdi")
     return ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=15", *(f"osdi {path}" for path in osdi)]
@@ -94,7 +94,7 @@ def start_up_lines():
 # Netlists
 
 def netlist_path(cell, schematic=False):
-    path = ROOT / ("cells" if schematic else "build/extracted") / f"{cell}.spice"
+    path = ROOT / (f"cells/{cell}.cdl" if schematic else f"build/extracted/{cell}.spice")
     if not path.is_file():
         how = "it is hand-written" if schematic else f"run: signoff extract signoff/mt.toml {cell}"
         raise CharError(f"{shown(path)} is missing ({how})")
@@ -102,11 +102,10 @@ def netlist_path(cell, schematic=False):
 
 
 def ports(path, cell):
-    text = re.sub(r"\n\+", " ", path.read_text())
-    match = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text)
-    if not match:
-        raise CharError(f"{path.name} holds no .subckt {cell}")
-    return [word for word in match[1].split() if "=" not in word]
+    try:
+        return netlist.subcircuit(path, cell).ports
+    except ValueError as error:
+        raise CharError(str(error)) from None
 
 
 def prepared(path, folder):
@@ -115,7 +114,7 @@ def prepared(path, folder):
     lines = []
     for line in text.split("\n"):
         words = line.split()
-        if words and words[0][0] in "Mm" and any(KIT_DEVICE.fullmatch(word) for word in words[1:] if "=" not in word):
+        if words and words[0][0] in "Mm" and any(word.lower() in kit.MOS for word in words[1:] if "=" not in word):
             line = "X" + line
         lines.append(line)
     changed = "\n".join(lines)
@@ -124,12 +123,6 @@ def prepared(path, folder):
     copy = Path(folder) / path.name
     copy.write_text(changed)
     return copy
-
-
-def shown(path):
-    """A path as the project names it: from the repository's root where it lies inside."""
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 def digest(path):

@@ -8,6 +8,11 @@ from template import (NMOS_BOTTOM, NMOS_LENGTH, NMOS_TOP, NWELL_EDGE, NWELL_OVER
                       PMOS_TOP, PSD_EDGE, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_HEIGHT, TIE_INSET, TIE_WIDTH,
                       M1_PITCH, M2_PITCH, snap)
 
+# Pins are a grid step wider each side than V1.c asks, so that a Via1 a grid step off its track still fits
+PIN_SLACK = 0.005
+# Tie straps and the tap's pSD band keep this much over M1.c and pSD.d1, as first drawn
+TIE_MARGIN = 0.02
+
 
 def frame(drawing, width, psd_top=ROW_HEIGHT):
     """Rails, wells, implant band, thick oxide and outline, common to every row cell."""
@@ -21,7 +26,8 @@ def frame(drawing, width, psd_top=ROW_HEIGHT):
     drawing.pin("VDD", 0, height - half, width, height + half, at=(width / 2, height))
 
 
-def sites(span):
+def site_multiple(span):
+    """The span rounded up to whole sites, in um."""
     return math.ceil(round(span / SITE_WIDTH, 6)) * SITE_WIDTH
 
 
@@ -33,7 +39,7 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     drain = 3 * M2_PITCH
     source = drain - column_pitch
     left, right = source - contact / 2 - enclosure, drain + contact / 2 + enclosure
-    width = sites(right + rule("TGO_a"))
+    width = site_multiple(right + rule("TGO_a"))
     if left < rule("TGO_a"):
         raise ValueError(f"{name}: diffusion at x = {left:g} is closer than TGO.a to the cell's side")
 
@@ -47,7 +53,7 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     drawing.box("Activ", left, NMOS_BOTTOM, right, n_top)
     drawing.box("Activ", left, p_bottom, right, PMOS_TOP)
 
-    # Gate: 0.60 um over the NMOS, 0.50 um over the PMOS, both centred between the contact columns
+    # Gates, centred between the contact columns
     centre = (source + drain) / 2
     endcap = rule("Gat_c")
     drawing.box("GatPoly", centre - NMOS_LENGTH / 2, NMOS_BOTTOM - endcap, centre + NMOS_LENGTH / 2, NWELL_EDGE)
@@ -74,7 +80,7 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     # Pins: wide enough for a Via1 and its enclosure on their Metal2 tracks
     via_pad = rule("V1_a") + 2 * rule("V1_c")
     via_end = rule("V1_a") / 2 + rule("V1_c1")
-    half = snap(via_pad / 2 + 0.005)
+    half = snap(via_pad / 2 + PIN_SLACK)
     drawing.pin("Y", drain - half, n_low - cap, drain + half, p_high + cap, at=(drain, gate_y))
     first, last = 3 * M1_PITCH, 6 * M1_PITCH
     drawing.pin("A", pin_x - half, first - via_end, pin_x + half, last + via_end, at=(pin_x, gate_y))
@@ -96,7 +102,7 @@ class Fingers:
         self.pitch = snap(NMOS_LENGTH + 2 * rule("Cnt_f") + self.contact)
         self.columns = [snap(first + number * self.pitch) for number in range(gates + 1)]
         self.gates = [snap(first + (number + 0.5) * self.pitch) for number in range(gates)]
-        self.half = snap((rule("V1_a") + 2 * rule("V1_c")) / 2 + 0.005)
+        self.half = snap((rule("V1_a") + 2 * rule("V1_c")) / 2 + PIN_SLACK)
 
         # Diffusion, gates and source/drain contacts
         left = self.columns[0] - self.contact / 2 - self.enclosure
@@ -117,7 +123,7 @@ class Fingers:
                                                        PMOS_BOTTOM + self.enclosure, PMOS_TOP - self.enclosure)
 
     def width(self):
-        return sites(self.right + tech.rule("TGO_a"))
+        return site_multiple(self.right + tech.rule("TGO_a"))
 
     def source(self, number):
         """Column number strapped to both rails."""
@@ -174,6 +180,9 @@ def inverter_fingers(layout, name, gates, cell=None):
     half = devices.half
     input_y, output_y = 4 * M1_PITCH, 5 * M1_PITCH
 
+    # The input bar runs between the first and last drain straps, so a third strap would cross it
+    if gates // 2 != 2:
+        raise ValueError(f"{name}: {gates} fingers give {gates // 2} drain straps, and only two leave room for the input bar")
     for number in range(0, gates + 1, 2):
         devices.source(number)
     straps = [devices.drain(number, "Y") for number in range(1, gates, 2)]
@@ -236,13 +245,13 @@ def tap(layout, name="mt_tap", cell=None):
         raise ValueError(f"{name}: ties are closer than TGO.a to the cell's side")
     ntap_bottom = ROW_HEIGHT - TIE_INSET - TIE_HEIGHT
 
-    # The band stops short of the NWell tie, with margin over pSD.d1
-    psd_top = snap(ntap_bottom - rule("pSD_d1") - 0.02)
+    # The band stops short of the NWell tie
+    psd_top = snap(ntap_bottom - rule("pSD_d1") - TIE_MARGIN)
     drawing = Drawing(layout, name, cell)
     frame(drawing, width, psd_top)
 
     contact, enclosure, cap = rule("Cnt_a"), rule("Cnt_c"), rule("M1_c1")
-    strap_left, strap_right = (width - contact) / 2 - 0.02, (width + contact) / 2 + 0.02
+    strap_left, strap_right = (width - contact) / 2 - TIE_MARGIN, (width + contact) / 2 + TIE_MARGIN
 
     # Substrate tie
     ptap_bottom, ptap_top = TIE_INSET, TIE_INSET + TIE_HEIGHT
@@ -260,16 +269,31 @@ def tap(layout, name="mt_tap", cell=None):
     return drawing.cell
 
 
-def fill(layout, name="mt_fill_1", count=1, cell=None):
+def fill(layout, name="mt_fill_1", sites=1, cell=None):
     drawing = Drawing(layout, name, cell)
-    frame(drawing, count * SITE_WIDTH)
+    frame(drawing, sites * SITE_WIDTH)
     return drawing.cell
 
 
-CELLS = {
-    "mt_inv_1": inverter,
-    "mt_inv_4": lambda layout, name, cell=None: inverter_fingers(layout, name, 4, cell),
-    "mt_buf_4": lambda layout, name, cell=None: buffer_fingers(layout, name, 4, cell),
-    "mt_tap": tap,
-    "mt_fill_1": fill,
+def inverter_cell(layout, name, fingers=1, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PMOS_BOTTOM, cell=None):
+    # Several fingers always take the template's full widths
+    if fingers > 1:
+        return inverter_fingers(layout, name, fingers, cell)
+    return inverter(layout, name, n_width, p_width, cell)
+
+
+def buffer_cell(layout, name, fingers=4, cell=None):
+    return buffer_fingers(layout, name, fingers, cell)
+
+
+def tap_cell(layout, name, cell=None):
+    return tap(layout, name, cell)
+
+
+# Drawing of each PCell, by the name pcells/library.py registers
+PCELLS = {
+    "mt_inv": inverter_cell,
+    "mt_buf": buffer_cell,
+    "mt_tap": tap_cell,
+    "mt_fill": fill,
 }

@@ -1,6 +1,7 @@
 """The cells as KLayout PCells, in a library named meter_taps, for use in KLayout's editor.
 
-Load it with `klayout -e -rm pcells/library.py`; make_gds.py draws the same cells without it.
+Load it with `klayout -e -rm pcells/library.py`. make_gds.py draws each cell of cells/cells.toml through the same
+drawing functions, with the parameters that the list gives.
 """
 
 import sys
@@ -27,11 +28,7 @@ class Inverter(db.PCellDeclarationHelper):
         return f"mt_inv (W {self.n_width:g}/{self.p_width:g})"
 
     def produce_impl(self):
-        # Several fingers always take the template's full widths
-        if self.fingers > 1:
-            cells.inverter_fingers(self.layout, f"mt_inv_{self.fingers}", self.fingers, cell=self.cell)
-        else:
-            cells.inverter(self.layout, "mt_inv", self.n_width, self.p_width, cell=self.cell)
+        cells.PCELLS["mt_inv"](self.layout, "mt_inv", self.fingers, self.n_width, self.p_width, cell=self.cell)
 
 
 class Buffer(db.PCellDeclarationHelper):
@@ -43,7 +40,7 @@ class Buffer(db.PCellDeclarationHelper):
         return f"mt_buf_{self.fingers}"
 
     def produce_impl(self):
-        cells.buffer_fingers(self.layout, f"mt_buf_{self.fingers}", self.fingers, cell=self.cell)
+        cells.PCELLS["mt_buf"](self.layout, "mt_buf", self.fingers, cell=self.cell)
 
 
 class Tap(db.PCellDeclarationHelper):
@@ -51,7 +48,7 @@ class Tap(db.PCellDeclarationHelper):
         return "mt_tap"
 
     def produce_impl(self):
-        cells.tap(self.layout, cell=self.cell)
+        cells.PCELLS["mt_tap"](self.layout, "mt_tap", cell=self.cell)
 
 
 class Fill(db.PCellDeclarationHelper):
@@ -63,17 +60,20 @@ class Fill(db.PCellDeclarationHelper):
         return f"mt_fill_{self.sites}"
 
     def produce_impl(self):
-        cells.fill(self.layout, count=self.sites, cell=self.cell)
+        cells.PCELLS["mt_fill"](self.layout, "mt_fill", self.sites, cell=self.cell)
+
+
+DECLARATIONS = {"mt_inv": Inverter, "mt_buf": Buffer, "mt_tap": Tap, "mt_fill": Fill}
 
 
 class MeterTaps(db.Library):
     def __init__(self):
         super().__init__()
         self.description = "meter-taps 3.3 V thick-oxide cells"
-        self.layout().register_pcell("mt_inv", Inverter())
-        self.layout().register_pcell("mt_buf", Buffer())
-        self.layout().register_pcell("mt_tap", Tap())
-        self.layout().register_pcell("mt_fill", Fill())
+        if set(DECLARATIONS) != set(cells.PCELLS):
+            raise RuntimeError(f"pcells/library.py declares {sorted(DECLARATIONS)}, pcells/cells.py draws {sorted(cells.PCELLS)}")
+        for name, declaration in DECLARATIONS.items():
+            self.layout().register_pcell(name, declaration())
         self.register("meter_taps")
 
 

@@ -1,28 +1,22 @@
 """Layers and rule values of IHP SG13G2, read from the kit's own files."""
 
 import json
-import os
 import re
+import sys
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-def kit_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    tech = Path(root, "ihp-sg13g2", "libs.tech", "klayout", "tech")
-    if not tech.is_dir():
-        raise RuntimeError(f"no ihp-sg13g2 kit under {root}")
-    return tech
+from mt import kit  # noqa: E402
 
 
 @lru_cache(maxsize=None)
 def layers():
     """{'Activ.drawing': (1, 0), ...} from the kit's layer properties."""
     found = {}
-    for entry in ElementTree.parse(kit_root() / "sg13g2.lyp").getroot().iter("properties"):
+    for entry in ElementTree.parse(kit.path("libs.tech/klayout/tech/sg13g2.lyp")).getroot().iter("properties"):
         name, source = entry.findtext("name"), entry.findtext("source")
         match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", source or "")
         if name and match:
@@ -43,7 +37,7 @@ def layer(name, purpose="drawing"):
 @lru_cache(maxsize=None)
 def rules():
     """Rule values in um (areas in um2), keyed as the kit writes them: 'Act_b', 'NW_c1'."""
-    path = kit_root() / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    path = kit.path("libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
     return json.loads(path.read_text())["drc_rules"]
 
 

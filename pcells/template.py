@@ -1,17 +1,15 @@
 """The row template that every meter-taps row cell keeps. doc/template.md gives the reasons."""
 
-import os
 import re
 from functools import lru_cache
-from pathlib import Path
 
-from tech import rule
+from tech import kit, rule
 
 GRID = rule("grid")
 SITE_NAME = "mt_site"
 TRACKS = 11
 
-# Gate lengths of the 3.3 V devices, after the SG13G2 Process Specification, sections 2.4 and 2.5
+# 3.3 V gate lengths, after the SG13G2 Process Specification, sections 2.4 and 2.5
 NMOS_LENGTH = 0.60
 PMOS_LENGTH = 0.50
 
@@ -19,7 +17,7 @@ PMOS_LENGTH = 0.50
 @lru_cache(maxsize=None)
 def pitches():
     """{'Metal1': (direction, pitch, offset), ...} from the kit's technology LEF."""
-    path = Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lef", "sg13g2_tech.lef")
+    path = kit.path("libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
     found = {}
     for name, body in re.findall(r"^LAYER (Metal\d)\s*$(.*?)^END \1", path.read_text(), re.M | re.S):
         words = dict(re.findall(r"^\s*(DIRECTION|PITCH|OFFSET)\s+(\S+)\s*;", body, re.M))

@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT))
 import tech  # noqa: E402
+from mt import cells as cell_list  # noqa: E402
 
 TRACKS = ROOT / "block" / "platform" / "make_tracks.tcl"
 SUPPLIES = {"POWER", "GROUND"}
@@ -413,12 +415,12 @@ def compare(found, macros, grid, dump):
 # Command line
 
 def default_lefs():
-    return sorted(path for path in (ROOT / "lef").glob("*.lef"))
+    return [ROOT / "lef" / f"{name}.lef" for name in cell_list.read()]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("lefs", nargs="*", type=Path, help="LEF files (default: lef/*.lef)")
+    parser.add_argument("lefs", nargs="*", type=Path, help="LEF files (default: lef/CELL.lef of every listed cell)")
     parser.add_argument("--tracks", type=Path, default=TRACKS, help="the block's make_tracks file")
     parser.add_argument("--compare", type=Path, metavar="DUMP", help="access points written by qa/openroad_points.tcl")
     options = parser.parse_args(argv)
@@ -430,7 +432,7 @@ def main(argv=None):
         if options.compare:
             return compare(found, macros, grid, read_dump(options.compare))
         return report(found, macros)
-    except (InputError, KeyError, RuntimeError) as error:
+    except (InputError, KeyError, RuntimeError, cell_list.ListError) as error:
         print(f"pin_access: can't run: {error.args[0] if error.args else error}")
         return 2
 

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from block import check_rows, make_block  # noqa: E402
-from char import cells  # noqa: E402
+from mt import cells  # noqa: E402
 
 
 def connections(text):
@@ -32,7 +32,7 @@ def written():
 
 def test_every_logic_cell_is_placed(written):
     logic, text = written
-    wanted = {name for name, cell in cells.read().cells.items() if not cell.physical}
+    wanted = {name for name, cell in cells.read().items() if cell.kind == "logic"}
     assert {cell.name for cell, _, _ in logic} == wanted
     assert {master for master, _, _ in re.findall(r"^\s*(\w+) (\w+) \((.*)\);", text, re.M)} == wanted
 
@@ -119,9 +119,7 @@ def test_garbled_def_is_refused():
         check_rows.read("DESIGN x ;\n")
 
 
-def test_cell_with_two_outputs_is_refused(monkeypatch):
-    table = cells.read()
-    wide = cells.Cell("mt_inv_1", {"Y": "!A", "Z": "A"})
-    monkeypatch.setattr(cells, "read", lambda: table.__class__(table.slews, table.loads, {"mt_inv_1": wide}))
-    with pytest.raises(make_block.CharError, match="one input and one output"):
-        make_block.logic_cells()
+def test_cell_with_two_outputs_is_refused():
+    wide = cells.Cell("mt_inv_1", "logic", ("A", "Y", "Z", "VDD", "VSS"), {"Y": "!A", "Z": "A"})
+    with pytest.raises(cells.ListError, match="one input and one output"):
+        make_block.logic_cells({"mt_inv_1": wide})

@@ -52,7 +52,7 @@ def test_max_capacitance_against_a_second_simulation(tmp_path, typical):
     found = bench.max_capacitance(last_row)
 
     vdd, ramp = typical.vdd, measure.ramp_length(table.slews[-1])
-    netlist = spice.prepared(ROOT / "cells" / "mt_inv_1.spice", tmp_path)
+    netlist = spice.prepared(ROOT / "cells" / "mt_inv_1.cdl", tmp_path)
     lines = [f'.include "{netlist}"', "x1 a y vdd vss mt_inv_1", f"vdd vdd 0 {vdd}", "vss vss 0 0",
              f"va a 0 pwl(0 0 1n 0 {1e-9 + ramp:.6g} {vdd} 30n {vdd} {30e-9 + ramp:.6g} 0)", "cl y 0 1f", ".control"]
     for name, load in (("whole", found), ("half", found / 2)):

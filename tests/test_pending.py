@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT))
 
 
 def rows(text):
@@ -41,10 +41,10 @@ def test_a_row_without_reason_fails():
 
 @pytest.mark.parametrize("cell", plan_rows("cell"))
 def test_pending_cell_is_not_built(cell):
-    from cells import CELLS
+    from mt import cells
     assert cell not in configuration()["library"]["cells"]
-    assert cell not in CELLS
-    assert not (ROOT / "cells" / f"{cell}.spice").exists()
+    assert cell not in cells.read()
+    assert not (ROOT / "cells" / f"{cell}.cdl").exists()
 
 
 @pytest.mark.parametrize("corner", plan_rows("corner"))

@@ -99,53 +99,63 @@ def test_included_thin_device_fails(tmp_path):
 # Default files
 
 def library(folder, schematics, extracted):
+    """A cell list of the schematics' names, their CDL copied from cases, and extracted netlists."""
     (folder / "cells").mkdir()
     (folder / "build" / "extracted").mkdir(parents=True)
+    entries = [f'[[cell]]\nname = "{name}"\nkind = "fill"\nports = "VDD VSS"\npcell = "mt_fill"\n' for name in schematics]
+    (folder / "cells" / "cells.toml").write_text("\n".join(entries))
     for name, case in schematics.items():
-        shutil.copy(CASES / f"{case}.spice", folder / "cells" / f"{name}.spice")
+        shutil.copy(CASES / f"{case}.spice", folder / "cells" / f"{name}.cdl")
     for name, case in extracted.items():
         shutil.copy(CASES / f"{case}.spice", folder / "build" / "extracted" / f"{name}.spice")
 
 
 def test_default_files_pass(tmp_path):
-    library(tmp_path, {"inv": "inv_schematic", "tap": "tap"}, {"inv": "inv_extracted", "tap": "tap"})
+    library(tmp_path, {"mt_inv": "inv_schematic", "mt_tap": "tap"}, {"mt_inv": "inv_extracted", "mt_tap": "tap"})
     code, output = run(cwd=tmp_path)
     assert code == 0, output
     assert output.splitlines()[-1] == "hv_only: PASS, 4 netlists"
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
-    library(tmp_path, {"inv": "inv_schematic", "tap": "tap"}, {"inv": "inv_extracted"})
+    library(tmp_path, {"mt_inv": "inv_schematic", "mt_tap": "tap"}, {"mt_inv": "inv_extracted"})
     code, output = run(cwd=tmp_path)
     assert code == 1
-    assert verdicts(output)["build/extracted/tap.spice"] == "FAIL"
+    assert verdicts(output)["build/extracted/mt_tap.spice"] == "FAIL"
     assert "missing" in output
 
 
-def test_no_schematics_fails(tmp_path):
+def test_no_cell_list_fails(tmp_path):
     code, output = run(cwd=tmp_path)
-    assert code == 1 and "no schematics" in output
+    assert code == 1 and "cells/cells.toml: [Errno 2]" in output and output.splitlines()[-1] == "hv_only: FAIL, nothing checked"
+
+
+def test_a_listed_cell_without_schematic_fails(tmp_path):
+    library(tmp_path, {"mt_inv": "inv_schematic"}, {"mt_inv": "inv_extracted"})
+    (tmp_path / "cells" / "cells.toml").write_text((tmp_path / "cells" / "cells.toml").read_text().replace("mt_inv", "mt_gone"))
+    code, output = run(cwd=tmp_path)
+    assert code == 1 and verdicts(output)["cells/mt_gone.cdl"] == "FAIL"
 
 
 def test_extracted_thin_device_fails(tmp_path):
-    library(tmp_path, {"inv": "inv_schematic"}, {"inv": "thin_x"})
+    library(tmp_path, {"mt_inv": "inv_schematic"}, {"mt_inv": "thin_x"})
     code, output = run(cwd=tmp_path)
     assert code == 1
-    assert verdicts(output) == {"cells/inv.spice": "PASS", "build/extracted/inv.spice": "FAIL"}
+    assert verdicts(output) == {"cells/mt_inv.cdl": "PASS", "build/extracted/mt_inv.spice": "FAIL"}
 
 
 def test_thin_device_in_another_cell_fails(tmp_path):
-    library(tmp_path, {"inv": "thin_m", "buf": "unknown_subcircuit"}, {"inv": "inv_extracted", "buf": "fill"})
-    text = (tmp_path / "cells" / "buf.spice").read_text().replace("mystery_gate", "inv")
-    (tmp_path / "cells" / "buf.spice").write_text(text)
+    library(tmp_path, {"mt_inv": "thin_m", "mt_buf": "unknown_subcircuit"}, {"mt_inv": "inv_extracted", "mt_buf": "fill"})
+    text = (tmp_path / "cells" / "mt_buf.cdl").read_text().replace("mystery_gate", "inv")
+    (tmp_path / "cells" / "mt_buf.cdl").write_text(text)
     code, output = run(cwd=tmp_path)
     assert code == 1
-    assert verdicts(output)["cells/buf.spice"] == "FAIL"
-    assert "cells/inv.spice:3: MN0 is sg13_lv_nmos" in output
+    assert verdicts(output)["cells/mt_buf.cdl"] == "FAIL"
+    assert "cells/mt_inv.cdl:3: MN0 is sg13_lv_nmos" in output
 
 
 def test_kit_cells_extracted_are_named(tmp_path):
-    library(tmp_path, {"inv": "inv_schematic"}, {"inv": "inv_extracted", "sg13g2_inv_1": "thin_m"})
+    library(tmp_path, {"mt_inv": "inv_schematic"}, {"mt_inv": "inv_extracted", "sg13g2_inv_1": "thin_m"})
     code, output = run(cwd=tmp_path)
     assert code == 0
-    assert "left out, not cells of cells/: sg13g2_inv_1" in output
+    assert "left out, not in the cell list: sg13g2_inv_1" in output

@@ -113,7 +113,7 @@ def test_bad_stage_name_fails(tmp_path):
 # Reported runs
 
 def reporting(lines, file="runs.tsv"):
-    """A stage command that leaves the given lines in build/runs/report/FILE ($STAGE_RUNS for runs.tsv)."""
+    """A stage command that leaves the given lines in build/runs/report/FILE."""
     return f"open('build/runs/report/{file}', 'a').write({''.join(lines)!r})"
 
 
@@ -135,13 +135,6 @@ def test_longest_of_runs_in_two_files(tmp_path, first, second):
     code, output = python_stage(tmp_path, "report", program)
     assert code == 0, output
     assert rows(tmp_path)[0]["longest_run_what"] == "slow"
-
-
-def test_record_helper(tmp_path):
-    program = f"import sys; sys.path.insert(0, {str(SCRIPT.parent)!r}); import stage; stage.record(1.25, 'ngspice\\ttt')"
-    code, output = python_stage(tmp_path, "report", program)
-    assert code == 0, output
-    assert rows(tmp_path)[0]["longest_run_what"] == "ngspice tt"
 
 
 @pytest.mark.parametrize("file, text", [

@@ -23,32 +23,14 @@ PR_SET_CHILD_SUBREAPER = 36
 USAGE = """usage: stage.py NAME -- COMMAND ARGS...
        stage.py --summary
 
-Runs COMMAND as the CI stage NAME and adds a row to build/stages.csv. A tool in the stage reports each of its
-runs by appending a line 'seconds<TAB>what' to the file named by $STAGE_RUNS, or by leaving .tsv, .jsonl
-(what, seconds) or .csv (columns what and seconds) files in build/runs/NAME/. Without such reports the
-stage's command counts as its one run."""
+Runs COMMAND as the CI stage NAME and adds a row to build/stages.csv. A tool in the stage reports its runs
+in .tsv (lines 'seconds<TAB>what'), .jsonl (what, seconds) or .csv (columns what and seconds) files that it
+writes to build/runs/NAME/, where the Makefile points it. Without such reports the stage's command counts
+as its one run."""
 
 
 class Garbled(Exception):
     pass
-
-
-def record(seconds, what):
-    """Report one run to the stage around this process, as a line 'seconds<TAB>what' in $STAGE_RUNS.
-
-    A tool that is not in Python appends the same line itself. Outside a stage this does nothing.
-    """
-    path = os.environ.get("STAGE_RUNS")
-    if not path:
-        return
-    name = re.sub(r"[\t\r\n]+", " ", what)
-    line = f"{seconds:.3f}\t{name}\n".encode()
-    # One write on an O_APPEND file, so that lines from parallel workers never interleave.
-    handle = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
-    try:
-        os.write(handle, line)
-    finally:
-        os.close(handle)
 
 
 # Runs that tools reported
@@ -171,12 +153,11 @@ def run_stage(name, command):
     folder = BUILD / "runs" / name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
-    environment = dict(os.environ, STAGE_RUNS=str((folder / "runs.tsv").resolve()))
     counted = become_subreaper()
 
     start = time.monotonic()
     try:
-        process = subprocess.Popen(command, env=environment)
+        process = subprocess.Popen(command)
     except OSError as error:
         print(f"stage {name}: cannot start {command[0]}: {error.strerror}")
         return 127 if isinstance(error, FileNotFoundError) else 126

@@ -1,9 +1,8 @@
 #!/usr/bin/env python3
-"""Write the LEF abstract of each drawn cell, and the site, from build/gds and the schematics in cells/."""
+"""Write the LEF abstract of each cell of cells/cells.toml, and the site, from build/gds and the CDL in cells/."""
 
 import argparse
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -12,7 +11,10 @@ import klayout.db as db
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT))
 import tech  # noqa: E402
+from mt import cells as cell_list  # noqa: E402
+from mt import netlist, shown  # noqa: E402
 from template import ROW_HEIGHT, SITE_NAME, SITE_WIDTH  # noqa: E402
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -20,60 +22,31 @@ CUTS = ["Cont", "Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]
 LABEL_PURPOSES = ["drawing", "pin", "label", "text"]
 
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
-CLASSES = [
-    (r"mt_tap", "CORE WELLTAP"),
-    (r"mt_fill_\d+", "CORE SPACER"),
-    (r"mt_tiehi", "CORE TIEHIGH"),
-    (r"mt_tielo", "CORE TIELOW"),
-]
+CLASSES = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER"}
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT"}
 
 
 class LefError(Exception):
     pass
 
 
-def shown(path):
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else path.name
-
-
-def um(value):
-    return f"{value / 1000:.3f}"
+def in_um(nm):
+    return f"{nm / 1000:.3f}"
 
 
 # Schematic
 
 def read_schematic(path, cell):
-    """(ports in order, the ports driven by a transistor's drain or source)."""
+    """(ports in order, {port: I, O or B}) of the CDL, which must agree with the cell list."""
     if not path.is_file():
         raise LefError(f"no schematic {shown(path)}")
-    lines = []
-    for line in path.read_text(errors="replace").splitlines():
-        line = line.split("$")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-
-    ports, driven, inside = None, set(), False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == cell:
-            ports, inside = [word for word in words[2:] if "=" not in word], True
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("m"):
-            if len(words) < 6:
-                raise LefError(f"{shown(path)}: transistor line too short: {line}")
-            driven |= {words[1], words[3]}
-        elif inside and keyword.startswith("x"):
-            raise LefError(f"{shown(path)}: {words[0]} places a subcircuit, and only flat schematics are read")
-    if ports is None:
-        raise LefError(f"{shown(path)} has no .subckt {cell}")
-    if not ports:
-        raise LefError(f"{shown(path)}: .subckt {cell} has no ports")
-    return ports, {port for port in ports if port in driven and port not in SUPPLIES}
+    try:
+        part = netlist.subcircuit(path, cell.name)
+    except ValueError as error:
+        raise LefError(str(error)) from None
+    if faults := cell_list.schematic_faults(cell, part):
+        raise LefError(f"{shown(path)}: {'; '.join(faults)}")
+    return part.ports, part.pininfo
 
 
 # Layout
@@ -121,7 +94,7 @@ class Drawing:
             raise LefError(f"{shown(self.path)} has no prBoundary.boundary ({number}/{datatype}) box")
         box = boundary.bbox()
         if box.left != 0 or box.bottom != 0:
-            raise LefError(f"{shown(self.path)}: the boundary starts at ({um(box.left)}, {um(box.bottom)}), not at the origin")
+            raise LefError(f"{shown(self.path)}: the boundary starts at ({in_um(box.left)}, {in_um(box.bottom)}), not at the origin")
         return box
 
 
@@ -165,6 +138,10 @@ class Nets:
         poly = sum((self.tracer.shapes_of_net(net, self.poly, True) for net in nets), db.Region())
         return (poly & self.active).area()
 
+    def diffusion_area(self, nets):
+        """Activ outside the gates on these nets, in nm2."""
+        return sum((self.tracer.shapes_of_net(net, self.held[1], True) for net in nets), db.Region()).merged().area()
+
 
 # Geometry
 
@@ -186,7 +163,7 @@ def rectangles(region, where):
     found = set()
     for polygon in region.merged().each():
         if not polygon.is_rectilinear():
-            raise LefError(f"the shape at ({um(polygon.bbox().center().x)}, {um(polygon.bbox().center().y)}) on {where} is not Manhattan")
+            raise LefError(f"the shape at ({in_um(polygon.bbox().center().x)}, {in_um(polygon.bbox().center().y)}) on {where} is not Manhattan")
         piece, bounds = db.Region(polygon), polygon.bbox()
         for mode, upward in ((db.Polygon.TD_htrapezoids, True), (db.Polygon.TD_vtrapezoids, False)):
             for slab in polygon.decompose_trapezoids(mode):
@@ -201,21 +178,23 @@ def shape_lines(metals, indent):
         boxes = rectangles(metals[name], name)
         if boxes:
             lines.append(f"{indent}LAYER {name} ;")
-            lines += [f"{indent}  RECT {um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)} ;" for box in boxes]
+            lines += [f"{indent}  RECT {in_um(box.left)} {in_um(box.bottom)} {in_um(box.right)} {in_um(box.top)} ;" for box in boxes]
     return lines
 
 
 # Abstract
 
 def macro_class(cell):
-    return next((kind for pattern, kind in CLASSES if re.fullmatch(pattern, cell)), "CORE")
+    if cell.kind == "tie":
+        return "CORE TIEHIGH" if "1" in cell.functions.values() else "CORE TIELOW"
+    return CLASSES[cell.kind]
 
 
 def abstract(cell, gds, spice):
-    """The LEF text of one cell."""
-    drawing = Drawing(gds, cell)
+    """The LEF text of one cell of the list."""
+    drawing = Drawing(gds, cell.name)
     box = drawing.outline()
-    ports, outputs = read_schematic(spice, cell)
+    ports, directions = read_schematic(spice, cell)
     nets = Nets(drawing)
 
     labelled = {}
@@ -225,7 +204,7 @@ def abstract(cell, gds, spice):
                 continue
             net = nets.at(metal, point)
             if net is None:
-                raise LefError(f"the label {text} at ({um(point.x)}, {um(point.y)}) lies on no {metal}")
+                raise LefError(f"the label {text} at ({in_um(point.x)}, {in_um(point.y)}) lies on no {metal}")
             labelled.setdefault(text, {})[net.cluster_id] = net
     if missing := [port for port in ports if port not in labelled]:
         raise LefError(f"{shown(gds)} has no label on metal for the port{'s' if len(missing) > 1 else ''} {' '.join(missing)}")
@@ -237,16 +216,16 @@ def abstract(cell, gds, spice):
             owners[key] = port
 
     lines = [
-        f"# Generated by lef/make_lef.py from {shown(gds)} and {shown(spice)}",
+        f"# Generated by views/make_lef.py from {shown(gds)} and {shown(spice)}",
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
         'DIVIDERCHAR "/" ;',
         "",
-        f"MACRO {cell}",
+        f"MACRO {cell.name}",
         f"  CLASS {macro_class(cell)} ;",
         "  ORIGIN 0 0 ;",
-        f"  FOREIGN {cell} 0 0 ;",
-        f"  SIZE {um(box.width())} BY {um(box.height())} ;",
+        f"  FOREIGN {cell.name} 0 0 ;",
+        f"  SIZE {in_um(box.width())} BY {in_um(box.height())} ;",
         "  SYMMETRY X Y ;",
         f"  SITE {SITE_NAME} ;",
     ]
@@ -259,12 +238,12 @@ def abstract(cell, gds, spice):
             covered[name] += metals[name]
         if port in SUPPLIES:
             head = ["DIRECTION INOUT ;", f"USE {SUPPLIES[port]} ;", "SHAPE ABUTMENT ;"]
-        elif port in outputs:
-            head = ["DIRECTION OUTPUT ;", "USE SIGNAL ;"]
         else:
-            head = ["DIRECTION INPUT ;", "USE SIGNAL ;"]
+            head = [f"DIRECTION {DIRECTIONS[directions[port]]} ;", "USE SIGNAL ;"]
             if area := nets.gate_area(own):
                 head.append(f"ANTENNAGATEAREA {area / 1e6:.4f} LAYER Metal1 ;")
+            if directions[port] == "O" and (area := nets.diffusion_area(own)):
+                head.append(f"ANTENNADIFFAREA {area / 1e6:.4f} LAYER Metal1 ;")
         lines += [f"  PIN {port}", *(f"    {line}" for line in head), "    PORT"]
         lines += shape_lines(metals, "      ")
         lines += ["    END", f"  END {port}"]
@@ -272,19 +251,19 @@ def abstract(cell, gds, spice):
     rest = {name: nets.metals[name] - covered[name] for name in METALS}
     if obstruction := shape_lines(rest, "    "):
         lines += ["  OBS", *obstruction, "  END"]
-    lines += [f"END {cell}", "", "END LIBRARY", ""]
+    lines += [f"END {cell.name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 
 
 def site():
     return "\n".join([
-        "# Generated by lef/make_lef.py from pcells/template.py",
+        "# Generated by views/make_lef.py from pcells/template.py",
         "VERSION 5.8 ;",
         "",
         f"SITE {SITE_NAME}",
         "  CLASS CORE ;",
         "  SYMMETRY Y ;",
-        f"  SIZE {um(round(SITE_WIDTH * 1000))} BY {um(round(ROW_HEIGHT * 1000))} ;",
+        f"  SIZE {in_um(round(SITE_WIDTH * 1000))} BY {in_um(round(ROW_HEIGHT * 1000))} ;",
         f"END {SITE_NAME}",
         "",
         "END LIBRARY",
@@ -292,34 +271,36 @@ def site():
     ])
 
 
-def one(job):
+def abstract_or_fault(job):
     cell, gds, spice = job
     try:
-        return cell, abstract(cell, gds, spice), None
+        return cell.name, abstract(cell, gds, spice), None
     except (LefError, KeyError, RuntimeError) as error:
-        return cell, None, str(error).strip("'\"")
+        return cell.name, None, str(error).strip("'\"")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("cells", nargs="*", help="cell names (default: every build/gds/*.gds)")
+    parser.add_argument("cells", nargs="*", help="cell names (default: every cell of the list)")
+    parser.add_argument("--list", type=Path, default=cell_list.LIST, help="the cell list")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds")
-    parser.add_argument("--schematics", type=Path, default=ROOT / "cells", help="folder of CELL.spice")
-    parser.add_argument("--out", type=Path, default=ROOT / "lef", help="folder for CELL.lef and the site")
+    parser.add_argument("--schematics", type=Path, default=ROOT / "cells", help="folder of CELL.cdl")
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "lef", help="folder for CELL.lef and the site")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
 
-    names = args.cells or sorted(path.stem for path in args.gds.glob("*.gds"))
-    if not names:
-        print(f"FAIL  no cell given and no GDS in {shown(args.gds)}", file=sys.stderr)
+    try:
+        cells = cell_list.pick(cell_list.read(args.list), args.cells)
+    except cell_list.ListError as error:
+        print(f"FAIL  {error}", file=sys.stderr)
         return 1
-    jobs = [(name, args.gds / f"{name}.gds", args.schematics / f"{name}.spice") for name in names]
+    jobs = [(cell, args.gds / f"{cell.name}.gds", args.schematics / f"{cell.name}.cdl") for cell in cells]
 
     if args.jobs > 1 and len(jobs) > 1:
         with ProcessPoolExecutor(min(args.jobs, len(jobs))) as pool:
-            results = list(pool.map(one, jobs))
+            results = list(pool.map(abstract_or_fault, jobs))
     else:
-        results = [one(job) for job in jobs]
+        results = [abstract_or_fault(job) for job in jobs]
 
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / f"{SITE_NAME}.lef").write_text(site())

@@ -1,5 +1,6 @@
 * mt_tap: one substrate tie under VSS, one NWell tie under VDD
-.subckt mt_tap VDD VSS
+.SUBCKT mt_tap VDD VSS
+*.PININFO VDD:B VSS:B
 R0 VSS sub! ptap1 w=0.42u l=0.64u
 R1 VDD VDD ntap1 w=0.42u l=0.64u
-.ends mt_tap
+.ENDS

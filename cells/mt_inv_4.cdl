@@ -1,5 +1,6 @@
 * mt_inv_4: Y = !A, four fingers
-.subckt mt_inv_4 A Y VDD VSS
+.SUBCKT mt_inv_4 A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.6u ng=1
 MN1 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.6u ng=1
 MN2 Y A VSS VSS sg13_hv_nmos w=0.9u l=0.6u ng=1
@@ -8,4 +9,4 @@ MP0 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u ng=1
 MP1 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u ng=1
 MP2 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u ng=1
 MP3 Y A VDD VDD sg13_hv_pmos w=1.74u l=0.5u ng=1
-.ends mt_inv_4
+.ENDS

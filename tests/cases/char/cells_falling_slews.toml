@@ -1,7 +1,0 @@
-[tables]
-slews_ns = [0.2, 0.1]
-loads_ff = [1, 2]
-
-[[cell]]
-name = "odd"
-function = { Y = "!A" }

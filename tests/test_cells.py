@@ -1,0 +1,207 @@
+"""The cell list: its entries, its agreement with the schematics and signoff, and a new entry reaching every consumer."""
+
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from mt import cells, netlist  # noqa: E402
+
+INVERTER = '''[[cell]]
+name = "mt_inv_1"
+kind = "logic"
+ports = "A Y VDD VSS"
+function = { Y = "!A" }
+pcell = "mt_inv"
+'''
+
+
+def read_text(tmp_path, text):
+    path = tmp_path / "cells.toml"
+    path.write_text(text)
+    return cells.read(path)
+
+
+# Entries
+
+def test_the_list_reads():
+    listed = cells.read()
+    assert list(listed)[:3] == ["mt_inv_1", "mt_inv_4", "mt_buf_4"]
+    buffer = listed["mt_buf_4"]
+    assert (buffer.inputs, buffer.outputs, buffer.direction("X"), buffer.direction("VDD")) == (["A"], ["X"], "O", "B")
+
+
+@pytest.mark.parametrize("change, words", [
+    (("kind = \"logic\"", "kind = \"gate\""), "kind 'gate', not one of"),
+    (("pcell = \"mt_inv\"", "pcell = \"mt_inv\"\nstrength = 2"), "unknown keys strength"),
+    (("ports = \"A Y VDD VSS\"", "ports = \"A Y VSS VDD\""), "must end its ports with VDD VSS"),
+    (("ports = \"A Y VDD VSS\"", "ports = \"A Y VDD\""), "must end its ports with VDD VSS"),
+    (("ports = \"A Y VDD VSS\"", "ports = \"A A Y VDD VSS\""), "distinct port names"),
+    (("function = { Y = \"!A\" }\n", ""), "logic cell, which needs function"),
+    (("function = { Y = \"!A\" }", "function = { Z = \"!A\" }"), "function for Z, which is no signal port"),
+    (("pcell = \"mt_inv\"\n", ""), "needs pcell"),
+    (("name = \"mt_inv_1\"", "name = \"inv_1\""), "needs a name mt_"),
+])
+def test_a_bad_entry_fails(tmp_path, change, words):
+    with pytest.raises(cells.ListError, match=re.escape(words)):
+        read_text(tmp_path, INVERTER.replace(*change))
+
+
+def test_tap_and_fill_have_only_supplies(tmp_path):
+    with pytest.raises(cells.ListError, match="tap cell, whose only ports are VDD VSS"):
+        read_text(tmp_path, '[[cell]]\nname = "mt_tap"\nkind = "tap"\nports = "A VDD VSS"\npcell = "mt_tap"\n')
+
+
+def test_a_tie_gives_a_constant(tmp_path):
+    tie = '[[cell]]\nname = "mt_tiehi"\nkind = "tie"\nports = "HI VDD VSS"\nfunction = { HI = "%s" }\npcell = "mt_tie"\n'
+    assert read_text(tmp_path, tie % "1")["mt_tiehi"].outputs == ["HI"]
+    with pytest.raises(cells.ListError, match="function must be 0 or 1"):
+        read_text(tmp_path, tie % "!A")
+
+
+def test_a_cell_listed_twice_fails(tmp_path):
+    with pytest.raises(cells.ListError, match="mt_inv_1 is listed twice"):
+        read_text(tmp_path, INVERTER + "\n" + INVERTER)
+
+
+@pytest.mark.parametrize("text, words", [("", "lists no"), ("[[cell]\n", "cannot read"), ("[tables]\nx = 1\n", "unknown tables")])
+def test_an_empty_or_garbled_list_fails(tmp_path, text, words):
+    with pytest.raises(cells.ListError, match=words):
+        read_text(tmp_path, text)
+
+
+def test_a_missing_list_fails(tmp_path):
+    with pytest.raises(cells.ListError, match="cannot read"):
+        cells.read(tmp_path / "absent.toml")
+
+
+# Agreement with the other views
+
+@pytest.mark.parametrize("name", list(cells.read()))
+def test_each_schematic_agrees_with_the_list(name):
+    cell = cells.read()[name]
+    assert cells.schematic_faults(cell, netlist.subcircuit(ROOT / "cells" / f"{name}.cdl", name)) == []
+
+
+def test_signoff_judges_the_listed_cells():
+    configuration = tomllib.loads((ROOT / "signoff" / "mt.toml").read_text())
+    assert configuration["library"]["cells"] == list(cells.read())
+
+
+def test_the_makefile_reads_the_list():
+    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CELLS)", "show"], cwd=ROOT, capture_output=True, text=True)
+    assert result.stdout.split() == list(cells.read()), result.stderr
+
+
+# A new entry, in a copy of the repository
+
+FOLDERS = ["mt", "pcells", "char", "views", "block", "qa", "cells", "lef", "lib", "signoff"]
+NEW = '''
+[[cell]]
+name = "mt_buf_2"
+kind = "logic"
+ports = "A X VDD VSS"
+function = { X = "A" }
+drive = 2
+footprint = "buf"
+pcell = "mt_buf"
+parameters = { fingers = 2 }
+'''
+
+
+@pytest.fixture
+def copy(tmp_path):
+    for folder in FOLDERS:
+        shutil.copytree(ROOT / folder, tmp_path / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    return tmp_path
+
+
+def run(folder, *command):
+    return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+
+
+def test_a_new_entry_reaches_every_consumer(copy):
+    (copy / "cells" / "cells.toml").write_text((copy / "cells" / "cells.toml").read_text() + NEW)
+    schematic = (copy / "cells" / "mt_buf_4.cdl").read_text().replace("mt_buf_4", "mt_buf_2")
+    (copy / "cells" / "mt_buf_2.cdl").write_text(re.sub(r"M[NP][34] .*\n", "", schematic))
+
+    result = run(copy, "make", "-s", "--eval", "show:\n\t@echo $(CELLS)", "show")
+    assert "mt_buf_2" in result.stdout.split(), result.stderr
+
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    assert result.returncode == 0, result.stderr
+    result = run(copy, sys.executable, "views/make_lef.py", "mt_buf_2", "--jobs", "1")
+    assert result.returncode == 0, result.stderr
+    lef = (copy / "build" / "lef" / "mt_buf_2.lef").read_text()
+    assert re.findall(r"^  PIN (\S+)$", lef, re.M) == ["A", "X", "VDD", "VSS"] and "CLASS CORE ;" in lef
+
+    result = run(copy, sys.executable, "-c", "from char import cells; print(' '.join(cells.read().cells))")
+    assert "mt_buf_2" in result.stdout.split(), result.stderr
+
+    # A Liberty cell copied under the new name stands in for characterisation
+    library = (copy / "lib" / "mt_typ_3p30V_25C.lib").read_text()
+    (copy / "lib" / "mt_typ_3p30V_25C.lib").write_text(library.replace("cell (mt_buf_4)", "cell (mt_buf_2)"))
+    result = run(copy, sys.executable, "views/make_verilog.py", "--lib", "lib/mt_typ_3p30V_25C.lib")
+    assert result.returncode == 0, result.stderr
+    assert "module mt_buf_2 (A, X);" in (copy / "build" / "verilog" / "mt_buf_2.v").read_text()
+
+    result = run(copy, sys.executable, "block/make_block.py", "--out", "build/block/mt_block.v")
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^  mt_buf_2 ", (copy / "build" / "block" / "mt_block.v").read_text(), re.M)
+
+    result = run(copy, sys.executable, "-c", "import sys; sys.path.insert(0, 'qa'); import hv_only; print(hv_only.default_files()[1])")
+    assert "cells/mt_buf_2.cdl" in result.stdout, result.stderr
+
+
+def test_an_entry_without_its_pcell_fails(copy):
+    text = (copy / "cells" / "cells.toml").read_text()
+    (copy / "cells" / "cells.toml").write_text(text + NEW.replace('pcell = "mt_buf"', 'pcell = "mt_nand"'))
+    result = run(copy, sys.executable, "pcells/make_gds.py")
+    assert result.returncode == 1
+    assert "mt_buf_2 names PCell mt_nand, which pcells/cells.py does not draw" in result.stderr
+
+
+def test_a_pcell_without_an_entry_fails(copy):
+    text = (copy / "cells" / "cells.toml").read_text()
+    start = text.index('[[cell]]\nname = "mt_buf_4"')
+    end = text.index("[[cell]]", start + 1)
+    (copy / "cells" / "cells.toml").write_text(text[:start] + text[end:])
+    result = run(copy, sys.executable, "pcells/make_gds.py")
+    assert result.returncode == 1
+    assert "PCell mt_buf draws no cell of the list" in result.stderr
+
+
+def test_a_pcell_given_a_parameter_it_lacks_fails(copy):
+    text = (copy / "cells" / "cells.toml").read_text()
+    (copy / "cells" / "cells.toml").write_text(text + NEW.replace("{ fingers = 2 }", "{ gates = 2 }"))
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    assert result.returncode == 1
+    assert "PCell mt_buf takes no such parameters" in result.stderr
+
+
+# The planned mt_inv_2 and mt_inv_8 are not drawn by the mt_inv PCell as it stands
+
+@pytest.mark.xfail(strict=True, reason="miss: the input bar runs between two drain straps, and two fingers have one; "
+                                       "mt_inv_2 needs its own drawing")
+def test_the_inverter_pcell_draws_two_fingers():
+    sys.path.insert(0, str(ROOT / "pcells"))
+    from cells import PCELLS
+    from draw import new_layout
+    PCELLS["mt_inv"](new_layout(), "mt_inv_2", fingers=2)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: a third drain strap would cross the input bar and short A to Y; "
+                                       "mt_inv_8 needs its own input routing")
+def test_the_inverter_pcell_draws_eight_fingers():
+    sys.path.insert(0, str(ROOT / "pcells"))
+    from cells import PCELLS
+    from draw import new_layout
+    PCELLS["mt_inv"](new_layout(), "mt_inv_8", fingers=8)
