@@ -25,6 +25,89 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
+## Using the library
+
+The committed views in lib/, lef/ and verilog/ are all that other tools need, so nothing has to be built first. The examples below are run from the project's root, and tests/test_readme.py runs each of them as it is written here.
+
+### Timing in OpenSTA
+
+lib/ holds one Liberty file per corner, mt_typ_3p30V_25C.lib and mt_slow_3p00V_125C.lib. Both describe the same cells, so when they are read one after the other with a plain `read_liberty`, OpenSTA gives no warning and times every path with the file read last. To see both corners, declare them and read each file into its own corner:
+
+```tcl
+define_corners typ slow
+read_liberty -corner typ lib/mt_typ_3p30V_25C.lib
+read_liberty -corner slow lib/mt_slow_3p00V_125C.lib
+read_verilog tests/cases/readme/chain.v
+link_design chain
+
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [get_ports a]
+set_output_delay 0 -clock virtual [get_ports y]
+set_load 0.01 [get_ports y]
+
+report_checks -corner typ -path_delay max
+report_checks -corner slow -path_delay max
+```
+
+The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as corners.tcl, the script is run with `sta -no_init -exit corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line, and the slow corner's data arrival time is the longer one.
+
+### Yosys
+
+Yosys can read the library as black boxes with `read_liberty -lib`. A structural netlist of our cells can then be read and checked, and `stat -liberty` gives its area as the sum of the cells' Liberty areas:
+
+```sh
+yosys -p "read_liberty -lib lib/mt_typ_3p30V_25C.lib; read_verilog tests/cases/readme/chain.v; hierarchy -top chain; stat -liberty lib/mt_typ_3p30V_25C.lib"
+```
+
+Synthesis from RTL does not work yet. This run stops in ABC, although tests/cases/readme/invert.v needs nothing but an inverter:
+
+```sh
+yosys -p "read_verilog tests/cases/readme/invert.v; synth -top invert; abc -liberty lib/mt_typ_3p30V_25C.lib"
+```
+
+Its output contains these two lines:
+
+```text
+Library with only 2 cell classes cannot be used.
+ERROR: ABC script did not complete successfully
+```
+
+ABC groups the cells of a Liberty file into classes by function and refuses a library with fewer than three classes. Ours has two, the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. None is planned yet. The cells listed in signoff/pending are inverters, buffers, clock buffers and tie cells, and the only NAND2 in the plan is the enable gate inside each ring oscillator (plan:review:ring_enable).
+
+### KLayout
+
+Every cell is a PCell. To place the cells by hand in KLayout's editor, load the PCell library with
+
+    klayout -e -rm pcells/library.py
+
+It registers a library named meter_taps with four PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers), mt_tap and mt_fill (sites). The library's cells are these parameter values:
+
+| PCell | parameters | library cell |
+|---|---|---|
+| mt_inv | fingers = 1, n_width and p_width at their defaults | mt_inv_1 |
+| mt_inv | fingers = 4 | mt_inv_4 |
+| mt_buf | fingers = 4 | mt_buf_4 |
+| mt_tap | none | mt_tap |
+| mt_fill | sites = 1 | mt_fill_1 |
+
+Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+
+### Signoff and open items
+
+`make test` ends with `signoff run signoff/mt.toml`, and the last line that signoff prints is its verdict:
+
+| verdict | meaning | exit code |
+|---|---|---|
+| SIGNOFF PASS | every check passed or had nothing to judge | 0 |
+| SIGNOFF OPEN | every check that failed has a row in signoff/pending | 0 |
+| SIGNOFF FAIL | a check failed that has no row | 1 |
+
+`make test` therefore passes on an OPEN run as well. Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
+
+    make pending
+
+This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, a corner, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
+
 ## Routed block
 
 The routed block, mt_block, shows that the row cells place and route in a real block. block/make_block.py writes its structural Verilog from char/cells.toml. Each logic cell gets four chains of 16 stages and a fan-out of one stage to eight, and one more chain passes through every logic cell in turn. Every input is driven by a block port or by another cell, and every chain end and fan-out leaf is a block port. Taps and fill are added by the flow.
