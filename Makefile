@@ -94,7 +94,7 @@ test:
 	$(STAGE) --summary
 
 pytest:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 qa: extract pin-access
 	$(PYTHON) qa/hv_only.py

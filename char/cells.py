@@ -64,8 +64,6 @@ def read(listed=None, tables=TABLES):
             raise CharError(str(error)) from None
     found = {}
     for cell in listed.values():
-        if cell.kind not in ("logic", *PHYSICAL):
-            raise CharError(f"{cell.name} is a {cell.kind} cell, which the characteriser does not take yet")
         for text in cell.functions.values():
             logic.parse(text)
         physical = cell.kind if cell.kind in PHYSICAL else ""

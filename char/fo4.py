@@ -46,7 +46,7 @@ def predicted(library, capacitance_load, slews):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--lib", default="lib/mt_typ_3p30V_25C.lib", help="the typical Liberty")
-    parser.add_argument("--schematic", action="store_true", help="simulate cells/mt_inv_1.spice instead of the extracted netlist")
+    parser.add_argument("--schematic", action="store_true", help="simulate cells/mt_inv_1.cdl instead of the extracted netlist")
     args = parser.parse_args(argv)
     try:
         corner = next((corner for corner in spice.corners() if corner.process == "tt"), None)

@@ -155,10 +155,10 @@ def test_a_function_that_does_not_parse_fails():
         cells.read({"mt_odd": odd})
 
 
-def test_a_tie_cell_is_not_characterised_yet():
+def test_a_tie_cell_is_read_as_a_cell_with_a_function():
     tie = cell_list.Cell("mt_high", "tie", ("HI", "VDD", "VSS"), {"HI": "1"})
-    with pytest.raises(CharError, match="tie cell, which the characteriser does not take yet"):
-        cells.read({"mt_high": tie})
+    read = cells.read({"mt_high": tie}).cells["mt_high"]
+    assert (read.functions, read.physical) == ({"HI": "1"}, "")
 
 
 def test_loads_scale_with_drive():

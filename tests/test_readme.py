@@ -143,12 +143,14 @@ def test_abc_refuses_the_library():
         assert line in output, f"missing '{line}' in:\n{output}"
 
 
-def test_no_two_input_gate_is_planned():
+def test_the_planned_two_input_gates_are_named():
     keys = [line.split()[0] for line in (ROOT / "signoff" / "pending").read_text().splitlines()
             if line.strip() and not line.startswith("#")]
     cells = [key.split(":", 2)[2] for key in keys if key.startswith("plan:cell:")]
     assert cells, "signoff/pending lists no planned cell"
-    assert not [cell for cell in cells if re.match(r"mt_(n?and|x?n?or|mux|a?oi|ao|oa)\d", cell)]
+    gates = {cell for cell in cells if re.match(r"mt_(n?and|x?n?or|mux|a?oi|ao|oa)\d", cell)}
+    named = set(re.findall(r"\bplan:cell:(\w+)", section()))
+    assert gates == named, f"signoff/pending plans {sorted(gates)}, the README names {sorted(named)}"
     for key in re.findall(r"\bplan:\w[\w:]*", section()):
         assert key in keys, f"README.md names {key}, which signoff/pending does not hold"
 
@@ -207,6 +209,12 @@ def test_klayout_loads_the_library(tmp_path):
 
 def test_table_covers_every_macro():
     assert set(mapping()) == set(macros())
+
+
+def test_table_is_the_cell_list():
+    import tomllib
+    listed = tomllib.loads((ROOT / "cells" / "cells.toml").read_text())["cell"]
+    assert mapping() == {entry["name"]: (entry["pcell"], entry.get("parameters", {})) for entry in listed}
 
 
 def test_pcells_draw_the_macro_sizes():

@@ -72,7 +72,7 @@ Library with only 2 cell classes cannot be used.
 ERROR: ABC script did not complete successfully
 ```
 
-ABC groups the cells of a Liberty file into classes by function and refuses a library with fewer than three classes. Ours has two, the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. None is planned yet. The cells listed in signoff/pending are inverters, buffers, clock buffers and tie cells, and the only NAND2 in the plan is the enable gate inside each ring oscillator (plan:review:ring_enable).
+ABC groups the cells of a Liberty file into classes by function and refuses a library with fewer than three classes. Ours has two, the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
 
 ### KLayout
 
@@ -80,7 +80,7 @@ Every cell is a PCell. To place the cells by hand in KLayout's editor, load the 
 
     klayout -e -rm pcells/library.py
 
-It registers a library named meter_taps with four PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers), mt_tap and mt_fill (sites). The library's cells are these parameter values:
+It registers a library named meter_taps with four PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers), mt_tap and mt_fill (sites). The library's cells are these parameter values, which cells/cells.toml gives for each cell and `make gds` draws with:
 
 | PCell | parameters | library cell |
 |---|---|---|
@@ -90,7 +90,7 @@ It registers a library named meter_taps with four PCells: mt_inv (parameters fin
 | mt_tap | none | mt_tap |
 | mt_fill | sites = 1 | mt_fill_1 |
 
-Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv refuses two fingers and more than four, because its input bar runs between exactly two drain straps, so the planned mt_inv_2 and mt_inv_8 will need drawings of their own. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
@@ -110,7 +110,7 @@ This prints signoff/pending, one row per item, each a key and its reason. Keys t
 
 ## Routed block
 
-The routed block, mt_block, shows that the row cells place and route in a real block. block/make_block.py writes its structural Verilog from char/cells.toml. Each logic cell gets four chains of 16 stages and a fan-out of one stage to eight, and one more chain passes through every logic cell in turn. Every input is driven by a block port or by another cell, and every chain end and fan-out leaf is a block port. Taps and fill are added by the flow.
+The routed block, mt_block, shows that the row cells place and route in a real block. block/make_block.py writes its structural Verilog from the cell list, cells/cells.toml. Each logic cell gets four chains of 16 stages and a fan-out of one stage to eight, and one more chain passes through every logic cell in turn. Every input is driven by a block port or by another cell, and every chain end and fan-out leaf is a block port. Taps and fill are added by the flow.
 
 ORFS places and routes the block on a copy of the kit's ihp-sg13g2 platform that is assembled in build/block/platform at build time. The copy holds none of the kit's cells. It takes the kit's technology LEF, our site and cell LEF from lef/, the typical Liberty from lib/ and the layouts just built in build/gds. Our own files in block/platform replace the platform's:
 
@@ -149,13 +149,19 @@ To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 
 | folder | holds |
 |---|---|
-| pcells/ | technology (layers and rules read from the kit), template and cells |
-| cells/ | schematics (CDL), written apart from the layout |
-| lef/, lib/, verilog/ | committed views, each made by its generator |
-| char/ | the characteriser and the Verilog generator |
+| cells/ | the cell list (cells.toml) and each cell's schematic in CDL, written apart from the layout |
+| pcells/ | technology (layers and rules read from the kit), template and PCells |
+| char/ | the characteriser, which writes the Liberty files |
+| views/ | the LEF and Verilog writers |
+| lef/, lib/, verilog/ | committed views, each made by its writer |
+| mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
 | qa/ | our own checks, such as the thick-oxide check and the pin-access count |
+| block/ | the routed block: netlist generator, ORFS design and platform files, row check |
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
-| block/ | the routed block: netlist generator, ORFS design and platform files, row check |
 | tools/ | the CI stage timer |
 | doc/ | the row template, characterisation, pin access and the review table |
+
+## Adding a cell
+
+A new cell is an entry in cells/cells.toml, its schematic cells/NAME.cdl and, where no PCell draws it yet, a PCell in pcells/cells.py and pcells/library.py. The entry names the cell's kind (logic, tap, fill or tie), its ports in the order that CDL, LEF and Verilog share, the Liberty function of each output, its drive and the PCell with the parameters that draw it. The CDL gives each port's direction on a `*.PININFO` line, and the LEF writer refuses a schematic whose ports or directions differ from the list. The Makefile, `make gds`, the characteriser, the view writers, the block netlist and the thick-oxide check all read the list, and `make gds` stops if a listed cell names a PCell that does not exist or a PCell draws no listed cell. signoff's configuration keeps its own cell list, which tests/test_cells.py holds equal to ours.

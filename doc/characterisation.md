@@ -1,25 +1,24 @@
 # Characterisation
 
-Our Liberty files come from char/characterise.py, which simulates every logic cell in ngspice and writes lib/mt_CORNER.lib, one library (named mt_CORNER) for each corner of signoff/mt.limits.toml. It simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice), included as it is and instantiated by its .subckt name, with the model sections that signoff loads for the same corner. signoff's arcs check simulates the same netlist again, so the two must agree within its bounds, and they only do if both measure in the same way. This page says how we measure.
+Our Liberty files come from char/characterise.py, which simulates every logic cell in ngspice and writes mt_CORNER.lib, one library (named mt_CORNER) for each corner of signoff/mt.limits.toml. It simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice), included as it is and instantiated by its .subckt name, with the model sections that signoff loads for the same corner. signoff's arcs check simulates the same netlist again, so the two must agree within its bounds, and they only do if both measure in the same way. This page says how we measure.
 
-The cells and the table indexes are data in char/cells.toml. A new cell needs an entry there with the Liberty function of its output and a drive, and nothing in the code.
+The cells come from the cell list, cells/cells.toml, which gives each logic cell the Liberty function of its output and a drive. The table indexes are in char/tables.toml, and each cell's loads are those of the index times its drive. A new cell needs nothing in the code.
 
 ## Running it
 
 | command | what it does |
 |---|---|
-| `python3 char/characterise.py` | every cell of char/cells.toml at every corner, into lib/ |
+| `python3 char/characterise.py` | every cell of the list at every corner, into build/lib, which `make lib` uses |
 | `python3 char/characterise.py --cells mt_inv_1 mt_tap mt_fill_1 --corners all --jobs 2` | some cells, all corners, two ngspice runs at a time |
-| `python3 char/characterise.py --out build/lib` | the same into build/lib, which `make lib` uses |
-| `python3 char/characterise.py --schematic` | on cells/CELL.spice, into build/char/schematic, for work before a layout exists |
-| `python3 char/verilog.py` | verilog/CELL.v from lib/mt_typ_3p30V_25C.lib |
+| `python3 char/characterise.py --schematic` | on cells/CELL.cdl, into build/char/schematic, for work before a layout exists |
+| `python3 views/make_verilog.py --lib lib/mt_typ_3p30V_25C.lib` | build/verilog/CELL.v from the typical Liberty |
 | `python3 char/fo4.py` | the FO4 bench below |
 
 `--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
 
 Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from. A Liberty file always holds every cell of the table, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or was made from a netlist that has changed since.
 
-The characteriser prints, and writes to build/char/timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run, for the CI budget.
+The characteriser prints, and writes to build/char/timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run. Every ngspice run's wall time also goes, a line each, to the file that `--runs` names (build/char/runs.tsv by default). `make lib` points it into build/runs/characterisation, where the CI stage timer reads it.
 
 ## Benches
 
@@ -73,7 +72,7 @@ Area is the LEF SIZE of lef/CELL.lef or, where there is no LEF yet, the prBounda
 
 ## Verilog
 
-char/verilog.py writes one behavioural module for each cell of the typical Liberty, with an `assign` of the Liberty function and a `specify` path for each timing arc. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
+views/make_verilog.py writes one behavioural module for each cell of the typical Liberty, with its ports in the cell list's order, with an `assign` of the Liberty function and a `specify` path for each timing arc. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
 
 ## FO4 bench
 
