@@ -72,7 +72,7 @@ Library with only 2 cell classes cannot be used.
 ERROR: ABC script did not complete successfully
 ```
 
-ABC groups the cells of a Liberty file into classes by function and refuses a library with fewer than three classes. Ours has two, the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
+ABC groups the cells of a Liberty file into classes by function and refuses ours, which has two: the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
 
 ### KLayout
 
