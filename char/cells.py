@@ -73,12 +73,10 @@ def read(listed=None, tables=TABLES):
 
 
 def pick(table, wanted):
-    if not wanted:
-        return list(table.cells.values())
-    unknown = [name for name in wanted if name not in table.cells]
-    if unknown:
-        raise CharError(f"{', '.join(unknown)} is not in the cell list")
-    return [table.cells[name] for name in wanted]
+    try:
+        return cell_list.pick(table.cells, wanted)
+    except cell_list.ListError as error:
+        raise CharError(str(error)) from None
 
 
 def lef_size(path, cell):

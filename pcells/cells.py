@@ -171,8 +171,9 @@ def inverter_fingers(layout, name, gates, cell=None):
     The gates are joined by a poly bar under the input pin, in the gap between the devices, and the drains by a
     Metal1 bar above it.
     """
-    if gates % 2:
-        raise ValueError(f"{name}: an odd number of fingers leaves a drain at the cell's side")
+    # The input bar runs between two drain straps: two fingers have one strap, and six or more put one across it
+    if gates != 4:
+        raise ValueError(f"{name}: the input bar needs exactly two drain straps, which only four fingers give")
     drawing = Drawing(layout, name, cell)
     devices = Fingers(drawing, first=0.46, gates=gates)
     width = devices.width()
@@ -180,9 +181,6 @@ def inverter_fingers(layout, name, gates, cell=None):
     half = devices.half
     input_y, output_y = 4 * M1_PITCH, 5 * M1_PITCH
 
-    # The input bar runs between the first and last drain straps, so a third strap would cross it
-    if gates // 2 != 2:
-        raise ValueError(f"{name}: {gates} fingers give {gates // 2} drain straps, and only two leave room for the input bar")
     for number in range(0, gates + 1, 2):
         devices.source(number)
     straps = [devices.drain(number, "Y") for number in range(1, gates, 2)]
@@ -199,25 +197,25 @@ def inverter_fingers(layout, name, gates, cell=None):
     return drawing.cell
 
 
-def buffer_fingers(layout, name, gates, cell=None):
+def buffer_fingers(layout, name, fingers=4, cell=None):
     """A buffer: a one-finger input stage beside an output stage of several fingers, sharing a source column.
 
     Columns from the left: the input stage's drain (net n1), then sources and output drains in turn. The input
     pin sits on the first gate, n1 runs on a Metal1 bar above it to a poly bar joining the output gates, and the
     output drains are joined at the input's height further right.
     """
-    if gates % 2:
+    if fingers % 2:
         raise ValueError(f"{name}: an odd number of output fingers leaves a drain at the cell's side")
     drawing = Drawing(layout, name, cell)
-    devices = Fingers(drawing, first=0.42, gates=gates + 1)
+    devices = Fingers(drawing, first=0.42, gates=fingers + 1)
     width = devices.width()
     frame(drawing, width)
     half, space = devices.half, tech.rule("M1_b")
     input_y, inner_y = 4 * M1_PITCH, 5 * M1_PITCH
 
-    for number in range(1, gates + 2, 2):
+    for number in range(1, fingers + 2, 2):
         devices.source(number)
-    straps = [devices.drain(number, "X") for number in range(2, gates + 1, 2)]
+    straps = [devices.drain(number, "X") for number in range(2, fingers + 1, 2)]
     drawing.pin("X", straps[0][0], input_y - half, straps[-1][1], input_y + half, at=(straps[0][0] + half, input_y))
 
     # Input stage
@@ -227,7 +225,7 @@ def buffer_fingers(layout, name, gates, cell=None):
                 at=(devices.gates[0], input_y))
 
     # n1 to the output gates
-    devices.poly_bar(1, gates, inner_y)
+    devices.poly_bar(1, fingers, inner_y)
     devices.gate_contact(devices.gates[1], inner_y)
     contact_right = devices.gates[1] + devices.contact / 2 + devices.cap
     if straps[0][0] - contact_right < space:
@@ -282,18 +280,10 @@ def inverter_cell(layout, name, fingers=1, n_width=NMOS_TOP - NMOS_BOTTOM, p_wid
     return inverter(layout, name, n_width, p_width, cell)
 
 
-def buffer_cell(layout, name, fingers=4, cell=None):
-    return buffer_fingers(layout, name, fingers, cell)
-
-
-def tap_cell(layout, name, cell=None):
-    return tap(layout, name, cell)
-
-
 # Drawing of each PCell, by the name pcells/library.py registers
 PCELLS = {
     "mt_inv": inverter_cell,
-    "mt_buf": buffer_cell,
-    "mt_tap": tap_cell,
+    "mt_buf": buffer_fingers,
+    "mt_tap": tap,
     "mt_fill": fill,
 }

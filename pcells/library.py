@@ -18,7 +18,7 @@ from template import NMOS_BOTTOM, NMOS_TOP, PMOS_BOTTOM, PMOS_TOP  # noqa: E402
 class Inverter(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("fingers", self.TypeInt, "Fingers (1 or even)", default=1)
+        self.param("fingers", self.TypeInt, "Fingers (1 or 4)", default=1)
         self.param("n_width", self.TypeDouble, "NMOS width of one finger (um)", default=round(NMOS_TOP - NMOS_BOTTOM, 3))
         self.param("p_width", self.TypeDouble, "PMOS width of one finger (um)", default=round(PMOS_TOP - PMOS_BOTTOM, 3))
 

@@ -177,28 +177,19 @@ def test_recorded_dump_in_three_orientations():
     assert "  OpenROAD  0.960,1.260 x2 0.960,1.680 x2 0.960,2.100 x3 0.960,2.520 x3 0.960,2.940 0.960,3.360" in output
 
 
-def test_point_missing_from_openroad_disagrees(tmp_path):
-    text = (CASES / "openroad_cases.txt").read_text().replace("ap qa_two A 480 1680 Metal1 via\n", "")
-    (tmp_path / "dump.txt").write_text(text)
+@pytest.mark.parametrize("old, new, words", [
+    ("ap qa_two A 480 1680 Metal1 via\n", "", "DISAGREE qa_two/A: OpenROAD lacks 0.480,1.680"),
+    ("ap qa_two A 480 1470", "ap qa_two B 480 1470", "DISAGREE qa_two/B: OpenROAD has points on a pin that the LEF here lacks"),
+    ("grid Metal1 y 420 420", "grid Metal1 y 400 400",
+     "the block's Metal1 tracks in y (origin 400, pitch 400) are not those of make_tracks.tcl"),
+])
+def test_a_changed_dump_disagrees(tmp_path, old, new, words):
+    text = (CASES / "openroad_cases.txt").read_text()
+    assert old in text
+    (tmp_path / "dump.txt").write_text(text.replace(old, new))
     code, output = compare(tmp_path / "dump.txt", CASES / "pin_two.lef")
     assert code == 1
-    assert "DISAGREE qa_two/A: OpenROAD lacks 0.480,1.680" in output
-
-
-def test_points_on_a_pin_the_lef_lacks_disagree(tmp_path):
-    text = (CASES / "openroad_cases.txt").read_text().replace("ap qa_two A 480 1470", "ap qa_two B 480 1470")
-    (tmp_path / "dump.txt").write_text(text)
-    code, output = compare(tmp_path / "dump.txt", CASES / "pin_two.lef")
-    assert code == 1
-    assert "DISAGREE qa_two/B: OpenROAD has points on a pin that the LEF here lacks" in output
-
-
-def test_block_tracks_apart_from_ours_disagree(tmp_path):
-    text = (CASES / "openroad_cases.txt").read_text().replace("grid Metal1 y 420 420", "grid Metal1 y 400 400")
-    (tmp_path / "dump.txt").write_text(text)
-    code, output = compare(tmp_path / "dump.txt", CASES / "pin_two.lef")
-    assert code == 1
-    assert "the block's Metal1 tracks in y (origin 400, pitch 400) are not those of make_tracks.tcl" in output
+    assert words in output
 
 
 @pytest.mark.parametrize("name, words", [

@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"
 PR_BOUNDARY = (189, 4)
 sys.path.insert(0, str(ROOT / "pcells"))
+sys.path.insert(0, str(ROOT))
 import library  # noqa: E402,F401  registers the PCell library
+from char import liberty  # noqa: E402
 
 
 # The README's section and its blocks
@@ -111,12 +113,7 @@ def yosys_command(word):
 
 
 def liberty_areas(path):
-    areas = {}
-    for chunk in path.read_text().split("cell (")[1:]:
-        name = re.match(r"(\w+)\)", chunk)
-        area = re.search(r"^\s*area\s*:\s*([\d.]+)\s*;", chunk, re.M)
-        assert name and area, f"{path}: a cell without its name or area"
-        areas[name[1]] = float(area[1])
+    areas = {cell.name: float(cell.get("area")) for cell in liberty.read(path).all("cell")}
     assert areas, f"{path}: no cells"
     return areas
 

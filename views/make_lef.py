@@ -106,7 +106,8 @@ class Nets:
         self.poly = drawing.region("GatPoly")
         self.active = drawing.region("Activ")
         self.metals = {name: drawing.region(name) for name in METALS}
-        held = [self.poly, self.active - self.poly, *self.metals.values()]
+        self.diffusion = self.active - self.poly
+        held = [self.poly, self.diffusion, *self.metals.values()]
         for index, region in enumerate(held):
             self.tracer.register(region, f"conductor{index}")
             self.tracer.connect(region)
@@ -140,7 +141,7 @@ class Nets:
 
     def diffusion_area(self, nets):
         """Activ outside the gates on these nets, in nm2."""
-        return sum((self.tracer.shapes_of_net(net, self.held[1], True) for net in nets), db.Region()).merged().area()
+        return sum((self.tracer.shapes_of_net(net, self.diffusion, True) for net in nets), db.Region()).merged().area()
 
 
 # Geometry

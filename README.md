@@ -90,7 +90,7 @@ It registers a library named meter_taps with four PCells: mt_inv (parameters fin
 | mt_tap | none | mt_tap |
 | mt_fill | sites = 1 | mt_fill_1 |
 
-Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv refuses two fingers and more than four, because its input bar runs between exactly two drain straps, so the planned mt_inv_2 and mt_inv_8 will need drawings of their own. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv refuses every finger count but one and four, because its input bar runs between exactly two drain straps, so the planned mt_inv_2 and mt_inv_8 will need drawings of their own. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
