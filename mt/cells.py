@@ -14,7 +14,7 @@ from mt import ROOT, shown  # noqa: E402
 LIST = ROOT / "cells" / "cells.toml"
 KINDS = ("logic", "tap", "fill", "tie")
 SUPPLIES = ("VDD", "VSS")
-KEYS = {"name", "kind", "ports", "function", "drive", "footprint", "pcell", "parameters"}
+KEYS = {"name", "kind", "ports", "function", "drive", "footprint", "pcell", "parameters", "kit", "kit_note"}
 
 
 class ListError(Exception):
@@ -31,6 +31,8 @@ class Cell:
     footprint: str = ""
     pcell: str = ""
     parameters: dict = field(default_factory=dict)
+    kit: str = ""  # the kit's nearest cell, for the datasheets
+    kit_note: str = ""
 
     @property
     def outputs(self):
@@ -105,7 +107,13 @@ def one(entry, where):
     parameters = entry.get("parameters", {})
     if not isinstance(pcell, str) or not pcell or not isinstance(parameters, dict):
         raise ListError(f"{where}: {name} needs pcell, the name of the PCell that draws it, and parameters as a table")
-    return Cell(name, kind, tuple(ports), dict(functions), drive, entry.get("footprint", ""), pcell, dict(parameters))
+
+    kit, note = entry.get("kit", ""), entry.get("kit_note", "")
+    if not isinstance(kit, str) or kit and not re.fullmatch(r"[A-Za-z]\w*", kit):
+        raise ListError(f"{where}: {name} has kit {kit!r}, which is no cell name")
+    if not isinstance(note, str):
+        raise ListError(f"{where}: {name} has a kit_note that is not a string")
+    return Cell(name, kind, tuple(ports), dict(functions), drive, entry.get("footprint", ""), pcell, dict(parameters), kit, note)
 
 
 def pick(cells, wanted):
