@@ -11,7 +11,7 @@ RUNS := build/runs
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract lib verilog views block block-platform block-gds test pytest qa pin-access pin-access-openroad signoff pending clean
+.PHONY: all gds lef extract lib verilog views datasheets block block-platform block-gds test pytest qa pin-access pin-access-openroad signoff pending clean
 
 all: gds lef extract lib verilog
 
@@ -43,6 +43,10 @@ views: lef lib verilog
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+
+# Datasheets from the committed views, with pictures of the layouts just drawn
+datasheets: gds
+	$(PYTHON) views/make_datasheet.py
 
 # Routed block, through ORFS on a copy of the kit's platform
 BLOCK := build/block
