@@ -80,6 +80,8 @@ def checked_units(library, path):
 
 
 def read_liberty(path):
+    if not Path(path).is_file():
+        raise SheetError(f"no Liberty {shown(path)}")
     try:
         library = liberty.read(path)
     except CharError as error:
@@ -468,17 +470,20 @@ def delay_plot(sheet, corners, path):
 
     figure, axes = pyplot.subplots(figsize=(5.0, 3.2), dpi=100)
     colours = pyplot.rcParams["axes.prop_cycle"].by_key()["color"]
-    for number_, corner in enumerate(corners):
+    for index, corner in enumerate(corners):
+        colour = colours[index % len(colours)]
         cell = sheet.per_corner[corner.name]
-        for related, output, timing in arcs(cell, corner.path)[:1]:
+        every = arcs(cell, corner.path)
+        for related, output, timing in every:
             found = tables(timing, shown(corner.path))
             points = sheet.fo4[corner.name][(related, output)]
+            arc = f"{related} to {output} " if len(every) > 1 else ""
             for edge, style in zip(EDGES, ("-", "--")):
-                first, loads, _ = found[f"cell_{edge}"]
+                loads = found[f"cell_{edge}"][1]
                 delays = [look_up(found[f"cell_{edge}"], points[edge].slew, load) for load in loads]
-                axes.plot(loads * 1000, np.array(delays) * 1000, style, marker="o", markersize=3, color=colours[number_ % len(colours)],
-                          label=f"{corner.name} {edge} ({ps(points[edge].slew)} ps in)")
-                axes.plot([points[edge].load * 1000], [points[edge].delay * 1000], "x", color=colours[number_ % len(colours)])
+                axes.plot(loads * 1000, np.array(delays) * 1000, style, marker="o", markersize=3, color=colour,
+                          label=f"{corner.name} {arc}{edge} ({ps(points[edge].slew)} ps in)")
+                axes.plot([points[edge].load * 1000], [points[edge].delay * 1000], "x", color=colour)
     fo4_load = next(iter(sheet.fo4[corners[0].name].values()))["rise"].load
     axes.axvline(fo4_load * 1000, color="grey", linewidth=0.8)
     axes.set_xscale("log")
