@@ -48,6 +48,8 @@ def test_the_list_reads():
     (("function = { Y = \"!A\" }", "function = { Z = \"!A\" }"), "function for Z, which is no signal port"),
     (("pcell = \"mt_inv\"\n", ""), "needs pcell"),
     (("name = \"mt_inv_1\"", "name = \"inv_1\""), "needs a name mt_"),
+    (("pcell = \"mt_inv\"", "pcell = \"mt_inv\"\nkit = \"sg13g2 inv_1\""), "kit 'sg13g2 inv_1', which is no cell name"),
+    (("pcell = \"mt_inv\"", "pcell = \"mt_inv\"\nkit_note = 1"), "kit_note that is not a string"),
 ])
 def test_a_bad_entry_fails(tmp_path, change, words):
     with pytest.raises(cells.ListError, match=re.escape(words)):

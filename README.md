@@ -12,14 +12,17 @@ The cells drawn so far are the five central cells: mt_inv_1, mt_inv_4, mt_buf_4,
 | mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 |
 | mt_fill_1 | rails and wells, one site | 0.48 by 4.62 |
 
+Each cell has a one-page datasheet with its pins, area, FO4 delay, leakage and a picture of its layout. The [Cell datasheets](doc/cells/index.md) index links them and gives every cell's area and FO4 delay beside those of the kit's nearest cell. How the sheets are made, and how their FO4 figures compare with a simulated chain, is in [Datasheets](doc/datasheets.md).
+
 The row template (site, tracks, rails, wells and implants) is in doc/template.md.
 
 ## Setting up
 
-The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command. `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
+The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command, with the Python packages of requirements.txt (matplotlib draws the datasheets' plots). `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog, in build/
     make test     # builds the routed block, runs the tests, the thick-oxide check and `signoff run signoff/mt.toml`
+    make datasheets            # writes the cells' datasheets in doc/cells from the committed views
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
     make pin-access-openroad   # compares them with OpenROAD's in the routed block (BLOCK_ODB=.../6_final.odb)
 
@@ -152,7 +155,7 @@ To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 | cells/ | the cell list (cells.toml) and each cell's schematic in CDL, written apart from the layout |
 | pcells/ | technology (layers and rules read from the kit), template and PCells |
 | char/ | the characteriser, which writes the Liberty files |
-| views/ | the LEF and Verilog writers |
+| views/ | the LEF, Verilog and datasheet writers |
 | lef/, lib/, verilog/ | committed views, each made by its writer |
 | mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
 | qa/ | our own checks, such as the thick-oxide check and the pin-access count |
@@ -160,8 +163,8 @@ To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 | signoff/ | the signoff configuration, the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
 | tools/ | the CI stage timer |
-| doc/ | the row template, characterisation, pin access and the review table |
+| doc/ | the row template, characterisation, pin access, the review table and the cells' datasheets (doc/cells) |
 
 ## Adding a cell
 
-A new cell is an entry in cells/cells.toml, its schematic cells/NAME.cdl and, where no PCell draws it yet, a PCell in pcells/cells.py and pcells/library.py. The entry names the cell's kind (logic, tap, fill or tie), its ports in the order that CDL, LEF and Verilog share, the Liberty function of each output, its drive and the PCell with the parameters that draw it. The CDL gives each port's direction on a `*.PININFO` line, and the LEF writer refuses a schematic whose ports or directions differ from the list. The Makefile, `make gds`, the characteriser, the view writers, the block netlist and the thick-oxide check all read the list, and `make gds` stops if a listed cell names a PCell that does not exist or a PCell draws no listed cell. signoff's configuration keeps its own cell list, which tests/test_cells.py holds equal to ours.
+A new cell is an entry in cells/cells.toml, its schematic cells/NAME.cdl and, where no PCell draws it yet, a PCell in pcells/cells.py and pcells/library.py. The entry names the cell's kind (logic, tap, fill or tie), its ports in the order that CDL, LEF and Verilog share, the Liberty function of each output, its drive, the PCell with the parameters that draw it and, for the datasheets, the kit's nearest cell (`kit`) with a `kit_note` where the comparison needs one. The CDL gives each port's direction on a `*.PININFO` line, and the LEF writer refuses a schematic whose ports or directions differ from the list. The Makefile, `make gds`, the characteriser, the view writers, the block netlist and the thick-oxide check all read the list, and `make gds` stops if a listed cell names a PCell that does not exist or a PCell draws no listed cell. signoff's configuration keeps its own cell list, which tests/test_cells.py holds equal to ours. Once the views are committed, `make datasheets` writes the new cell's datasheet.
