@@ -7,12 +7,12 @@ mt_buf_4 is a buffer (X = A) of drive 4 in the meter-taps 3.3 V thick-oxide libr
 
 ## Pins
 
-| pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
-|---|---|---|---|
-| A | input | 6.72 | 6.47 |
-| X | output |  |  |
-| VDD | power |  |  |
-| VSS | ground |  |  |
+| pin | direction | use | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
+|---|---|---|---|---|
+| A | input | signal | 6.72 | 6.47 |
+| X | output | signal |  |  |
+| VDD | inout | power |  |  |
+| VSS | inout | ground |  |  |
 
 ## Area
 

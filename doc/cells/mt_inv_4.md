@@ -7,12 +7,12 @@ mt_inv_4 is an inverter (Y = !A) of drive 4 in the meter-taps 3.3 V thick-oxide 
 
 ## Pins
 
-| pin | direction | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
-|---|---|---|---|
-| A | input | 24.37 | 23.38 |
-| Y | output |  |  |
-| VDD | power |  |  |
-| VSS | ground |  |  |
+| pin | direction | use | capacitance at typ_3p30V_25C (fF) | capacitance at slow_3p00V_125C (fF) |
+|---|---|---|---|---|
+| A | input | signal | 24.37 | 23.38 |
+| Y | output | signal |  |  |
+| VDD | inout | power |  |  |
+| VSS | inout | ground |  |  |
 
 ## Area
 

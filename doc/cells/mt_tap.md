@@ -7,10 +7,10 @@ mt_tap is a well tap in the meter-taps 3.3 V thick-oxide library. It is 0.96 by 
 
 ## Pins
 
-| pin | direction |
-|---|---|
-| VDD | power |
-| VSS | ground |
+| pin | direction | use |
+|---|---|---|
+| VDD | inout | power |
+| VSS | inout | ground |
 
 ## Area
 
