@@ -1,4 +1,4 @@
-"""The datasheets: committed text equal to a fresh run, bad views refused, FO4 by hand and against the simulated chain."""
+"""Datasheets and their FO4 figures."""
 
 import re
 import subprocess
