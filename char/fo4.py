@@ -51,7 +51,7 @@ def main(argv=None):
     try:
         corner = next((corner for corner in spice.corners() if corner.process == "tt"), None)
         if corner is None:
-            raise CharError(f"{spice.LIMITS} has no typical (tt) corner")
+            raise CharError(f"{spice.CONFIG} has no typical (tt) corner")
         library = liberty.read(spice.ROOT / args.lib)
         source = spice.netlist_path(CELL, args.schematic)
         ports = spice.ports(source, CELL)

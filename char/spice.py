@@ -14,7 +14,7 @@ import numpy as np
 
 from mt import ROOT, kit, netlist, shown
 
-LIMITS = Path("signoff/mt.limits.toml")
+CONFIG = Path("signoff/mt.toml")
 PROCESSES = ("tt", "ss", "ff")
 SUPPLIES = {"VDD": "vdd", "VSS": "0"}
 
@@ -34,27 +34,67 @@ class Corner:
     hbt: str = "typ"
 
 
-def corners(path=LIMITS):
-    """Every [[corner]] of the limits file, in its order."""
-    path = ROOT / path
-    if not path.is_file():
-        raise CharError(f"{path} is missing; the corners are read from it")
-    try:
-        entries = tomllib.loads(path.read_text()).get("corner")
-    except tomllib.TOMLDecodeError as error:
-        raise CharError(f"{path} is not TOML: {error}") from None
+def corners(path=CONFIG):
+    """Every [[corner]] of the configuration and the files that it includes, merged by name as signoff merges them."""
+    entries = corner_entries(ROOT / path, ())
     if not entries:
-        raise CharError(f"{path} has no [[corner]]")
+        raise CharError(f"{shown(ROOT / path)} and the files that it includes have no [[corner]]")
     found = []
     for entry in entries:
-        missing = [key for key in ("name", "process", "vdd", "temp") if key not in entry]
+        missing = [key for key in ("process", "vdd", "temp") if key not in entry]
         if missing:
-            raise CharError(f"{path}: a corner lacks {', '.join(missing)}")
+            raise CharError(f"{shown(ROOT / path)}: corner {entry['name']} lacks {', '.join(missing)}")
         if entry["process"] not in PROCESSES:
-            raise CharError(f"{path}: corner {entry['name']} has process {entry['process']!r}, not one of {', '.join(PROCESSES)}")
+            raise CharError(f"{shown(ROOT / path)}: corner {entry['name']} has process {entry['process']!r}, not one of {', '.join(PROCESSES)}")
         found.append(Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]),
                             entry.get("res", "typ"), entry.get("cap", "typ"), entry.get("hbt", "typ")))
     return found
+
+
+# A configuration may give an included file's corner its Liberty files, and nothing else.
+ADDABLE = {"lib", "extra_lib", "rcx"}
+
+
+def corner_entries(path, parents):
+    """The corner tables of one file, its includes' first, each name once."""
+    where = shown(path)
+    if path.resolve() in parents:
+        raise CharError(f"{where} includes itself")
+    if not path.is_file():
+        raise CharError(f"{where} is missing; the corners are read from it")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharError(f"{where} is not TOML: {error}") from None
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+        raise CharError(f"{where}: include must be a path or a list of paths")
+    whole = {}
+    for other in included:
+        for entry in corner_entries(ROOT / other, (*parents, path.resolve())):
+            add_corner(whole, entry, other)
+    own = data.get("corner", [])
+    if not isinstance(own, list) or not all(isinstance(entry, dict) for entry in own):
+        raise CharError(f"{where}: corner must be written as [[corner]] tables")
+    for entry in own:
+        add_corner(whole, entry, where)
+    return list(whole.values())
+
+
+def add_corner(whole, entry, where):
+    name = entry.get("name")
+    if not isinstance(name, str) or not name:
+        raise CharError(f"{where}: a [[corner]] has no name")
+    earlier = whole.get(name)
+    if earlier is None:
+        whole[name] = dict(entry)
+        return
+    if added := sorted(entry.keys() - earlier.keys() - ADDABLE):
+        raise CharError(f"{where}: corner {name} is named earlier, so it can only be given {', '.join(sorted(ADDABLE))} here, not {', '.join(added)}")
+    if changed := sorted(key for key in entry.keys() & earlier.keys() if entry[key] != earlier[key]):
+        raise CharError(f"{where}: corner {name} sets {', '.join(changed)} again, to another value")
+    earlier.update(entry)
 
 
 def pick_corners(available, wanted):
@@ -63,7 +103,7 @@ def pick_corners(available, wanted):
     names = {corner.name: corner for corner in available}
     unknown = [name for name in wanted if name not in names]
     if unknown:
-        raise CharError(f"no corner {', '.join(unknown)} in {LIMITS}; it has {', '.join(names)}")
+        raise CharError(f"no corner {', '.join(unknown)} in the configuration; it has {', '.join(names)}")
     return [names[name] for name in wanted]
 
 

@@ -1,0 +1,1 @@
+include = "tests/cases/char/config_includes_itself.toml"

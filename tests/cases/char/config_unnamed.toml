@@ -1,0 +1,4 @@
+[[corner]]
+process = "tt"
+vdd = 3.3
+temp = 25
