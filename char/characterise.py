@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Characterise the cells of cells/cells.toml at the corners of signoff/mt.limits.toml into mt_CORNER.lib."""
+"""Characterise the cells of cells/cells.toml at the corners of signoff/mt.toml into mt_CORNER.lib."""
 
 import argparse
 import concurrent.futures
@@ -20,7 +20,6 @@ from char.spice import ROOT, CharError  # noqa: E402
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = ROOT / "build/char"
-CONFIG = Path("signoff/mt.toml")
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15 abstol=1e-12"
 # At ngspice's default gmin of 1e-12 S a junction can pass more than a thick-oxide transistor leaks.
 LEAKAGE_OPTIONS = "klu gmin=1e-15 abstol=1e-16 vntol=1e-7 itl1=1000"
@@ -77,8 +76,11 @@ class Bench:
             if strangers:
                 raise CharError(f"{cell.name}: the function of {output} names {', '.join(strangers)}, which is no input port")
         if len(self.inputs) > 1 or len(cell.outputs) != 1:
-            raise CharError(f"{cell.name}: only cells with one output and at most one input are characterised")
+            raise CharError(f"{cell.name} has inputs ({' '.join(self.inputs) or 'none'}) and outputs ({' '.join(cell.outputs) or 'none'}); "
+                            "only cells with one output and at most one input are characterised")
         self.output = cell.outputs[0]
+        if self.inputs and self.level([0]) == self.level([1]):
+            raise CharError(f"{cell.name}: {self.output} = {cell.functions[self.output]} does not follow the input {self.inputs[0]}, so it has no arc to time")
         self.folder = spice.fresh(Path(build) / corner.name / cell.name)
         self.netlist = spice.prepared(self.source, self.folder)
         self.runs = []
@@ -113,8 +115,6 @@ class Bench:
         if not self.inputs:
             raise CharError(f"{self.cell.name} has no input to sweep")
         low, high = self.level([0]), self.level([1])
-        if low == high:
-            raise CharError(f"{self.cell.name}: {self.output} does not follow {self.inputs[0]}")
         steps = []
         for at, load in enumerate(loads):
             points, _, end = self.timeline(slew, load)
@@ -134,6 +134,10 @@ class Bench:
             window = slice(measure.breakpoint_index(times, start, path), measure.breakpoint_index(times, stop, path) + 1)
             what = f"{self.what}, slew {slew * 1e12:.4g} ps, load {load * 1e15:.4g} fF, {self.inputs[0]} {'rising' if rising else 'falling'}"
             outputs = volts_out[window]
+            for level, volts, when in ((before, outputs[0], "before"), (after, outputs[-1], "after")):
+                if (volts > vdd / 2) != bool(level):
+                    raise CharError(f"{self.output} sits at {volts:.4g} V {when} {what}, so it does not follow the input as "
+                                    f"{self.output} = {self.cell.functions[self.output]} says")
             measure.settled(outputs[:1], before * vdd, vdd, f"{self.output} before {what}")
             measure.settled(outputs, after * vdd, vdd, f"{self.output} after {what}")
             delay, transition = measure.edge(times[window], volts_in[window], outputs, vdd, rising, after > before, what)
@@ -160,17 +164,28 @@ class Bench:
     # Maximum load
 
     def max_capacitance(self, last_row):
-        """The load at which the slower output transition, at the largest table slew, reaches that slew."""
+        """The load at which the slower output transition, at the largest table slew, reaches that slew, or else the largest table load."""
         target = slew = self.slews[-1]
-        guess = measure.estimate(self.loads, [measure.slower(point) for point in last_row], target)
+        loads, transitions = self.loads, [measure.slower(point) for point in last_row]
+        # Past the largest load STA would extrapolate, so a cell still quicker than max_transition there stops at that load.
+        if transitions[-1] < target:
+            return self.loads[-1]
         for round_ in range(1, ROUNDS + 1):
+            guess = self.searched(measure.estimate, loads, transitions, target)
             loads = [guess * factor for factor in NEAR_MAX]
             transitions = [measure.slower(point) for point in self.sweep(f"maxcap{round_}", slew, loads)]
-            found = measure.bracket(loads, transitions, target)
+            found = self.searched(measure.bracket, loads, transitions, target)
             if found is not None:
-                return found
-            guess = measure.estimate(loads, transitions, target)
-        raise CharError(f"{self.what}: no load near {guess * 1e15:.4g} fF brings the output transition to {target * 1e12:.4g} ps in {ROUNDS} rounds")
+                return min(found, self.loads[-1])
+        raise CharError(f"{self.what}: the max_capacitance search found no load that brings the output transition to "
+                        f"{target * 1e12:.4g} ps in {ROUNDS} rounds; the last gave {transitions[0] * 1e12:.4g} to "
+                        f"{transitions[-1] * 1e12:.4g} ps at {loads[0] * 1e15:.4g} to {loads[-1] * 1e15:.4g} fF")
+
+    def searched(self, step, loads, transitions, target):
+        try:
+            return step(loads, transitions, target)
+        except CharError as error:
+            raise CharError(f"{self.what}: the max_capacitance search stops, because {error}") from None
 
     def result(self, rows, leakage, max_capacitance):
         found = {"cell": self.cell.name, "corner": self.corner.name, "netlist": spice.shown(self.source), "digest": spice.digest(self.source),
@@ -241,7 +256,7 @@ def assemble(table, corner, schematic, build=BUILD):
     return found
 
 
-def straight_ramp_only(config=CONFIG):
+def straight_ramp_only(config=spice.CONFIG):
     """signoff drives its own input edge where [models] waveform is given, and ours is a straight ramp."""
     path = ROOT / config
     if path.is_file() and tomllib.loads(path.read_text()).get("models", {}).get("waveform"):
@@ -253,17 +268,17 @@ def main(argv=None):
     parser.add_argument("--cells", nargs="+", help="cells of the cell list (default: all)")
     parser.add_argument("--corners", nargs="+", default=["all"], help="corner names, or all")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
-    parser.add_argument("--limits", default=str(spice.LIMITS), help="the file that holds the [[corner]] list")
+    parser.add_argument("--config", default=str(spice.CONFIG), help="the configuration whose [[corner]] tables, with those of its includes, are read")
     parser.add_argument("--out", help="the folder for the Liberty files (default: build/lib)")
     parser.add_argument("--runs", type=Path, help="the file of ngspice run times (default: timing.csv's folder, runs.tsv)")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate cells/CELL.cdl instead of the extracted netlist, and write to build/char/schematic")
     args = parser.parse_args(argv)
     try:
-        straight_ramp_only()
+        straight_ramp_only(args.config)
         table = cells.read()
         chosen = cells.pick(table, args.cells)
-        corners = spice.pick_corners(spice.corners(args.limits), args.corners)
+        corners = spice.pick_corners(spice.corners(args.config), args.corners)
         for cell in chosen:
             cells.area(cell.name)
         started = time.monotonic()

@@ -1,6 +1,7 @@
 """Characteriser parts that need no ngspice: readers, measurements, pickers and writers."""
 
 import json
+import re
 import sys
 import types
 from pathlib import Path
@@ -85,6 +86,29 @@ def test_a_port_that_the_netlist_lacks_stops_a_bench(tmp_path):
         characterise.Bench(cell, spice.corners()[0], table, schematic=True, build=tmp_path)
 
 
+@pytest.fixture
+def cases_as_netlists(monkeypatch):
+    monkeypatch.setattr(spice, "netlist_path", lambda name, schematic=False: CASES / f"{name}.cdl")
+
+
+@pytest.mark.parametrize("name, functions, words", [
+    ("mt_two_inputs", {"Y": "!(A & B)"}, r"mt_two_inputs has inputs \(A B\) and outputs \(Y\); only cells with one output"),
+    ("mt_two_outputs", {"Y": "!A", "Z": "A"}, r"mt_two_outputs has inputs \(A\) and outputs \(Y Z\); only cells with one output"),
+])
+def test_a_cell_with_two_inputs_or_two_outputs_stops_a_bench(tmp_path, cases_as_netlists, name, functions, words):
+    table = cells.read()
+    with pytest.raises(CharError, match=words):
+        characterise.Bench(cells.Cell(name, functions, loads=table.loads), spice.corners()[0], table, build=tmp_path)
+
+
+@pytest.mark.parametrize("function", ["A & !A", "A | !A"])
+def test_a_function_that_ignores_the_input_stops_a_bench(tmp_path, function):
+    table = cells.read()
+    cell = cells.Cell("mt_inv_1", {"Y": function}, loads=table.loads)
+    with pytest.raises(CharError, match=rf"mt_inv_1: Y = {re.escape(function)} does not follow the input A"):
+        characterise.Bench(cell, spice.corners()[0], table, schematic=True, build=tmp_path)
+
+
 def test_ports_need_the_subcircuit():
     with pytest.raises(CharError, match="no .subckt mt_tap"):
         spice.ports(ROOT / "cells" / "mt_inv_1.cdl", "mt_tap")
@@ -107,13 +131,45 @@ def test_a_netlist_with_x_lines_is_used_as_it_is(tmp_path):
 
 # Corners and the cell table
 
-def test_corners_follow_the_limits_file():
+def test_corners_are_the_locked_ones_then_the_configuration_own():
     import tomllib
 
-    written = tomllib.loads((ROOT / "signoff" / "mt.limits.toml").read_text())["corner"]
+    locked = tomllib.loads((ROOT / "signoff" / "mt.limits.toml").read_text())["corner"]
     found = spice.corners()
-    assert [corner.name for corner in found] == [entry["name"] for entry in written]
-    assert [(corner.process, corner.vdd, corner.temp) for corner in found] == [(entry["process"], entry["vdd"], entry["temp"]) for entry in written]
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in found[:len(locked)]] == \
+        [(entry["name"], entry["process"], entry["vdd"], entry["temp"]) for entry in locked]
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in found[len(locked):]] == \
+        [("fast_3p60V_m40C", "ff", 3.6, -40)]
+
+
+def test_every_corner_has_its_liberty_in_the_configuration():
+    import tomllib
+
+    given = {entry["name"]: entry.get("lib") for entry in tomllib.loads((ROOT / "signoff" / "mt.toml").read_text())["corner"]}
+    assert given == {corner.name: [f"lib/mt_{corner.name}.lib"] for corner in spice.corners()}
+
+
+def test_a_corner_of_an_included_file_takes_its_liberty_here():
+    found = spice.corners(CASES / "config_three.toml")
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in found] == \
+        [("typ", "tt", 3.3, 25), ("slow", "ss", 3.0, 125), ("fast", "ff", 3.6, -40)]
+
+
+def test_a_value_repeated_unchanged_is_allowed():
+    assert [corner.vdd for corner in spice.corners(CASES / "config_repeats_vdd.toml")] == [3.3, 3.0]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("config_sets_process.toml", "corner slow sets process again, to another value"),
+    ("config_adds_res.toml", "corner slow is named earlier, so it can only be given extra_lib, lib, rcx here, not res"),
+    ("config_fast_no_process.toml", "corner fast lacks process"),
+    ("config_includes_nothing.toml", "config_absent.limits.toml is missing"),
+    ("config_includes_itself.toml", "config_includes_itself.toml includes itself"),
+    ("config_unnamed.toml", r"a \[\[corner\]\] has no name"),
+])
+def test_bad_configurations_fail(name, words):
+    with pytest.raises(CharError, match=words):
+        spice.corners(CASES / name)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -319,6 +375,64 @@ def test_nearest_either_order_and_at_the_midpoint(values, target, index):
 def test_nearest_of_nothing_fails():
     with pytest.raises(CharError):
         measure.nearest([], 1)
+
+
+# max_capacitance search, with the sweeps replaced by a formula
+
+def points(transitions):
+    return [{"rise": (0, transition, 0), "fall": (0, 0.9 * transition, 0)} for transition in transitions]
+
+
+@pytest.fixture
+def search(tmp_path):
+    table = cells.read()
+    bench = characterise.Bench(table.cells["mt_inv_1"], spice.corners()[0], table, schematic=True, build=tmp_path)
+    bench.calls = []
+    return bench
+
+
+def sweeps_that_bracket_after(bench, misses):
+    """Each sweep's transitions lie below max_transition for the first misses calls, then they bracket it."""
+    target = bench.slews[-1]
+
+    def sweep(name, slew, loads):
+        bench.calls.append(name)
+        share = 0.5 if len(bench.calls) <= misses else 1
+        return points([share * target * load / loads[2] for load in loads])
+    return sweep
+
+
+@pytest.mark.parametrize("share, searched", [(1 - 1e-9, False), (1 + 1e-9, True)])
+def test_max_capacitance_is_the_largest_load_while_the_last_point_is_quicker(search, share, searched):
+    search.sweep = sweeps_that_bracket_after(search, 0)
+    target, largest = search.slews[-1], search.loads[-1]
+    row = points([target * share * load / largest for load in search.loads])
+    found = search.max_capacitance(row)
+    assert bool(search.calls) == searched
+    if searched:
+        assert search.calls == ["maxcap1"] and found == pytest.approx(largest, rel=1e-6) and found <= largest
+    else:
+        assert found == largest
+
+
+@pytest.mark.parametrize("misses, passes", [(characterise.ROUNDS - 1, True), (characterise.ROUNDS, False)])
+def test_max_capacitance_search_just_inside_and_just_past_its_rounds(search, misses, passes):
+    search.sweep = sweeps_that_bracket_after(search, misses)
+    row = points([search.slews[-1] * 2 * load / search.loads[-1] for load in search.loads])
+    if passes:
+        assert search.max_capacitance(row) > 0
+        assert len(search.calls) == characterise.ROUNDS
+    else:
+        words = rf"mt_inv_1 at {spice.corners()[0].name}: the max_capacitance search found no load that brings the output transition to 1600 ps in 3 rounds"
+        with pytest.raises(CharError, match=words):
+            search.max_capacitance(row)
+
+
+def test_max_capacitance_search_on_a_flat_transition_names_the_cell(search):
+    search.sweep = lambda name, slew, loads: points([0.5 * search.slews[-1]] * len(loads))
+    row = points([search.slews[-1] * 2 * load / search.loads[-1] for load in search.loads])
+    with pytest.raises(CharError, match="mt_inv_1 at .*: the max_capacitance search stops, because the output slew does not grow"):
+        search.max_capacitance(row)
 
 
 # Leakage states and run figures
