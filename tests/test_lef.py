@@ -267,6 +267,45 @@ def test_boundary_off_the_origin_fails(tmp_path, capsys):
     assert "starts at (0.010, 0.000), not at the origin" in failure(tmp_path, capsys)
 
 
+@pytest.mark.parametrize("width, height", [(WIDTH + 1, HEIGHT), (WIDTH, HEIGHT + 1), (WIDTH, HEIGHT - 1)])
+def test_boundary_off_the_site_grid_fails(tmp_path, capsys, width, height):
+    draw(tmp_path / "gds", shapes=SHAPES | {("prBoundary", "boundary"): [(0, 0, width, height)]})
+    schematic(tmp_path / "cells")
+    words = f"the boundary is {width / 1000:.3f} by {height / 1000:.3f} um, not a whole number of 0.480 um sites by the 4.620 um row"
+    assert words in failure(tmp_path, capsys)
+
+
+def test_a_pin_labelled_on_two_unjoined_pieces_fails(tmp_path, capsys):
+    shapes = SHAPES | {("Metal1", "drawing"): [*SHAPES[("Metal1", "drawing")], (850, 1200, 930, 1500)]}
+    draw(tmp_path / "gds", shapes=shapes, labels=[*LABELS, ("Y", ("Metal1", "pin"), (890, 1300))])
+    schematic(tmp_path / "cells")
+    words = "FAIL  mt_demo: the pin Y is labelled on 2 nets that nothing in the cell joins, at (0.700, 2.000) and (0.890, 1.300)"
+    assert words in failure(tmp_path, capsys)
+
+
+def test_a_pin_joined_only_through_poly_fails(tmp_path, capsys):
+    shapes = SHAPES | {("Metal1", "drawing"): [*SHAPES[("Metal1", "drawing")], (100, 1510, 300, 1590)],
+                       ("Cont", "drawing"): [*SHAPES[("Cont", "drawing")], (170, 1520, 230, 1580)]}
+    draw(tmp_path / "gds", shapes=shapes)
+    schematic(tmp_path / "cells")
+    words = "FAIL  mt_demo: the pin A is 2 Metal1 pieces, joined only below Metal1, around (0.200, 1.550) and (0.200, 2.300)"
+    assert words in failure(tmp_path, capsys)
+
+
+def test_a_pin_on_metal2_fails(tmp_path, capsys):
+    draw(tmp_path / "gds", labels=[("A", ("Metal2", "label"), (300, 3100)), *LABELS[1:]])
+    schematic(tmp_path / "cells")
+    assert "FAIL  mt_demo: the pin A has shapes on Metal2, and pins are written on Metal1 only" in failure(tmp_path, capsys)
+
+
+def test_a_pin_reaching_metal2_through_a_via_fails(tmp_path, capsys):
+    shapes = SHAPES | {("Metal2", "drawing"): [*SHAPES[("Metal2", "drawing")], (100, 2300, 300, 2500)],
+                       ("Via1", "drawing"): [(170, 2370, 230, 2430)]}
+    draw(tmp_path / "gds", shapes=shapes)
+    schematic(tmp_path / "cells")
+    assert "FAIL  mt_demo: the pin A has shapes on Metal2, and pins are written on Metal1 only" in failure(tmp_path, capsys)
+
+
 def test_unlabelled_port_fails(tmp_path, capsys):
     draw(tmp_path / "gds", labels=[label for label in LABELS if label[0] != "Y"])
     schematic(tmp_path / "cells")
