@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Simulate a fan-out-of-four chain of mt_inv_1 and compare its stage delay with the typical Liberty."""
+"""Simulate a fan-out-of-four chain of mt_inv_1 and compare its stage delay with the Liberty of the same corner."""
 
 import argparse
 import sys
@@ -45,19 +45,24 @@ def predicted(library, capacitance_load, slews):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--lib", default="lib/mt_typ_3p30V_25C.lib", help="the typical Liberty")
+    parser.add_argument("--corner", help="a corner of signoff/mt.toml (default: the typical one)")
+    parser.add_argument("--lib", help="the Liberty to compare with (default: lib/mt_CORNER.lib)")
     parser.add_argument("--schematic", action="store_true", help="simulate cells/mt_inv_1.cdl instead of the extracted netlist")
     args = parser.parse_args(argv)
     try:
-        corner = next((corner for corner in spice.corners() if corner.process == "tt"), None)
-        if corner is None:
-            raise CharError(f"{spice.CONFIG} has no typical (tt) corner")
-        library = liberty.read(spice.ROOT / args.lib)
+        if args.corner:
+            (corner,) = spice.pick_corners(spice.corners(), [args.corner])
+        else:
+            corner = next((corner for corner in spice.corners() if corner.process == "tt"), None)
+            if corner is None:
+                raise CharError(f"{spice.CONFIG} has no typical (tt) corner")
+        lib = args.lib or f"lib/mt_{corner.name}.lib"
+        library = liberty.read(spice.ROOT / lib)
         source = spice.netlist_path(CELL, args.schematic)
         ports = spice.ports(source, CELL)
         if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
             raise CharError(f"{CELL} has ports {' '.join(ports)}, not A, Y, VDD and VSS")
-        folder = spice.fresh(characterise.BUILD / "fo4")
+        folder = spice.fresh(characterise.BUILD / "fo4" / corner.name)
         netlist = spice.prepared(source, folder)
         vdd, ramp = corner.vdd, round(measure.ramp_length(INPUT_SLEW), 15)
         fall = round(characterise.LEAD + ramp + SETTLE, 15)
@@ -79,7 +84,7 @@ def main(argv=None):
             slews[edge] = measure.transition(times[window], before[window], vdd, input_rising, f"the input of {what}")
         capacitance = float(library.one("cell", CELL).one("pin", "A").get("capacitance")) * liberty.CAPACITANCE
         table = predicted(library, FANOUT * capacitance, slews)
-        print(f"FO4 of {CELL} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {args.lib}")
+        print(f"FO4 of {CELL} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {lib}")
         print(f"{'edge':6}{'input slew ps':>15}{'simulated ps':>14}{'Liberty ps':>12}{'difference':>12}")
         for edge in ("rise", "fall"):
             print(f"{edge:6}{slews[edge] * 1e12:15.1f}{delays[edge] * 1e12:14.1f}{table[edge] * 1e12:12.1f}{100 * (table[edge] / delays[edge] - 1):+11.1f}%")
