@@ -15,7 +15,7 @@ PR_BOUNDARY = (189, 4)
 sys.path.insert(0, str(ROOT / "pcells"))
 sys.path.insert(0, str(ROOT))
 import library  # noqa: E402,F401  registers the PCell library
-from char import liberty  # noqa: E402
+from char import liberty, spice  # noqa: E402
 
 
 # The README's section and its blocks
@@ -81,11 +81,11 @@ def arrivals(output):
     return found
 
 
-def test_opensta_times_both_corners(tmp_path):
+def test_opensta_times_every_corner(tmp_path):
     output = sta(block("tcl", "define_corners"), tmp_path)
     timed = dict(arrivals(output))
-    assert list(timed) == ["typ", "slow"], output
-    assert timed["slow"] > timed["typ"], output
+    assert list(timed) == ["typ", "slow", "fast"], output
+    assert timed["slow"] > timed["typ"] > timed["fast"], output
     assert "(mt_inv_1)" in output and "(mt_buf_4)" in output, output
 
 
@@ -93,7 +93,8 @@ def test_plain_read_liberty_times_with_the_file_read_last(tmp_path):
     script = block("tcl", "define_corners")
     corners = dict(arrivals(sta(script, tmp_path)))
     files = re.findall(r"^read_liberty -corner (\S+) (\S+)$", script, re.M)
-    assert len(files) == 2, f"the script should read two Liberty files, one per corner:\n{script}"
+    corners_of_configuration = [f"lib/mt_{corner.name}.lib" for corner in spice.corners()]
+    assert [path for _, path in files] == corners_of_configuration, f"the script should read one Liberty file per corner:\n{script}"
     rest = [re.sub(r" -corner \S+", "", line) for line in script.splitlines()
             if not line.startswith(("define_corners", "read_liberty"))]
 

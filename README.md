@@ -31,12 +31,13 @@ The committed views in lib/, lef/ and verilog/ are all that other tools need, so
 
 ### Timing in OpenSTA
 
-lib/ holds one Liberty file per corner, mt_typ_3p30V_25C.lib and mt_slow_3p00V_125C.lib. Both describe the same cells, so when they are read one after the other with a plain `read_liberty`, OpenSTA gives no warning and times every path with the file read last. To see both corners, declare them and read each file into its own corner:
+lib/ holds one Liberty file per corner: mt_typ_3p30V_25C.lib, mt_slow_3p00V_125C.lib and mt_fast_3p60V_m40C.lib. They describe the same cells, so when they are read one after the other with a plain `read_liberty`, OpenSTA gives no warning and times every path with the file read last. To see every corner, declare them and read each file into its own corner:
 
 ```tcl
-define_corners typ slow
+define_corners typ slow fast
 read_liberty -corner typ lib/mt_typ_3p30V_25C.lib
 read_liberty -corner slow lib/mt_slow_3p00V_125C.lib
+read_liberty -corner fast lib/mt_fast_3p60V_m40C.lib
 read_verilog tests/cases/readme/chain.v
 link_design chain
 
@@ -47,9 +48,10 @@ set_load 0.01 [get_ports y]
 
 report_checks -corner typ -path_delay max
 report_checks -corner slow -path_delay max
+report_checks -corner fast -path_delay max
 ```
 
-The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as corners.tcl, the script is run with `sta -no_init -exit corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line, and the slow corner's data arrival time is the longer one.
+The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as corners.tcl, the script is run with `sta -no_init -exit corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line. The slow corner gives the longest data arrival time and the fast corner the shortest.
 
 ### Yosys
 
@@ -106,7 +108,7 @@ Any other values draw cells that are not in the library. They have no LEF, Liber
 
     make pending
 
-This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, a corner, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
+This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
 
 ## Routed block
 
