@@ -1,6 +1,18 @@
 # Characterisation
 
-Our Liberty files come from char/characterise.py, which simulates every logic cell in ngspice and writes mt_CORNER.lib, one library (named mt_CORNER) for each corner of signoff/mt.limits.toml. It simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice), included as it is and instantiated by its .subckt name, with the model sections that signoff loads for the same corner. signoff's arcs check simulates the same netlist again, so the two must agree within its bounds, and they only do if both measure in the same way. This page says how we measure.
+Our Liberty files come from char/characterise.py, which simulates every logic cell in ngspice and writes mt_CORNER.lib, one library (named mt_CORNER) for each corner of signoff/mt.toml. It simulates exactly the netlist that `signoff extract` writes (build/extracted/CELL.spice), included as it is and instantiated by its .subckt name, with the model sections that signoff loads for the same corner. signoff's arcs check simulates the same netlist again, so the two must agree within its bounds, and they only do if both measure in the same way. This page says how we measure.
+
+## Corners
+
+| corner | process | VDD | temperature | defined in |
+|---|---|---|---|---|
+| typ_3p30V_25C | tt | 3.30 V | 25 C | signoff/mt.limits.toml (locked) |
+| slow_3p00V_125C | ss | 3.00 V | 125 C | signoff/mt.limits.toml (locked) |
+| fast_3p60V_m40C | ff | 3.60 V | -40 C | signoff/mt.toml |
+
+Resistors, capacitors and bipolars use the kit's typical sections at every corner. The characteriser reads the corners the way signoff does, from signoff/mt.toml and the file it includes. An included file's corners come first, and a corner named again may only gain lib, extra_lib or rcx, so the configuration gives the two locked corners their Liberty paths and adds the fast corner whole. A corner that sets a locked value again to another value, or that lacks process, vdd or temp, stops the characteriser. A new corner therefore needs one `[[corner]]` table in signoff/mt.toml and nothing in the code.
+
+## Cells and tables
 
 The cells come from the cell list, cells/cells.toml, which gives each logic cell the Liberty function of its output and a drive. The table indexes are in char/tables.toml, and each cell's loads are those of the index times its drive. A new cell needs nothing in the code.
 
@@ -10,9 +22,10 @@ The cells come from the cell list, cells/cells.toml, which gives each logic cell
 |---|---|
 | `python3 char/characterise.py` | every cell of the list at every corner, into build/lib, which `make lib` uses |
 | `python3 char/characterise.py --cells mt_inv_1 mt_tap mt_fill_1 --corners all --jobs 2` | some cells, all corners, two ngspice runs at a time |
+| `python3 char/characterise.py --config tests/cases/char/config_three.toml` | the corners of another configuration |
 | `python3 char/characterise.py --schematic` | on cells/CELL.cdl, into build/char/schematic, for work before a layout exists |
 | `python3 views/make_verilog.py --lib lib/mt_typ_3p30V_25C.lib` | build/verilog/CELL.v from the typical Liberty |
-| `python3 char/fo4.py` | the FO4 bench below |
+| `python3 char/fo4.py --corner fast_3p60V_m40C` | the FO4 bench below, at one corner against its own Liberty (default: the typical corner) |
 
 `--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
 
@@ -28,7 +41,7 @@ A logic cell has three kinds of run at each corner.
 |---|---|---|
 | slewN | one for each index slew | for each index load in turn, one transient with the input rising and then falling |
 | leakage | one | a DC operating point for each input state |
-| maxcapN | one, seldom up to three | the largest slew at five loads around the expected max_capacitance |
+| maxcapN | none where the largest load is still quick enough, else one, seldom up to three | the largest slew at five loads around the expected max_capacitance |
 
 The input is a straight ramp from rail to rail whose 20 to 80 % part lasts the table's slew, so the whole ramp lasts slew / 0.6. The output carries an ideal capacitor of the table's load. After each edge the bench waits 2 ns plus 40 ps for every fF of load divided by the cell's drive, and a measurement fails if the output has not come within 0.2 % of its rail by then, because the charge figures below need a settled end.
 
@@ -56,13 +69,25 @@ Charge over swing is the capacitance that a driver sees, with the Miller charge 
 
 Delay, transition and energy tables are 7 by 7 in input slew and output load. The slews run from 20 ps to 1.6 ns for every cell, and the loads run from 1 to 250 fF times the cell's drive, so that mt_inv_4 gets four times the loads of mt_inv_1. The largest slew is the library's max_transition (`default_max_transition` and each input's `max_transition`). A ring stage of mt_inv_1 presents about one input capacitance plus wire, which sits between the second and third load points, and an FO4 chain stays well inside the tables.
 
+The upper ends hold at every corner. No cell loaded up to its max_capacitance hands on a transition above 1.6 ns, and max_capacitance never lies beyond the largest load (see below). The lower end of the slews does not hold for a strong cell with a light load. At its lightest load point (4 fF) and the 20 ps slew, the output fall of mt_inv_4 takes 13.8 ps at the typical corner and 9.6 ps at the fast corner, so an mt_inv_4 driving a single small input hands the next stage a slew below the first index, and STA extrapolates down to it. The kit's own tables start at 18.6 ps and share this.
+
 ## max_capacitance
 
 max_capacitance is the load at which the slower output transition (the larger of rise and fall), with the input at the largest table slew, reaches that same slew, which is the library's max_transition. A cell loaded up to max_capacitance therefore hands the next stage a slew that is still inside the tables.
 
-We find it by simulation. The first guess is interpolated in the last row of the transition tables, or carried on straight past their last load. The maxcap run simulates the largest slew at 0.94, 0.97, 1.00, 1.03 and 1.06 times the guess, and the answer is interpolated between the two loads that bracket max_transition. If none do, the next guess is carried on from those runs, and after three rounds the characteriser stops with an error.
+We find it by simulation. The first guess is interpolated in the last row of the transition tables, or carried on straight past their last load. The maxcap run simulates the largest slew at 0.94, 0.97, 1.00, 1.03 and 1.06 times the guess, and the answer is interpolated between the two loads that bracket max_transition. If none do, the next guess is carried on from those runs, and after three rounds the characteriser stops with an error that names the cell, the corner and the transitions and loads of the last round.
 
-signoff does not simulate max_capacitance, so tests/test_char_ngspice.py checks it at one point. It finds max_capacitance of mt_inv_1 on its schematic at the typical corner, and then a separate deck with plain `.meas` statements drives a 1.6 ns ramp into that load and into half of it. The slower transition must lie within 2 % of 1.6 ns at the full load and below 75 % of it at half, so a result twice too large or too small fails.
+max_capacitance is never more than the cell's largest table load (250 fF times its drive), because past that load STA would extrapolate the tables. When the slower transition at that load is still below max_transition, max_capacitance is the largest load and no search runs. This is the case for every cell at the fast corner.
+
+`make lib` wrote these values (in fF) into the committed Liberty files.
+
+| cell | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C |
+|---|---|---|---|
+| mt_inv_1 | 208 | 131 | 250 (largest load) |
+| mt_inv_4 | 834 | 528 | 1000 (largest load) |
+| mt_buf_4 | 858 | 544 | 1000 (largest load) |
+
+signoff does not simulate max_capacitance, so tests/test_char_ngspice.py checks it at one point. It finds max_capacitance of mt_inv_1 on its schematic at the typical corner, and then a separate deck with plain `.meas` statements drives a 1.6 ns ramp into that load and into half of it. The slower transition must lie within 2 % of 1.6 ns at the full load and below 75 % of it at half, so a result twice too large or too small fails. A second test does the same at the fast corner, where max_capacitance must be the largest load without a maxcap run, and the separate deck must find the slower transition at that load below 1.6 ns and within 2 % of the characteriser's own figure.
 
 ## Physical cells
 
@@ -76,20 +101,30 @@ views/make_verilog.py writes one behavioural module for each cell of the typical
 
 ## FO4 bench
 
-char/fo4.py is a second look at the tables as a whole. It simulates a chain of five mt_inv_1, each driving the next stage and three more mt_inv_1 whose outputs are left open, on the extracted netlist at the typical corner, and measures the third stage. It then looks up cell_rise and cell_fall of the typical Liberty at the input slew that the third stage actually received and at four times the pin capacitance, with no wire added, because the extracted netlist holds the wiring of each cell's own output. It prints both figures and their difference for each edge and for the mean.
+char/fo4.py is a second look at the tables as a whole. It simulates a chain of five mt_inv_1, each driving the next stage and three more mt_inv_1 whose outputs are left open, on the extracted netlist at one corner (the typical one unless `--corner` names another), and measures the third stage. It then looks up cell_rise and cell_fall of that corner's Liberty at the input slew that the third stage actually received and at four times the pin capacitance, with no wire added, because the extracted netlist holds the wiring of each cell's own output. It prints both figures and their difference for each edge and for the mean.
 
-After `make all`, `python3 char/fo4.py` printed this on the committed netlists and Liberty.
+After `make all`, `python3 char/fo4.py --corner CORNER` printed this for each corner on the committed netlists and Liberty. The times are the mean of the rise and fall delays of the third stage.
 
-| edge | input slew (ps) | simulated (ps) | Liberty (ps) | difference |
-|---|---|---|---|---|
-| rise | 212.2 | 229.1 | 228.6 | -0.2 % |
-| fall | 243.0 | 197.7 | 200.5 | +1.4 % |
-| mean | | 213.4 | 214.6 | +0.5 % |
+| corner | simulated (ps) | Liberty (ps) | difference |
+|---|---|---|---|
+| typ_3p30V_25C | 213.4 | 214.6 | +0.5 % |
+| slow_3p00V_125C | 328.5 | 330.1 | +0.5 % |
+| fast_3p60V_m40C | 151.5 | 153.2 | +1.1 % |
 
-The FO4 delay of mt_inv_1 at the typical corner is therefore about 213 ps.
+The largest difference of a single edge is the fall at the fast corner, at +3.5 % (137.0 ps simulated, 141.8 ps from the Liberty). The FO4 delay of mt_inv_1 is therefore about 213 ps at the typical corner, 329 ps at the slow corner and 152 ps at the fast corner.
 
 ## Limits
 
-The characteriser handles cells with one output and at most one input, which covers every cell of the plan. A cell with no input (a tie cell) gets its leakage and function but no arcs. A multi-input cell fails with a clear message, because its side inputs would need a choice of state for every arc.
+The characteriser handles cells with one output and at most one input, which covers every cell of the plan. A cell with no input (a tie cell) gets its leakage and function but no arcs. Whatever it cannot handle stops it with a message that names the cell, before a wrong figure can reach the Liberty.
+
+| shape | message, for example |
+|---|---|
+| two inputs or two outputs | `mt_two_inputs has inputs (A B) and outputs (Y); only cells with one output and at most one input are characterised` |
+| a function that ignores the input | `mt_inv_1: Y = A & !A does not follow the input A, so it has no arc to time` |
+| an output that does not follow the input in simulation | `Y sits at 3.3 V after mt_stuck at typ_3p30V_25C, slew 20 ps, load 1 fF, A rising, so it does not follow the input as Y = !A says` |
+| a transition that the max_capacitance search cannot bring to max_transition | `mt_inv_1 at typ_3p30V_25C: the max_capacitance search found no load that brings the output transition to 1600 ps in 3 rounds; ...` |
+| a transition that does not grow with the load | `mt_inv_1 at typ_3p30V_25C: the max_capacitance search stops, because the output slew does not grow with the load` |
+
+A multi-input cell would need a choice of state for its side inputs in every arc, which is why it is refused. The test inputs for these cases are in tests/cases/char (mt_two_inputs.cdl, mt_two_outputs.cdl and mt_stuck.cdl), and the search cases replace the ngspice sweeps with a formula.
 
 The input edge is a straight ramp. signoff can drive a measured gate waveform given as `[models] waveform` in signoff/mt.toml, and the characteriser stops with an error while that is set, because the two would then measure different edges.
