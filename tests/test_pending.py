@@ -47,10 +47,16 @@ def test_pending_cell_is_not_built(cell):
     assert not (ROOT / "cells" / f"{cell}.cdl").exists()
 
 
-@pytest.mark.parametrize("corner", plan_rows("corner"))
-def test_pending_corner_is_not_characterised(corner):
-    assert corner not in [entry["name"] for entry in configuration().get("corner", [])]
-    assert not (ROOT / "lib" / f"mt_{corner}.lib").exists()
+# A loop, because an empty parameter list would show up as a skipped test
+def test_pending_corners_are_not_characterised():
+    configured = [entry["name"] for entry in configuration().get("corner", [])]
+    for corner in plan_rows("corner"):
+        assert corner not in configured, corner
+        assert not (ROOT / "lib" / f"mt_{corner}.lib").exists(), corner
+
+
+def test_characterised_corners_have_no_row():
+    assert not set(plan_rows("corner")) & {path.stem.removeprefix("mt_") for path in (ROOT / "lib").glob("mt_*.lib")}
 
 
 @pytest.mark.parametrize("fault", plan_rows("fault"))
