@@ -14,7 +14,7 @@ from mt import ROOT, shown  # noqa: E402
 LIST = ROOT / "cells" / "cells.toml"
 KINDS = ("logic", "tap", "fill", "tie")
 SUPPLIES = ("VDD", "VSS")
-KEYS = {"name", "kind", "ports", "function", "drive", "footprint", "pcell", "parameters"}
+KEYS = {"name", "kind", "ports", "function", "drive", "footprint", "pcell", "parameters", "central"}
 
 
 class ListError(Exception):
@@ -31,6 +31,7 @@ class Cell:
     footprint: str = ""
     pcell: str = ""
     parameters: dict = field(default_factory=dict)
+    central: bool = False
 
     @property
     def outputs(self):
@@ -105,7 +106,18 @@ def one(entry, where):
     parameters = entry.get("parameters", {})
     if not isinstance(pcell, str) or not pcell or not isinstance(parameters, dict):
         raise ListError(f"{where}: {name} needs pcell, the name of the PCell that draws it, and parameters as a table")
-    return Cell(name, kind, tuple(ports), dict(functions), drive, entry.get("footprint", ""), pcell, dict(parameters))
+    central = entry.get("central", False)
+    if not isinstance(central, bool):
+        raise ListError(f"{where}: {name} has central = {central!r}, not true or false")
+    return Cell(name, kind, tuple(ports), dict(functions), drive, entry.get("footprint", ""), pcell, dict(parameters), central)
+
+
+def central(cells):
+    """{name: Cell} of the central cells, which are built, characterised, routed and signed off first."""
+    found = {name: cell for name, cell in cells.items() if cell.central}
+    if not found:
+        raise ListError("the cell list marks no cell central = true")
+    return found
 
 
 def pick(cells, wanted):
@@ -131,13 +143,22 @@ def schematic_faults(cell, part):
     return faults
 
 
+USAGE = "usage: mt/cells.py names [--central | --rest]"
+
+
 def main(argv):
-    """`cells.py names` prints the cell names for the Makefile."""
-    if argv != ["names"]:
-        print("usage: mt/cells.py names", file=sys.stderr)
+    """`cells.py names` prints the cell names for the Makefile: all of them, the central ones or the rest."""
+    part = argv[1] if len(argv) == 2 else None
+    if argv[:1] != ["names"] or len(argv) > 2 or part not in (None, "--central", "--rest"):
+        print(USAGE, file=sys.stderr)
         return 2
     try:
-        print(" ".join(read()))
+        listed = read()
+        if part == "--central":
+            listed = central(listed)
+        elif part == "--rest":
+            listed = {name: cell for name, cell in listed.items() if not cell.central}
+        print(" ".join(listed))
     except ListError as error:
         print(f"cells: {error}", file=sys.stderr)
         return 1
