@@ -4,6 +4,7 @@
 import argparse
 import concurrent.futures
 import csv
+import dataclasses
 import json
 import os
 import re
@@ -241,6 +242,17 @@ def assemble(table, corner, schematic, build=BUILD):
     return found
 
 
+def choose(table, wanted, subset):
+    """(the cells to simulate, the table that the Liberty files hold). wanted None is every cell, [] none."""
+    chosen = [] if wanted == [] else cells.pick(table, wanted)
+    if not subset:
+        return chosen, table
+    if not wanted:
+        raise CharError("--subset needs the cells of the subset after --cells")
+    names = {cell.name for cell in chosen}
+    return chosen, dataclasses.replace(table, cells={name: cell for name, cell in table.cells.items() if name in names})
+
+
 def straight_ramp_only(config=CONFIG):
     """signoff drives its own input edge where [models] waveform is given, and ours is a straight ramp."""
     path = ROOT / config
@@ -250,7 +262,9 @@ def straight_ramp_only(config=CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="+", help="cells of the cell list (default: all)")
+    parser.add_argument("--cells", nargs="*", help="cells of the cell list to simulate (default: all); the others' stored results are "
+                        "read, and with --cells alone and no name none is simulated")
+    parser.add_argument("--subset", action="store_true", help="the Liberty files hold only the cells of --cells, not the whole list")
     parser.add_argument("--corners", nargs="+", default=["all"], help="corner names, or all")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
     parser.add_argument("--limits", default=str(spice.LIMITS), help="the file that holds the [[corner]] list")
@@ -262,7 +276,7 @@ def main(argv=None):
     try:
         straight_ramp_only()
         table = cells.read()
-        chosen = cells.pick(table, args.cells)
+        chosen, table = choose(table, args.cells, args.subset)
         corners = spice.pick_corners(spice.corners(args.limits), args.corners)
         for cell in chosen:
             cells.area(cell.name)

@@ -406,6 +406,47 @@ def test_assemble_refuses_a_missing_or_stale_result(tmp_path):
         characterise.assemble(only, corner, True, tmp_path)
 
 
+# Cells to simulate and cells to write
+
+def test_every_cell_by_default_and_none_when_asked():
+    table = cells.read()
+    chosen, whole = characterise.choose(table, None, False)
+    assert [cell.name for cell in chosen] == list(table.cells) and whole is table
+    chosen, whole = characterise.choose(table, [], False)
+    assert chosen == [] and whole is table
+
+
+@pytest.mark.parametrize("wanted", [["mt_inv_1", "mt_tap"], ["mt_tap", "mt_inv_1"]])
+def test_a_subset_keeps_the_list_order_either_way(wanted):
+    chosen, part = characterise.choose(cells.read(), wanted, True)
+    assert [cell.name for cell in chosen] == wanted
+    assert list(part.cells) == ["mt_inv_1", "mt_tap"]
+
+
+@pytest.mark.parametrize("wanted", [None, []])
+def test_a_subset_without_cells_fails(wanted):
+    with pytest.raises(CharError, match="--subset needs"):
+        characterise.choose(cells.read(), wanted, True)
+
+
+def test_a_subset_with_an_unknown_cell_fails():
+    with pytest.raises(CharError, match="mt_nothing is not in the cell list"):
+        characterise.choose(cells.read(), ["mt_inv_1", "mt_nothing"], True)
+
+
+def test_the_rest_reuses_the_results_of_the_subset(tmp_path):
+    table = cells.read()
+    corner = spice.corners()[0]
+    _, part = characterise.choose(table, ["mt_inv_1", "mt_fill_1"], True)
+    source = spice.netlist_path("mt_inv_1", schematic=True)
+    folder = tmp_path / corner.name / "mt_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps(result_for("mt_inv_1", corner.name, source)))
+    assert [entry["cell"] for entry in characterise.assemble(part, corner, True, tmp_path)] == ["mt_inv_1", "mt_fill_1"]
+    with pytest.raises(CharError, match="mt_inv_4 has no result"):
+        characterise.assemble(table, corner, True, tmp_path)
+
+
 # Liberty and Verilog
 
 SLEWS, LOADS = [20e-12, 100e-12, 400e-12], [1e-15, 10e-15, 100e-15]

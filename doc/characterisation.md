@@ -10,15 +10,18 @@ The cells come from the cell list, cells/cells.toml, which gives each logic cell
 |---|---|
 | `python3 char/characterise.py` | every cell of the list at every corner, into build/lib, which `make lib` uses |
 | `python3 char/characterise.py --cells mt_inv_1 mt_tap mt_fill_1 --corners all --jobs 2` | some cells, all corners, two ngspice runs at a time |
+| `python3 char/characterise.py --cells mt_inv_1 mt_tap --subset --out build/lib/part` | Liberty files that hold these cells alone |
 | `python3 char/characterise.py --schematic` | on cells/CELL.cdl, into build/char/schematic, for work before a layout exists |
 | `python3 views/make_verilog.py --lib lib/mt_typ_3p30V_25C.lib` | build/verilog/CELL.v from the typical Liberty |
 | `python3 char/fo4.py` | the FO4 bench below |
 
 `--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
 
-Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from. A Liberty file always holds every cell of the table, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or was made from a netlist that has changed since.
+Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from. A Liberty file holds every cell of the table unless `--subset` is given, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or was made from a netlist that has changed since. `--cells` with no name simulates nothing and writes the Liberty files from stored results alone.
 
-The characteriser prints, and writes to build/char/timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run. Every ngspice run's wall time also goes, a line each, to the file that `--runs` names (build/char/runs.tsv by default). `make lib` points it into build/runs/characterisation, where the CI stage timer reads it.
+`make test` uses both. Its central half runs `make lib-central`, which simulates the central cells (those marked `central = true` in the cell list) and writes their own Liberty files to build/lib/central with `--subset`. These files are not committed, because lib/ already holds the same cells and signoff/central.toml judges the files just built. The library's half then simulates only the other cells (`make lib CHARACTERISED="..."`) and takes the central ones from the results that the first half stored. Note that the stored results carry the netlist's hash but not the characteriser's, so after a change to char/ the next `make lib` must simulate every cell, as it does by default.
+
+The characteriser prints, and writes to build/char/timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run. Every ngspice run's wall time also goes, a line each, to the file that `--runs` names (build/char/runs.tsv by default). `make lib` points it into build/runs/characterisation, and `make test` into the folder of its stage, where the CI stage timer reads it.
 
 ## Benches
 
