@@ -1,8 +1,11 @@
+# The Makefile names the block's folder: build/block for the library, build/block-central for the central cells
+BLOCK_DIR ?= build/block
+
 export DESIGN_NAME = mt_block
 export PLATFORM = ihp-sg13g2
-export PLATFORM_DIR = build/block/platform
+export PLATFORM_DIR = $(BLOCK_DIR)/platform
 
-export SYNTH_NETLIST_FILES = build/block/mt_block.v
+export SYNTH_NETLIST_FILES = $(BLOCK_DIR)/mt_block.v
 export SDC_FILE = block/mt_block.sdc
 
 # Margins of whole Metal1 pitches in y and Metal2 pitches in x put the core origin on the track grid

@@ -99,9 +99,12 @@ def build(logic):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/block/mt_block.v", help="the Verilog to write")
+    parser.add_argument("--cells", nargs="+", help="cells of the cell list to place (default: all)")
     args = parser.parse_args(argv)
     try:
-        netlist = build(logic_cells())
+        listed = cells.read()
+        chosen = {cell.name: cell for cell in cells.pick(listed, args.cells)}
+        netlist = build(logic_cells(chosen))
     except ListError as error:
         print(f"make_block: {error}", file=sys.stderr)
         return 1

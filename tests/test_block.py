@@ -123,3 +123,21 @@ def test_cell_with_two_outputs_is_refused():
     wide = cells.Cell("mt_inv_1", "logic", ("A", "Y", "Z", "VDD", "VSS"), {"Y": "!A", "Z": "A"})
     with pytest.raises(cells.ListError, match="one input and one output"):
         make_block.logic_cells({"mt_inv_1": wide})
+
+
+# The central block
+
+def test_the_central_block_places_only_central_cells(tmp_path, capsys):
+    central = list(cells.central(cells.read()))
+    assert make_block.main(["--out", str(tmp_path / "central.v"), "--cells", *central]) == 0
+    text = (tmp_path / "central.v").read_text()
+    masters = {master for master, _, _ in re.findall(r"^\s*(\w+) (\w+) \((.*)\);", text, re.M)}
+    assert masters == {name for name in central if cells.read()[name].kind == "logic"}
+    assert "mt_inv_1" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("chosen, words", [(["mt_tap", "mt_fill_1"], "no logic cell"), (["mt_inv_1", "mt_nothing"], "not in the cell list")])
+def test_a_block_of_no_logic_or_unknown_cells_fails(tmp_path, capsys, chosen, words):
+    assert make_block.main(["--out", str(tmp_path / "block.v"), "--cells", *chosen]) == 1
+    assert words in capsys.readouterr().err
+    assert not (tmp_path / "block.v").exists()

@@ -6,8 +6,9 @@ export SC_LEF = $(PLATFORM_DIR)/lef/mt_site.lef
 export ADDITIONAL_LEFS += $(sort $(filter-out $(SC_LEF),$(wildcard $(PLATFORM_DIR)/lef/mt_*.lef)))
 export LIB_FILES = $(PLATFORM_DIR)/lib/mt_typ_3p30V_25C.lib
 
-# The layouts are the ones just drawn, so that a changed cell reaches the block's GDS
-export GDS_FILES = $(sort $(wildcard build/gds/mt_*.gds))
+# The layouts are the ones just drawn, so that a changed cell reaches the block's GDS. Only the cells whose
+# LEF is in the platform are taken, so that the central block holds no other cell.
+export GDS_FILES = $(patsubst $(PLATFORM_DIR)/lef/%.lef,build/gds/%.gds,$(ADDITIONAL_LEFS))
 
 export FILL_CELLS = mt_fill_1
 export DONT_USE_CELLS = mt_tap mt_fill_1
