@@ -172,6 +172,23 @@ def test_summary_adds_up(tmp_path):
     assert "longest run 4.0 s" in lines[4]
 
 
+@pytest.mark.parametrize("central", [[("central.build", "1.5"), ("central.signoff-run", "4.0")],
+                                     [("central.signoff-run", "4.0"), ("central.build", "1.5")]])
+def test_summary_adds_up_each_half(tmp_path, central):
+    table = [("install", "9.0"), *central, ("library.build", "2.0")]
+    for name, seconds in table:
+        python_stage(tmp_path, name, reporting([f"{seconds}\t{name} run\n"]).replace("report", name))
+    code, output = stage(tmp_path, "--summary")
+    assert code == 0, output
+    lines = output.splitlines()
+    assert [line.split()[0] for line in lines[1:8]] == [name for name, _ in table] + ["central.*", "library.*", "total"]
+    walls = {line.split()[0]: float(line.split()[1]) for line in lines[1:8]}
+    assert walls["central.*"] == pytest.approx(walls["central.build"] + walls["central.signoff-run"], abs=0.11)
+    assert lines[5].endswith("central.signoff-run: central.signoff-run run") and " 4.0 " in lines[5]
+    assert lines[6].endswith("library.build: library.build run")
+    assert lines[7].endswith("install: install run")
+
+
 def test_summary_without_table_fails(tmp_path):
     code, output = stage(tmp_path, "--summary")
     assert code == 1 and "missing" in output

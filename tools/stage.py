@@ -214,6 +214,23 @@ def read_table():
     return rows
 
 
+def halves(rows):
+    """{half: its rows}, in the order that the halves first ran."""
+    found = {}
+    for row in rows:
+        half, dot, _ = row[0].partition(".")
+        if dot:
+            found.setdefault(half, []).append(row)
+    return found
+
+
+def subtotal(label, rows, width):
+    """Wall time and core-minutes summed, and the longest run of all."""
+    worst = max(rows, key=lambda row: row[3])
+    return (f"{label:<{width}}  {sum(row[1] for row in rows):8.1f}  {sum(row[2] for row in rows):8.2f}  "
+            f"{worst[3]:9.1f}  {worst[0]}: {worst[4]}")
+
+
 def summary():
     try:
         rows = read_table()
@@ -226,10 +243,14 @@ def summary():
     for stage, wall, core, seconds, what in rows:
         print(f"{stage:<{width}}  {wall:8.1f}  {core:8.2f}  {seconds:9.1f}  {what}")
 
+    # One line for each half, the stages named HALF.STAGE
+    for half, members in halves(rows).items():
+        print(subtotal(f"{half}.*", members, width))
+
     wall = sum(row[1] for row in rows)
     core = sum(row[2] for row in rows)
     worst = max(rows, key=lambda row: row[3])
-    print(f"{'total':<{width}}  {wall:8.1f}  {core:8.2f}  {worst[3]:9.1f}  {worst[0]}: {worst[4]}")
+    print(subtotal("total", rows, width))
     print(f"total: wall {wall / 60:.1f} min, {core:.2f} core-min ({core / 2:.2f} min on 2 cores), "
           f"longest run {worst[3]:.1f} s")
     return 0
