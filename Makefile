@@ -5,13 +5,20 @@ CELLS := $(shell $(PYTHON) mt/cells.py names)
 ifeq ($(CELLS),)
 $(error the cell list cells/cells.toml cannot be read: run $(PYTHON) mt/cells.py names)
 endif
+CENTRAL := $(shell $(PYTHON) mt/cells.py names --central)
+ifeq ($(CENTRAL),)
+$(error the cell list marks no central cell: run $(PYTHON) mt/cells.py names --central)
+endif
+REST := $(filter-out $(CENTRAL),$(CELLS))
+CENTRAL_CONFIG := signoff/central.toml
 TYPICAL := typ_3p30V_25C
 RUNS := build/runs
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract lib verilog views block block-platform block-gds test pytest qa pin-access pin-access-openroad signoff pending clean
+.PHONY: all gds lef extract lib verilog views block block-platform block-gds test pytest qa pin-access pin-access-openroad signoff pending clean \
+	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
 all: gds lef extract lib verilog
 
@@ -31,9 +38,12 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG) $*
 
-# Liberty for every corner, then Verilog from the typical one
+# Liberty for every corner, then Verilog from the typical one. Cells left out of CHARACTERISED must have
+# stored results from this netlist in build/char, as the central stage of `make test` leaves them.
+CHARACTERISED := $(CELLS)
+CHARACTERISATION_RUNS := $(RUNS)/characterisation
 lib: extract lef
-	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib --runs $(RUNS)/characterisation/ngspice.tsv --cells $(CELLS)
+	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib --runs $(CHARACTERISATION_RUNS)/ngspice.tsv --cells $(CHARACTERISED)
 
 verilog: lib
 	$(PYTHON) views/make_verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
@@ -46,16 +56,19 @@ views: lef lib verilog
 
 # Routed block, through ORFS on a copy of the kit's platform
 BLOCK := build/block
+BLOCK_CELLS := $(CELLS)
+BLOCK_LIB := lib/mt_$(TYPICAL).lib
+BLOCK_RUNS := $(RUNS)/block
 BLOCK_CORES ?= $(JOBS)
 PLATFORM := $(BLOCK)/platform
 RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/mt_block/base
 LOGS := $(BLOCK)/flow/logs/ihp-sg13g2/mt_block/base
 FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
-	WORK_HOME=$(BLOCK)/flow NUM_CORES=$(BLOCK_CORES)
+	BLOCK_DIR=$(BLOCK) WORK_HOME=$(BLOCK)/flow NUM_CORES=$(BLOCK_CORES)
 
 # The block has no clock, so the placed design is copied in as the clock tree stage's result
-block: gds block-platform
-	$(PYTHON) block/make_block.py --out $(BLOCK)/mt_block.v
+block: $(BLOCK_CELLS:%=build/gds/%.gds) block-platform
+	$(PYTHON) block/make_block.py --out $(BLOCK)/mt_block.v --cells $(BLOCK_CELLS)
 	rm -rf $(BLOCK)/flow
 	$(FLOW) synth
 	$(FLOW) do-floorplan do-place
@@ -63,7 +76,7 @@ block: gds block-platform
 	cp $(RESULTS)/3_place.sdc $(RESULTS)/4_cts.sdc
 	$(FLOW) do-route do-finish do-gds
 	$(PYTHON) block/check_rows.py $(RESULTS)/6_final.def
-	$(PYTHON) block/flow_times.py $(LOGS) --runs $(RUNS)/block/orfs.tsv
+	$(PYTHON) block/flow_times.py $(LOGS) --runs $(BLOCK_RUNS)/orfs.tsv
 	cp $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(BLOCK)/
 
 # The kit's platform without its cells, then our own files over it
@@ -73,24 +86,63 @@ block-platform:
 	rsync -a --exclude lef --exclude gds --exclude lib --exclude cdl --exclude verilog \
 		--exclude 'cells_*.v' --exclude pad.tcl $(FLOW_HOME)/platforms/ihp-sg13g2/ $(PLATFORM)/
 	mkdir -p $(PLATFORM)/lef $(PLATFORM)/lib
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/*.lef $(PLATFORM)/lef/
-	cp lib/mt_$(TYPICAL).lib $(PLATFORM)/lib/
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef lef/mt_site.lef $(BLOCK_CELLS:%=lef/%.lef) $(PLATFORM)/lef/
+	cp $(BLOCK_LIB) $(PLATFORM)/lib/mt_$(TYPICAL).lib
 	cp block/platform/* $(PLATFORM)/
 
 # Restream the routed block with the cells' current layouts, without routing again
-block-gds: gds block-platform
+block-gds: $(BLOCK_CELLS:%=build/gds/%.gds) block-platform
 	$(FLOW) do-gds
 	cp $(RESULTS)/6_final.gds $(BLOCK)/
 
-# The CI order, each stage timed: wall time, core-minutes and longest single run
+# The central cells alone: layouts, views, their own Liberty in build/lib/central and their own block.
+# They are extracted through their own configuration, so that nothing of the other cells is read.
+gds-central lef-central extract-central lib-central verilog-central central: CONFIG := $(CENTRAL_CONFIG)
+
+gds-central: $(CENTRAL:%=build/gds/%.gds)
+
+lef-central: gds-central
+	$(PYTHON) views/make_lef.py --out build/lef $(CENTRAL)
+
+extract-central: $(CENTRAL:%=build/extracted/%.spice)
+
+lib-central: extract-central lef-central
+	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib/central --runs $(RUNS)/central.characterisation/ngspice.tsv \
+		--cells $(CENTRAL) --subset
+
+verilog-central: lib-central
+	$(PYTHON) views/make_verilog.py --lib build/lib/central/mt_$(TYPICAL).lib --out build/verilog
+
+central: gds-central lef-central extract-central lib-central verilog-central
+
+CENTRAL_BLOCK := BLOCK=build/block-central BLOCK_CELLS="$(CENTRAL)" BLOCK_LIB=build/lib/central/mt_$(TYPICAL).lib \
+	BLOCK_RUNS=$(RUNS)/central.block
+
+block-central:
+	$(MAKE) block $(CENTRAL_BLOCK)
+
+block-central-gds:
+	$(MAKE) block-gds $(CENTRAL_BLOCK)
+
+# An OPEN verdict exits 0, so the gate reads the verdict line and lets only SIGNOFF PASS through
+signoff-central:
+	$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)
+
+# The CI order, each stage timed: wall time, core-minutes and longest single run. The library's half
+# starts only once the central half has passed, and characterises only the cells that it has not.
 STAGE := $(PYTHON) tools/stage.py
 test:
-	$(STAGE) build -- $(MAKE) gds lef extract
-	$(STAGE) characterisation -- $(MAKE) lib verilog
-	$(STAGE) block -- $(MAKE) block
-	$(STAGE) pytest -- $(MAKE) pytest
-	$(STAGE) qa -- $(MAKE) qa pin-access-openroad
-	$(STAGE) signoff-run -- signoff run $(CONFIG)
+	$(STAGE) central.build -- $(MAKE) gds-central lef-central extract-central
+	$(STAGE) central.characterisation -- $(MAKE) lib-central verilog-central
+	$(STAGE) central.block -- $(MAKE) block-central
+	$(STAGE) central.signoff-run -- $(MAKE) signoff-central
+	$(STAGE) library.build -- $(MAKE) gds lef extract
+	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISED="$(REST)" \
+		CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
+	$(STAGE) library.block -- $(MAKE) block BLOCK_RUNS=$(RUNS)/library.block
+	$(STAGE) library.pytest -- $(MAKE) pytest
+	$(STAGE) library.qa -- $(MAKE) qa pin-access-openroad
+	$(STAGE) library.signoff-run -- signoff run $(CONFIG)
 	$(STAGE) --summary
 
 pytest:

@@ -82,6 +82,45 @@ def test_a_missing_list_fails(tmp_path):
         cells.read(tmp_path / "absent.toml")
 
 
+# Central cells
+
+CENTRAL = ["mt_inv_1", "mt_inv_4", "mt_buf_4", "mt_tap", "mt_fill_1"]
+
+
+def names(*options):
+    result = subprocess.run([sys.executable, "mt/cells.py", "names", *options], cwd=ROOT, capture_output=True, text=True)
+    return result.returncode, result.stdout.split(), result.stderr
+
+
+def test_the_central_cells_are_marked_in_the_list():
+    assert list(cells.central(cells.read())) == CENTRAL
+
+
+def test_names_gives_the_central_cells_and_the_rest():
+    everything, central, rest = names(), names("--central"), names("--rest")
+    assert everything[0] == central[0] == rest[0] == 0
+    assert central[1] == CENTRAL
+    assert rest[1] == [name for name in everything[1] if name not in CENTRAL]
+
+
+@pytest.mark.parametrize("options", [["--centre"], ["--central", "--rest"], ["--central", "names"]])
+def test_names_with_a_wrong_option_fails(options):
+    code, shown, error = names(*options)
+    assert code == 2 and not shown and "usage" in error
+
+
+def test_central_must_be_true_or_false(tmp_path):
+    with pytest.raises(cells.ListError, match="central = 'yes', not true or false"):
+        read_text(tmp_path, INVERTER + 'central = "yes"\n')
+
+
+def test_a_list_without_central_cells_fails(tmp_path):
+    listed = read_text(tmp_path, INVERTER + "central = false\n")
+    with pytest.raises(cells.ListError, match="marks no cell central"):
+        cells.central(listed)
+    assert list(cells.central(read_text(tmp_path, INVERTER + "central = true\n"))) == ["mt_inv_1"]
+
+
 # Agreement with the other views
 
 @pytest.mark.parametrize("name", list(cells.read()))
@@ -95,9 +134,28 @@ def test_signoff_judges_the_listed_cells():
     assert configuration["library"]["cells"] == list(cells.read())
 
 
+def test_the_central_configuration_judges_the_central_cells():
+    library = tomllib.loads((ROOT / "signoff" / "mt.toml").read_text())
+    central = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())
+    assert central["library"]["cells"] == CENTRAL
+    assert {key: value for key, value in central["library"].items() if key != "cells"} == \
+        {key: value for key, value in library["library"].items() if key != "cells"}
+    pairs = [(entry["committed"], entry["built"]) for entry in central["rebuilt"]]
+    wanted = [("lef/mt_site.lef", "build/lef/mt_site.lef")]
+    wanted += [(f"{folder}/{name}.{suffix}", f"build/{folder}/{name}.{suffix}") for folder, suffix in (("lef", "lef"), ("verilog", "v"))
+               for name in CENTRAL]
+    assert pairs == wanted
+    locked = tomllib.loads((ROOT / "signoff" / "mt.limits.toml").read_text())
+    assert [corner["lib"] for corner in central["corner"]] == [[f"build/lib/central/mt_{corner['name']}.lib"] for corner in locked["corner"]]
+    assert [fault["name"] for fault in central["fault"]] == [fault["name"] for fault in library["fault"]]
+
+
 def test_the_makefile_reads_the_list():
-    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CELLS)", "show"], cwd=ROOT, capture_output=True, text=True)
-    assert result.stdout.split() == list(cells.read()), result.stderr
+    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CELLS)\n\t@echo $(CENTRAL)\n\t@echo $(REST)", "show"],
+                            cwd=ROOT, capture_output=True, text=True)
+    everything, central, rest = (line.split() for line in result.stdout.split("\n")[:3])
+    assert everything == list(cells.read()), result.stderr
+    assert central == CENTRAL and rest == [name for name in everything if name not in CENTRAL]
 
 
 # A new entry, in a copy of the repository
