@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -66,3 +67,24 @@ def test_a_missing_command_fails():
 def test_no_command_fails():
     result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True)
     assert result.returncode == 2 and "usage" in result.stderr
+
+
+# The CI order
+
+def recipe(target):
+    text = (ROOT / "Makefile").read_text().replace("\\\n", " ")
+    body = re.search(rf"^{target}:.*\n((?:\t.*\n)+)", text, re.M)
+    assert body, f"the Makefile has no recipe for {target}"
+    return [line.strip() for line in body[1].splitlines()]
+
+
+def test_the_central_half_runs_first_and_through_the_gate():
+    stages = [re.match(r"\$\(STAGE\) (\S+) -- (.*)", line) for line in recipe("test")]
+    names = [stage[1] for stage in stages if stage]
+    central = [name for name in names if name.startswith("central.")]
+    assert central and names[:len(central)] == central
+    assert all(name.startswith("library.") for name in names[len(central):])
+    assert names[len(central) - 1] == "central.signoff-run" and names[-1] == "library.signoff-run"
+    assert stages[len(central) - 1][2] == "$(MAKE) signoff-central"
+    assert recipe("signoff-central") == ["$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)"]
+    assert "CENTRAL_CONFIG := signoff/central.toml" in (ROOT / "Makefile").read_text()

@@ -19,7 +19,7 @@ The row template (site, tracks, rails, wells and implants) is in doc/template.md
 The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command. `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog, in build/
-    make test     # builds the routed block, runs the tests, the thick-oxide check and `signoff run signoff/mt.toml`
+    make test     # signs off the central cells with their own block, then builds and signs off the whole library
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
     make pin-access-openroad   # compares them with OpenROAD's in the routed block (BLOCK_ODB=.../6_final.odb)
 
@@ -102,7 +102,7 @@ Any other values draw cells that are not in the library. They have no LEF, Liber
 | SIGNOFF OPEN | every check that failed has a row in signoff/pending | 0 |
 | SIGNOFF FAIL | a check failed that has no row | 1 |
 
-`make test` therefore passes on an OPEN run as well. Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
+`make test` therefore passes on an OPEN run of the library as well, although the run on the central cells before it must end SIGNOFF PASS (see Testing order). Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
 
     make pending
 
@@ -140,10 +140,52 @@ The block as `make block` builds it, with figures read from the routed DEF and t
 
 `make block` fails unless block/check_rows.py finds, on the routed DEF, that every row starts on a Metal1 and a Metal2 track, has taps no more than 38.4 um apart and has one within 19.2 um of each end. It then prints the wall and CPU time of each ORFS step. The flow uses every core that `nproc` gives (BLOCK_CORES). signoff's check routed judges the block's GDS with the kit's DRC and LVS.
 
+`make block-central` builds the same kind of block from the central cells alone in build/block-central. Its platform holds only their LEF and layouts, and their own Liberty from build/lib/central (see Testing order). `make block-central-gds` restreams it.
+
 To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 
     klayout -l build/block/platform/sg13g2.lyp build/block/6_final.gds
     echo 'read_db build/block/6_final.odb' > build/block/view.tcl && openroad -gui build/block/view.tcl
+
+## Testing order
+
+The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, marked `central = true` in cells/cells.toml) carry everything else, so `make test` signs them off first, on their own, and only then goes on to the whole library. Each stage is timed by tools/stage.py.
+
+| stage | what it runs |
+|---|---|
+| central.build | GDS, LEF and extracted netlists of the central cells |
+| central.characterisation | their Liberty, holding only them, in build/lib/central, and their Verilog |
+| central.block | the central block in build/block-central |
+| central.signoff-run | `signoff run signoff/central.toml`, which must end SIGNOFF PASS |
+| library.build | GDS, LEF and extracted netlists of every cell |
+| library.characterisation | Liberty of every cell in build/lib, simulating only the cells that are not central |
+| library.block | the whole library's block in build/block |
+| library.pytest | `python3 -m pytest -q -rx tests` |
+| library.qa | the thick-oxide check and pin access against OpenROAD |
+| library.signoff-run | `signoff run signoff/mt.toml` |
+
+The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
+
+signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits and judges the two locked corners, and it carries the same two mt_tap faults with the central block restreamed. The fast corner will join the library's configuration alone. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The library's half builds its Liberty from the results that the central half stored in build/char, and the two agree exactly. In the run below, the cell groups of build/lib/central/mt_CORNER.lib and build/lib/mt_CORNER.lib were identical at both corners, and build/lib equalled the committed lib/. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ will hold the other cells too.
+
+`make test` ends by printing the stage table with a line for each half. This is the run of `bash .ci/run` on a fresh clone limited to two cores (`taskset -c 6,7`), with the five central cells only, so the library's characterisation had nothing left to simulate:
+
+| stage | wall s | core-min |
+|---|---|---|
+| central.build | 6.6 | 0.12 |
+| central.characterisation | 26.2 | 0.85 |
+| central.block | 19.9 | 0.36 |
+| central.signoff-run | 54.4 | 1.52 |
+| library.build | 0.4 | 0.01 |
+| library.characterisation | 0.8 | 0.02 |
+| library.block | 21.3 | 0.39 |
+| library.pytest | 25.8 | 0.44 |
+| library.qa | 0.7 | 0.01 |
+| library.signoff-run | 61.5 | 1.77 |
+| central.* | 107.1 | 2.84 |
+| library.* | 110.6 | 2.64 |
+
+Both runs ended SIGNOFF PASS. The clone had no ../shared beside it, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for both configurations.
 
 ## Layout of the repository
 
@@ -157,11 +199,11 @@ To view the block in KLayout with the kit's layer colours, or in OpenROAD's GUI:
 | mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
 | qa/ | our own checks, such as the thick-oxide check and the pin-access count |
 | block/ | the routed block: netlist generator, ORFS design and platform files, row check |
-| signoff/ | the signoff configuration, the locked limits and the list of open items |
+| signoff/ | the signoff configurations (mt.toml for the library, central.toml for the central cells), the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
-| tools/ | the CI stage timer |
+| tools/ | the CI stage timer and the gate on signoff's verdict |
 | doc/ | the row template, characterisation, pin access and the review table |
 
 ## Adding a cell
 
-A new cell is an entry in cells/cells.toml, its schematic cells/NAME.cdl and, where no PCell draws it yet, a PCell in pcells/cells.py and pcells/library.py. The entry names the cell's kind (logic, tap, fill or tie), its ports in the order that CDL, LEF and Verilog share, the Liberty function of each output, its drive and the PCell with the parameters that draw it. The CDL gives each port's direction on a `*.PININFO` line, and the LEF writer refuses a schematic whose ports or directions differ from the list. The Makefile, `make gds`, the characteriser, the view writers, the block netlist and the thick-oxide check all read the list, and `make gds` stops if a listed cell names a PCell that does not exist or a PCell draws no listed cell. signoff's configuration keeps its own cell list, which tests/test_cells.py holds equal to ours.
+A new cell is an entry in cells/cells.toml, its schematic cells/NAME.cdl and, where no PCell draws it yet, a PCell in pcells/cells.py and pcells/library.py. The entry names the cell's kind (logic, tap, fill or tie), its ports in the order that CDL, LEF and Verilog share, the Liberty function of each output, its drive and the PCell with the parameters that draw it. The CDL gives each port's direction on a `*.PININFO` line, and the LEF writer refuses a schematic whose ports or directions differ from the list. The Makefile, `make gds`, the characteriser, the view writers, the block netlist and the thick-oxide check all read the list, and `make gds` stops if a listed cell names a PCell that does not exist or a PCell draws no listed cell. signoff's configuration keeps its own cell list, which tests/test_cells.py holds equal to ours. A new cell is not central. signoff/central.toml lists the central cells and each of their LEF and Verilog files, and the same test holds it to the cells marked central.
