@@ -262,8 +262,8 @@ def straight_ramp_only(config=CONFIG):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", nargs="*", help="cells of the cell list to simulate (default: all); the others' stored results are "
-                        "read, and with --cells alone and no name none is simulated")
+    parser.add_argument("--cells", nargs="*", help="cells to simulate (default: all); the others come from their stored results, "
+                        "and --cells with no name simulates none")
     parser.add_argument("--subset", action="store_true", help="the Liberty files hold only the cells of --cells, not the whole list")
     parser.add_argument("--corners", nargs="+", default=["all"], help="corner names, or all")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")

@@ -166,26 +166,26 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
-signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits and judges the two locked corners, and it carries the same two mt_tap faults with the central block restreamed. The fast corner will join the library's configuration alone. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The library's half builds its Liberty from the results that the central half stored in build/char, and the two agree exactly. In the run below, the cell groups of build/lib/central/mt_CORNER.lib and build/lib/mt_CORNER.lib were identical at both corners, and build/lib equalled the committed lib/. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ will hold the other cells too.
+signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits and judges the two locked corners, and it carries the same two mt_tap faults with the central block restreamed. When the fast corner comes, it is added to mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The library's half builds its Liberty from the results that the central half stored in build/char, and the two agree exactly. In the run below, the cell groups of build/lib/central/mt_CORNER.lib and build/lib/mt_CORNER.lib were identical at both corners, and build/lib equalled the committed lib/. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ will hold the other cells too.
 
 `make test` ends by printing the stage table with a line for each half. This is the run of `bash .ci/run` on a fresh clone limited to two cores (`taskset -c 6,7`), with the five central cells only, so the library's characterisation had nothing left to simulate:
 
 | stage | wall s | core-min |
 |---|---|---|
-| central.build | 6.6 | 0.12 |
-| central.characterisation | 26.2 | 0.85 |
-| central.block | 19.9 | 0.36 |
-| central.signoff-run | 54.4 | 1.52 |
+| central.build | 5.5 | 0.10 |
+| central.characterisation | 34.8 | 1.08 |
+| central.block | 26.1 | 0.46 |
+| central.signoff-run | 51.7 | 1.51 |
 | library.build | 0.4 | 0.01 |
-| library.characterisation | 0.8 | 0.02 |
-| library.block | 21.3 | 0.39 |
-| library.pytest | 25.8 | 0.44 |
-| library.qa | 0.7 | 0.01 |
-| library.signoff-run | 61.5 | 1.77 |
-| central.* | 107.1 | 2.84 |
-| library.* | 110.6 | 2.64 |
+| library.characterisation | 0.7 | 0.02 |
+| library.block | 18.4 | 0.33 |
+| library.pytest | 23.3 | 0.40 |
+| library.qa | 0.6 | 0.01 |
+| library.signoff-run | 50.8 | 1.49 |
+| central.* | 118.1 | 3.15 |
+| library.* | 94.3 | 2.25 |
 
-Both runs ended SIGNOFF PASS. The clone had no ../shared beside it, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for both configurations.
+With the install step, the run took 213 s and 5.42 core-minutes, and both sign-off runs ended SIGNOFF PASS with their faults caught. The clone had no ../shared beside it, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for both configurations.
 
 ## Layout of the repository
 
