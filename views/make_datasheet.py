@@ -104,7 +104,7 @@ def read_corner(path):
 
 
 def read_corners(paths):
-    """Every Liberty given, in the order of the limits file's corners, and the typical one's name."""
+    """Every Liberty given, in the order of signoff/mt.toml's corners, and the typical one's name."""
     if not paths:
         raise SheetError("no Liberty file given; make views writes them into lib/")
     found = [read_corner(Path(path)) for path in paths]

@@ -15,4 +15,4 @@ Notes on the comparison:
 
 - mt_tap: The kit's core library has no tap cell.
 
-The FO4 ratio is that of the means of rise and fall. The figures come from lib/mt_typ_3p30V_25C.lib, lib/mt_slow_3p00V_125C.lib and the kit's Liberty, and views/make_datasheet.py wrote this page without simulating anything.
+The FO4 ratio is that of the means of rise and fall. The figures come from lib/mt_typ_3p30V_25C.lib, lib/mt_slow_3p00V_125C.lib, lib/mt_fast_3p60V_m40C.lib and the kit's Liberty, and views/make_datasheet.py wrote this page without simulating anything.
