@@ -18,7 +18,7 @@ from template import NMOS_BOTTOM, NMOS_TOP, PMOS_BOTTOM, PMOS_TOP  # noqa: E402
 class Inverter(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
-        self.param("fingers", self.TypeInt, "Fingers (1 or 4)", default=1)
+        self.param("fingers", self.TypeInt, "Fingers (1, or an even count)", default=1)
         self.param("n_width", self.TypeDouble, "NMOS width of one finger (um)", default=round(NMOS_TOP - NMOS_BOTTOM, 3))
         self.param("p_width", self.TypeDouble, "PMOS width of one finger (um)", default=round(PMOS_TOP - PMOS_BOTTOM, 3))
 
@@ -35,12 +35,26 @@ class Buffer(db.PCellDeclarationHelper):
     def __init__(self):
         super().__init__()
         self.param("fingers", self.TypeInt, "Output fingers (even)", default=4)
+        self.param("input_fingers", self.TypeInt, "Input fingers (1 or 2)", default=1)
+        self.param("n_width", self.TypeDouble, "NMOS width of every finger (um)", default=round(NMOS_TOP - NMOS_BOTTOM, 3))
 
     def display_text_impl(self):
-        return f"mt_buf_{self.fingers}"
+        return f"mt_buf {self.input_fingers}/{self.fingers} (Wn {self.n_width:g})"
 
     def produce_impl(self):
-        cells.PCELLS["mt_buf"](self.layout, "mt_buf", self.fingers, cell=self.cell)
+        cells.PCELLS["mt_buf"](self.layout, "mt_buf", self.fingers, self.input_fingers, self.n_width, cell=self.cell)
+
+
+class Tie(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("level", self.TypeInt, "Level (1 for HI, 0 for LO)", default=1)
+
+    def display_text_impl(self):
+        return "mt_tiehi" if self.level else "mt_tielo"
+
+    def produce_impl(self):
+        cells.PCELLS["mt_tie"](self.layout, "mt_tie", self.level, cell=self.cell)
 
 
 class Tap(db.PCellDeclarationHelper):
@@ -63,7 +77,7 @@ class Fill(db.PCellDeclarationHelper):
         cells.PCELLS["mt_fill"](self.layout, "mt_fill", self.sites, cell=self.cell)
 
 
-DECLARATIONS = {"mt_inv": Inverter, "mt_buf": Buffer, "mt_tap": Tap, "mt_fill": Fill}
+DECLARATIONS = {"mt_inv": Inverter, "mt_buf": Buffer, "mt_tie": Tie, "mt_tap": Tap, "mt_fill": Fill}
 
 
 class MeterTaps(db.Library):

@@ -187,21 +187,81 @@ def test_a_pcell_given_a_parameter_it_lacks_fails(copy):
     assert "PCell mt_buf takes no such parameters" in result.stderr
 
 
-# The planned mt_inv_2 and mt_inv_8 are not drawn by the mt_inv PCell as it stands
+# Finger counts the PCells draw and refuse
 
-@pytest.mark.xfail(strict=True, reason="miss: the input bar runs between two drain straps, and two fingers have one; "
-                                       "mt_inv_2 needs its own drawing")
-def test_the_inverter_pcell_draws_two_fingers():
+def drawn(pcell, **parameters):
     sys.path.insert(0, str(ROOT / "pcells"))
     from cells import PCELLS
     from draw import new_layout
-    PCELLS["mt_inv"](new_layout(), "mt_inv_2", fingers=2)
+    layout = new_layout()
+    return layout, PCELLS[pcell](layout, "probe", **parameters)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: a third drain strap would cross the input bar and short A to Y; "
-                                       "mt_inv_8 needs its own input routing")
-def test_the_inverter_pcell_draws_eight_fingers():
+def metal(layout, cell):
+    """The merged Metal1 polygons and {label: index of the polygon under it}."""
+    import klayout.db as db
     sys.path.insert(0, str(ROOT / "pcells"))
-    from cells import PCELLS
-    from draw import new_layout
-    PCELLS["mt_inv"](new_layout(), "mt_inv_8", fingers=8)
+    import tech
+    polygons = list(db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal1")))).merged().each())
+    found = {}
+    for text in cell.shapes(layout.layer(*tech.layer("Metal1", "text"))).each():
+        point = text.text.trans.disp
+        found[text.text.string] = next(number for number, polygon in enumerate(polygons) if polygon.inside(point))
+    return polygons, found
+
+
+def nets(layout, cell):
+    return metal(layout, cell)[1]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10])
+def test_an_inverter_of_even_fingers_keeps_its_input_apart(fingers):
+    layout, cell = drawn("mt_inv", fingers=fingers)
+    found = nets(layout, cell)
+    assert set(found) >= {"A", "Y", "VDD", "VSS"}
+    assert len({found[name] for name in ("A", "Y", "VDD", "VSS")}) == 4
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 3, 7])
+def test_an_odd_or_too_small_finger_count_is_refused(fingers):
+    with pytest.raises(ValueError, match=f"an even count of at least two, not {fingers}"):
+        drawn("mt_inv", fingers=fingers)
+
+
+def test_a_buffer_takes_one_or_two_input_fingers():
+    layout, cell = drawn("mt_buf", fingers=8, input_fingers=2)
+    found = nets(layout, cell)
+    assert len({found[name] for name in ("A", "X", "VDD", "VSS")}) == 4
+    with pytest.raises(ValueError, match="one or two fingers, not 3"):
+        drawn("mt_buf", fingers=8, input_fingers=3)
+
+
+def test_a_narrow_nmos_keeps_the_band_bottom_and_a_wide_one_is_refused():
+    import klayout.db as db
+    sys.path.insert(0, str(ROOT / "pcells"))
+    import tech
+    from template import NMOS_BOTTOM, NMOS_TOP
+    layout, cell = drawn("mt_buf", fingers=4, n_width=0.77)
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).merged()
+    lowest = min(active.each(), key=lambda polygon: polygon.bbox().bottom).bbox()
+    assert (lowest.bottom * layout.dbu, lowest.top * layout.dbu) == pytest.approx((NMOS_BOTTOM, NMOS_BOTTOM + 0.77))
+    with pytest.raises(ValueError, match="wider than its band"):
+        drawn("mt_buf", fingers=4, n_width=round(NMOS_TOP - NMOS_BOTTOM + 0.01, 3))
+
+
+@pytest.mark.parametrize("level, port", [(1, "HI"), (0, "LO")])
+def test_a_tie_keeps_its_gate_off_the_pin(level, port):
+    import klayout.db as db
+    sys.path.insert(0, str(ROOT / "pcells"))
+    import tech
+    layout, cell = drawn("mt_tie", level=level)
+    polygons, found = metal(layout, cell)
+    assert set(found) == {port, "VDD", "VSS"}
+    assert len(set(found.values())) == 3
+
+    region = {name: db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))) for name in ("Cont", "GatPoly")}
+    gate_contacts = region["Cont"].interacting(region["GatPoly"])
+    assert gate_contacts.count() == 1
+    assert db.Region(polygons[found[port]]).interacting(gate_contacts).is_empty()
+    with pytest.raises(ValueError, match="level 0 or 1, not 2"):
+        drawn("mt_tie", level=2)
