@@ -32,6 +32,9 @@ ROUNDS = 3
 CAPACITANCE_SLEW = 50e-12
 LEVEL_SLACK = 0.1
 PROBES = ("v(in)", "v(out)", "i(vin)", "i(vvdd)", "i(vvss)")
+# A tie cell has no path from VDD to VSS in its extracted netlist, so its run gives noise of either sign, some 1e-18 W.
+# Below this it is written as zero. It lies under the 1e-15 S gmin of the leakage runs times VDD squared.
+TIE_LEAKAGE_FLOOR = 1e-15
 
 
 def node(port):
@@ -53,7 +56,9 @@ def leakage_states(values, states, inputs, wanted, vdd, what):
         volts, watts = values[f"out{at}"], values[f"leak{at}"]
         if abs(volts - wanted[at] * vdd) > LEVEL_SLACK * vdd:
             raise CharError(f"{what}: the output sits at {volts:.4g} V when {condition(inputs, levels)}, not at {wanted[at] * vdd:g} V")
-        if watts <= 0:
+        if not inputs and abs(watts) < TIE_LEAKAGE_FLOOR:
+            watts = 0.0
+        elif watts <= 0:
             raise CharError(f"{what}: the leakage when {condition(inputs, levels)} is {watts:.4g} W, not above zero")
         found.append({"when": condition(inputs, levels), "watts": watts})
     return found
@@ -150,7 +155,8 @@ class Bench:
         lines = []
         for at, levels in enumerate(states):
             power = f"-({vdd:g} * i(vvdd))" + (f" - ({levels[0] * vdd:g} * i(vin))" if levels else "")
-            lines += [f"alter vin dc = {levels[0] * vdd:g}"] * bool(levels)
+            if levels:
+                lines.append(f"alter vin dc = {levels[0] * vdd:g}")
             lines += ["op", f"let leak{at} = {power}", f"let out{at} = v(out)", f"print leak{at}", f"print out{at}"]
         sources = "vin in 0 0" if self.inputs else ""
         done = self.run("leakage", self.deck("leakage.sp", sources=sources, options=LEAKAGE_OPTIONS, states="\n".join(lines)))

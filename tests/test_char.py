@@ -344,6 +344,23 @@ def test_leakage_of_zero_fails():
         characterise.leakage_states({"leak0": 0.0, "out0": 3.3}, [[0]], ["A"], [1], 3.3, "a cell")
 
 
+@pytest.mark.parametrize("watts, written", [(-7e-19, 0.0), (9e-16, 0.0), (2e-15, 2e-15)])
+def test_a_tie_leakage_under_the_floor_is_zero(watts, written):
+    found = characterise.leakage_states({"leak0": watts, "out0": 3.3}, [[]], [], [1], 3.3, "a tie")
+    assert found == [{"when": "1", "watts": written}]
+
+
+@pytest.mark.parametrize("watts", [-2e-15, -1e-12])
+def test_a_tie_leakage_below_minus_the_floor_fails(watts):
+    with pytest.raises(CharError, match="not above zero"):
+        characterise.leakage_states({"leak0": watts, "out0": 3.3}, [[]], [], [1], 3.3, "a tie")
+
+
+def test_a_tie_at_the_wrong_rail_fails():
+    with pytest.raises(CharError, match="sits at 0 V"):
+        characterise.leakage_states({"leak0": 0.0, "out0": 0.0}, [[]], [], [1], 3.3, "a tie")
+
+
 @pytest.mark.parametrize("walls", [(1.0, 3.0, 2.0), (3.0, 1.0, 2.0), (2.0, 1.0, 3.0)])
 def test_summary_takes_the_longest_run_in_any_order(walls):
     runs = [spice.Run(Path("."), "", wall, wall / 2) for wall in walls]

@@ -65,3 +65,13 @@ def test_max_capacitance_against_a_second_simulation(tmp_path, typical):
     assert whole == pytest.approx(table.slews[-1], rel=0.02)
     # Half the load is far outside that band, so a factor of two could not pass.
     assert half < 0.75 * table.slews[-1]
+
+
+@pytest.mark.parametrize("cell", ["mt_tiehi", "mt_tielo"])
+def test_a_tie_cell_runs_its_leakage_deck(tmp_path, typical, cell):
+    table = cells.read()
+    bench = characterise.Bench(table.cells[cell], typical, table, schematic=True, build=tmp_path)
+    assert bench.inputs == []
+    assert bench.leakage() == [{"when": "1", "watts": 0.0}]
+    deck = next(tmp_path.rglob("deck.sp")).read_text()
+    assert "alter vin" not in deck and "vin in" not in deck
