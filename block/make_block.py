@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the routed block's structural Verilog: chains and fan-outs of every logic cell of the cell list."""
+"""Write the routed block's structural Verilog: chains and fan-outs of every logic cell of the cell list, some headed by tie cells."""
 
 import argparse
 import sys
@@ -11,8 +11,8 @@ from mt import cells  # noqa: E402
 from mt.cells import ListError  # noqa: E402
 
 TOP = "mt_block"
-CHAINS = 4
-DEPTH = 16
+CHAINS = 2
+DEPTH = 10
 FANOUT = 8
 MIXED_ROUNDS = 8
 
@@ -56,6 +56,17 @@ def logic_cells(listed=None):
     return found
 
 
+def tie_cells(listed=None):
+    """(cell, output) of every tie cell of the list."""
+    found = []
+    for cell in (listed or cells.read()).values():
+        if cell.kind == "tie":
+            if cell.inputs or len(cell.outputs) != 1:
+                raise ListError(f"{cell.name}: a tie cell is placed in the block only with one output and no input")
+            found.append((cell, cell.outputs[0]))
+    return found
+
+
 def stage(netlist, cell, pin, output, name, net, driven=None):
     """One instance driven from net; returns the net on its output."""
     result = driven or netlist.wire(f"{name}_{output}")
@@ -63,14 +74,20 @@ def stage(netlist, cell, pin, output, name, net, driven=None):
     return result
 
 
-def build(logic):
+def build(logic, ties=()):
+    """The block; with ties, the first chain of each logic cell starts at a tie cell, taken in turn, not at a port."""
     netlist = Netlist()
 
-    for cell, pin, output in logic:
+    for number, (cell, pin, output) in enumerate(logic):
         # Chains
         for chain in range(CHAINS):
             start, end = f"{cell.name}_chain_{chain}_in", f"{cell.name}_chain_{chain}_out"
-            netlist.inputs.append(start)
+            if chain == 0 and ties:
+                tie, level = ties[number % len(ties)]
+                netlist.wire(start)
+                netlist.place(tie, f"{cell.name}_chain_{chain}_tie", {level: start})
+            else:
+                netlist.inputs.append(start)
             netlist.outputs.append(end)
             net = start
             for depth in range(DEPTH):
@@ -101,7 +118,7 @@ def main(argv=None):
     parser.add_argument("--out", default="build/block/mt_block.v", help="the Verilog to write")
     args = parser.parse_args(argv)
     try:
-        netlist = build(logic_cells())
+        netlist = build(logic_cells(), tie_cells())
     except ListError as error:
         print(f"make_block: {error}", file=sys.stderr)
         return 1

@@ -27,14 +27,40 @@ def connections(text):
 @pytest.fixture(scope="module")
 def written():
     logic = make_block.logic_cells()
-    return logic, make_block.build(logic).text()
+    return logic, make_block.build(logic, make_block.tie_cells()).text()
 
 
-def test_every_logic_cell_is_placed(written):
+def outputs_of(logic):
+    found = {cell.name: {output} for cell, _, output in logic}
+    return found | {cell.name: {output} for cell, output in make_block.tie_cells()}
+
+
+def test_every_logic_and_tie_cell_is_placed(written):
     logic, text = written
-    wanted = {name for name, cell in cells.read().items() if cell.kind == "logic"}
-    assert {cell.name for cell, _, _ in logic} == wanted
+    wanted = {name for name, cell in cells.read().items() if cell.kind in ("logic", "tie")}
+    assert {cell.name for cell, _, _ in logic} | {cell.name for cell, _ in make_block.tie_cells()} == wanted
     assert {master for master, _, _ in re.findall(r"^\s*(\w+) (\w+) \((.*)\);", text, re.M)} == wanted
+
+
+def test_each_tie_drives_one_chain_instead_of_a_port(written):
+    logic, text = written
+    inputs, _, nets = connections(text)
+    ties = {cell.name for cell, _ in make_block.tie_cells()}
+    headed = [net for net, pins in nets.items() if any(master in ties for master, _, _ in pins)]
+    assert len(headed) == len(logic)
+    assert all(net.endswith("_chain_0_in") and net not in inputs and len(nets[net]) == 2 for net in headed)
+
+
+def test_the_central_cells_alone_need_no_tie():
+    central = {name: cell for name, cell in cells.read().items() if name in ("mt_inv_1", "mt_inv_4", "mt_buf_4")}
+    text = make_block.build(make_block.logic_cells(central)).text()
+    assert "mt_tie" not in text and "mt_inv_1_chain_0_in," in text
+
+
+def test_a_tie_with_an_input_is_refused():
+    odd = cells.Cell("mt_tiehi", "tie", ("A", "HI", "VDD", "VSS"), {"HI": "1"})
+    with pytest.raises(cells.ListError, match="one output and no input"):
+        make_block.tie_cells({"mt_tiehi": odd})
 
 
 def test_no_tap_or_fill_in_the_netlist(written):
@@ -44,11 +70,11 @@ def test_no_tap_or_fill_in_the_netlist(written):
 
 def test_every_net_has_one_driver_and_a_load(written):
     logic, text = written
-    outputs_of = {cell.name: {output} for cell, _, output in logic}
+    driving = outputs_of(logic)
     inputs, outputs, nets = connections(text)
     for net, pins in nets.items():
-        drivers = [pin for master, _, pin in pins if pin in outputs_of[master]] + ([net] if net in inputs else [])
-        loads = [pin for master, _, pin in pins if pin not in outputs_of[master]] + ([net] if net in outputs else [])
+        drivers = [pin for master, _, pin in pins if pin in driving[master]] + ([net] if net in inputs else [])
+        loads = [pin for master, _, pin in pins if pin not in driving[master]] + ([net] if net in outputs else [])
         assert len(drivers) == 1, f"{net} has {len(drivers)} drivers"
         assert loads, f"{net} drives nothing"
     assert set(inputs) | set(outputs) <= set(nets)
@@ -61,7 +87,7 @@ def test_every_input_pin_is_driven(written):
     for master, name, pins in re.findall(r"^\s*(\w+) (\w+) \((.*)\);", text, re.M):
         found[name] = (master, {pin for pin, _ in re.findall(r"\.(\w+)\((\w+)\)", pins)})
     for name, (master, pins) in found.items():
-        assert inputs_of[master] <= pins, f"{name} leaves an input open"
+        assert inputs_of.get(master, set()) <= pins, f"{name} leaves an input open"
 
 
 def test_size_stays_small(written):

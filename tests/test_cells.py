@@ -33,7 +33,7 @@ def read_text(tmp_path, text):
 
 def test_the_list_reads():
     listed = cells.read()
-    assert list(listed)[:3] == ["mt_inv_1", "mt_inv_4", "mt_buf_4"]
+    assert list(listed)[:4] == ["mt_inv_1", "mt_inv_2", "mt_inv_4", "mt_inv_8"]
     buffer = listed["mt_buf_4"]
     assert (buffer.inputs, buffer.outputs, buffer.direction("X"), buffer.direction("VDD")) == (["A"], ["X"], "O", "B")
 
@@ -105,14 +105,14 @@ def test_the_makefile_reads_the_list():
 FOLDERS = ["mt", "pcells", "char", "views", "block", "qa", "cells", "lef", "lib", "signoff"]
 NEW = '''
 [[cell]]
-name = "mt_buf_2"
+name = "mt_buf_6"
 kind = "logic"
 ports = "A X VDD VSS"
 function = { X = "A" }
-drive = 2
+drive = 6
 footprint = "buf"
 pcell = "mt_buf"
-parameters = { fingers = 2 }
+parameters = { fingers = 6 }
 '''
 
 
@@ -130,35 +130,37 @@ def run(folder, *command):
 
 def test_a_new_entry_reaches_every_consumer(copy):
     (copy / "cells" / "cells.toml").write_text((copy / "cells" / "cells.toml").read_text() + NEW)
-    schematic = (copy / "cells" / "mt_buf_4.cdl").read_text().replace("mt_buf_4", "mt_buf_2")
-    (copy / "cells" / "mt_buf_2.cdl").write_text(re.sub(r"M[NP][34] .*\n", "", schematic))
+    schematic = (copy / "cells" / "mt_buf_4.cdl").read_text().replace("mt_buf_4", "mt_buf_6")
+    more = "".join(f"M{kind}{number} X n1 {rail} {rail} sg13_hv_{model} w={width} l={length} ng=1\n" for number in (5, 6)
+                   for kind, rail, model, width, length in (("N", "VSS", "nmos", "0.9u", "0.6u"), ("P", "VDD", "pmos", "1.74u", "0.5u")))
+    (copy / "cells" / "mt_buf_6.cdl").write_text(schematic.replace(".ENDS", more + ".ENDS"))
 
     result = run(copy, "make", "-s", "--eval", "show:\n\t@echo $(CELLS)", "show")
-    assert "mt_buf_2" in result.stdout.split(), result.stderr
+    assert "mt_buf_6" in result.stdout.split(), result.stderr
 
-    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_6")
     assert result.returncode == 0, result.stderr
-    result = run(copy, sys.executable, "views/make_lef.py", "mt_buf_2", "--jobs", "1")
+    result = run(copy, sys.executable, "views/make_lef.py", "mt_buf_6", "--jobs", "1")
     assert result.returncode == 0, result.stderr
-    lef = (copy / "build" / "lef" / "mt_buf_2.lef").read_text()
+    lef = (copy / "build" / "lef" / "mt_buf_6.lef").read_text()
     assert re.findall(r"^  PIN (\S+)$", lef, re.M) == ["A", "X", "VDD", "VSS"] and "CLASS CORE ;" in lef
 
     result = run(copy, sys.executable, "-c", "from char import cells; print(' '.join(cells.read().cells))")
-    assert "mt_buf_2" in result.stdout.split(), result.stderr
+    assert "mt_buf_6" in result.stdout.split(), result.stderr
 
     # A Liberty cell copied under the new name stands in for characterisation
     library = (copy / "lib" / "mt_typ_3p30V_25C.lib").read_text()
-    (copy / "lib" / "mt_typ_3p30V_25C.lib").write_text(library.replace("cell (mt_buf_4)", "cell (mt_buf_2)"))
+    (copy / "lib" / "mt_typ_3p30V_25C.lib").write_text(library.replace("cell (mt_buf_4)", "cell (mt_buf_6)"))
     result = run(copy, sys.executable, "views/make_verilog.py", "--lib", "lib/mt_typ_3p30V_25C.lib")
     assert result.returncode == 0, result.stderr
-    assert "module mt_buf_2 (A, X);" in (copy / "build" / "verilog" / "mt_buf_2.v").read_text()
+    assert "module mt_buf_6 (A, X);" in (copy / "build" / "verilog" / "mt_buf_6.v").read_text()
 
     result = run(copy, sys.executable, "block/make_block.py", "--out", "build/block/mt_block.v")
     assert result.returncode == 0, result.stderr
-    assert re.search(r"^  mt_buf_2 ", (copy / "build" / "block" / "mt_block.v").read_text(), re.M)
+    assert re.search(r"^  mt_buf_6 ", (copy / "build" / "block" / "mt_block.v").read_text(), re.M)
 
     result = run(copy, sys.executable, "-c", "import sys; sys.path.insert(0, 'qa'); import hv_only; print(hv_only.default_files()[1])")
-    assert "cells/mt_buf_2.cdl" in result.stdout, result.stderr
+    assert "cells/mt_buf_6.cdl" in result.stdout, result.stderr
 
 
 def test_an_entry_without_its_pcell_fails(copy):
@@ -166,23 +168,23 @@ def test_an_entry_without_its_pcell_fails(copy):
     (copy / "cells" / "cells.toml").write_text(text + NEW.replace('pcell = "mt_buf"', 'pcell = "mt_nand"'))
     result = run(copy, sys.executable, "pcells/make_gds.py")
     assert result.returncode == 1
-    assert "mt_buf_2 names PCell mt_nand, which pcells/cells.py does not draw" in result.stderr
+    assert "mt_buf_6 names PCell mt_nand, which pcells/cells.py does not draw" in result.stderr
 
 
 def test_a_pcell_without_an_entry_fails(copy):
     text = (copy / "cells" / "cells.toml").read_text()
-    start = text.index('[[cell]]\nname = "mt_buf_4"')
+    start = text.index('[[cell]]\nname = "mt_tap"')
     end = text.index("[[cell]]", start + 1)
     (copy / "cells" / "cells.toml").write_text(text[:start] + text[end:])
     result = run(copy, sys.executable, "pcells/make_gds.py")
     assert result.returncode == 1
-    assert "PCell mt_buf draws no cell of the list" in result.stderr
+    assert "PCell mt_tap draws no cell of the list" in result.stderr
 
 
 def test_a_pcell_given_a_parameter_it_lacks_fails(copy):
     text = (copy / "cells" / "cells.toml").read_text()
-    (copy / "cells" / "cells.toml").write_text(text + NEW.replace("{ fingers = 2 }", "{ gates = 2 }"))
-    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    (copy / "cells" / "cells.toml").write_text(text + NEW.replace("{ fingers = 6 }", "{ gates = 6 }"))
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_6")
     assert result.returncode == 1
     assert "PCell mt_buf takes no such parameters" in result.stderr
 
