@@ -41,7 +41,13 @@ The kit's DigiBnd layer would relax NW.c1, NW.d1, NW.e1 and NW.f1 for thick oxid
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates the thick-oxide devices for 3.3 V at these lengths, which are longer than the 0.45 and 0.40 um minimums of Gat.a3 and Gat.a4. The PMOS gate is centred between the same contact columns as the NMOS gate, so the two devices share their source and drain columns and a finger is 0.98 um of diffusion pitch. Gates are contacted in the gap between the devices, at y = 1.68.
 
-Stronger cells add fingers that share diffusion. Sources and drains alternate along one row of contact columns every 0.98 um, and the gates between them are joined by a poly bar in the gap between the devices. In mt_inv_4 the bar and the input pin lie on the Metal1 track at y = 1.68, and the drains are joined by a Metal1 bar on the track at y = 2.10. mt_buf_4 has its input finger at the left, sharing its source column with the output stage. The internal net runs on the track at y = 2.10 to a poly bar over the output gates, and the output drains are joined at y = 1.68. That bar comes down to the NWell edge, because a gap of less than Gat.b would otherwise be left above the NMOS gates. Each drain strap is widened over its nearest Metal2 track so that a Via1 fits on it.
+Stronger cells add fingers that share diffusion. Sources and drains alternate along one row of contact columns every 0.98 um, and the gates between them are joined by a poly bar in the gap between the devices. In the inverters of two or more fingers the bar and the input pin lie on the Metal1 track at y = 1.68, and the drains are joined by a Metal1 bar on the track at y = 2.10. The input pin runs between the two middle drain straps, so in mt_inv_8 the outer straps pass it on either side and cross only the poly bar. mt_inv_2 has a single drain strap, and its input pin lies beside it, on the first side that holds two Metal2 tracks (the left one). A gate contact too near an end of the pin for the Metal1 endcap is moved in along the poly bar, as the right one of mt_inv_8 is by 10 nm.
+
+mt_buf_4 has its input finger at the left, sharing its source column with the output stage. The internal net runs on the track at y = 2.10 to a poly bar over the output gates, and the output drains are joined at y = 1.68. That bar comes down to the NWell edge, because a gap of less than Gat.b would otherwise be left above the NMOS gates. mt_buf_8 has two input fingers around one drain strap, so that the output stage stays four times the input stage. Their gates are joined by a second poly bar at y = 1.68 that passes under that strap, and the input pin lies right of it. Each drain strap is widened over its nearest Metal2 track so that a Via1 fits on it.
+
+The clock buffers are mt_buf_4 and mt_buf_8 with every NMOS narrowed to 0.77 um. The narrower diffusion keeps the band's bottom edge at y = 0.34 and loses its top, and each column holds as many contacts as still fit. We chose the width by simulating the clock-buffer bench (each buffer driven by one of its own kind and loading four) at 0.70, 0.75, 0.77, 0.78 and 0.80 um and taking the one with the smallest difference between rise and fall delay at the typical corner.
+
+The tie cells use one finger on the same columns as mt_inv_1. One device is diode-connected on an internal net n that also drives the common gate: in mt_tiehi the NMOS holds n near VSS and the PMOS pulls HI to VDD, and in mt_tielo the PMOS holds n near VDD and the NMOS pulls LO to VSS. The gate contact lies on the track next to the diode (y = 1.68 in mt_tiehi, 2.10 in mt_tielo), so that the output strap can reach into the gap between the devices and be crossed by three or more Metal1 tracks. n is not a pin, and its Metal1 is written to the LEF as OBS.
 
 ## Taps
 
