@@ -80,3 +80,49 @@ def test_tie_levels_against_the_schematic(tmp_path, typical):
     # A tenth of the resistor draws ten times the current, far outside the tolerance above
     heavier = tie_offsets(typical, tmp_path, ohms / 10)
     assert heavier["HI"] > 5 * second["HI"] and heavier["LO"] > 5 * second["LO"]
+
+
+# Clock-buffer balance
+
+def liberty_delays(path, cell, input_slews, fanout=4):
+    """{edge: ps} of the typical Liberty at each edge's input slew (ps) and fanout times the cell's own pin capacitance.
+
+    The buffer does not invert, so its output rises with its input.
+    """
+    found = liberty.read(path).one("cell", cell)
+    capacitance = fanout * float(found.one("pin", "A").get("capacitance"))
+    timing = found.one("pin", "X").one("timing")
+    delays = {}
+    for edge in ("rise", "fall"):
+        first, second, values = timing.one(f"cell_{edge}").table()
+        delays[edge] = 1e3 * liberty.interpolate(first, second, values, input_slews[edge] / 1e3, capacitance)
+    return delays
+
+
+def skew(delays):
+    return 200 * abs(delays["rise"] - delays["fall"]) / (delays["rise"] + delays["fall"])
+
+
+@pytest.fixture(scope="module")
+def clock_bench():
+    return simulated("clkbuf")
+
+
+@pytest.mark.parametrize("drive", [4, 8])
+def test_clock_buffer_balance_against_the_liberty(clock_bench, drive):
+    name = f"clkbuf_{drive}"
+    bench = {edge: clock_bench[f"{name}_{edge}_ps"] for edge in ("rise", "fall")}
+    slews = {edge: clock_bench[f"{name}_input_{edge}_ps"] for edge in ("rise", "fall")}
+    table = liberty_delays(ROOT / "lib" / f"mt_{TYPICAL}.lib", f"mt_{name}", slews)
+
+    assert clock_bench[f"{name}_skew_pct"] == pytest.approx(skew(bench), abs=0.01)
+    for edge in ("rise", "fall"):
+        assert table[edge] == pytest.approx(bench[edge], rel=0.05), (edge, table, bench)
+    # The tables are taken with a straight input ramp, which makes the fall some 2 % slower than behind a real
+    # buffer, so their skew is within 2.5 points of the bench's rather than equal to it
+    assert skew(table) == pytest.approx(skew(bench), abs=2.5), (table, bench)
+
+    # Half or twice the load would put the tables' delays outside the 5 % above
+    halved = liberty_delays(ROOT / "lib" / f"mt_{TYPICAL}.lib", f"mt_{name}", slews, fanout=2)
+    doubled = liberty_delays(ROOT / "lib" / f"mt_{TYPICAL}.lib", f"mt_{name}", slews, fanout=8)
+    assert all(halved[edge] < 0.95 * bench[edge] and doubled[edge] > 1.05 * bench[edge] for edge in bench)

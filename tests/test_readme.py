@@ -133,10 +133,17 @@ def test_yosys_gives_the_netlist_area():
     assert abs(float(area[1]) - sum(areas[cell] for cell in instances)) < 1e-3, output
 
 
-def test_abc_refuses_the_library():
-    code, output = run(yosys_command("abc -liberty"))
+def test_abc_maps_the_inverter():
+    code, output = run(yosys_command("invert.v"))
+    assert code == 0, output
+    for line in block("text", "mt_inv_1 cells").splitlines():
+        assert line in output, f"missing '{line}' in:\n{output}"
+
+
+def test_abc_fails_on_a_two_input_gate():
+    code, output = run(yosys_command("both.v"))
     assert code != 0, output
-    for line in block("text", "cell classes").splitlines():
+    for line in block("text", "ABC failed").splitlines():
         assert line in output, f"missing '{line}' in:\n{output}"
 
 

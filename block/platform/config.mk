@@ -12,7 +12,7 @@ export GDS_FILES = $(sort $(wildcard build/gds/mt_*.gds))
 export FILL_CELLS = mt_fill_1
 export DONT_USE_CELLS = mt_tap mt_fill_1
 
-# The library has no tie cell yet, and the written netlist needs none
+# The written netlist places its own tie cells, so the flow adds none
 export SKIP_REPAIR_TIE_FANOUT = 1
 
 # Floorplan

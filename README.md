@@ -2,13 +2,21 @@
 
 meter-taps is a 3.3 V standard-cell library for IHP SG13G2, built only from the kit's thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos), and a shuttle die with latch-up test arrays, ring oscillators and pads for a reliability group. Every cell is a KLayout PCell in Python. The library is characterised by our own ngspice runs on the extracted netlists and signed off with the `signoff` command.
 
-The cells drawn so far are the five central cells: mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1. Everything else in the plan is listed, a row each, in signoff/pending.
+The library holds thirteen cells. Everything else in the plan is listed, a row each, in signoff/pending.
 
 | cell | function | size (um) |
 |---|---|---|
 | mt_inv_1 | Y = !A | 1.92 by 4.62 |
+| mt_inv_2 | Y = !A, two fingers | 2.88 by 4.62 |
 | mt_inv_4 | Y = !A, four fingers | 4.80 by 4.62 |
+| mt_inv_8 | Y = !A, eight fingers | 9.12 by 4.62 |
+| mt_buf_2 | X = A, one input finger and two output fingers | 3.84 by 4.62 |
 | mt_buf_4 | X = A, one input finger and four output fingers | 5.76 by 4.62 |
+| mt_buf_8 | X = A, two input fingers and eight output fingers | 11.04 by 4.62 |
+| mt_clkbuf_4 | X = A, as mt_buf_4 with 0.77 um NMOS for equal rise and fall | 5.76 by 4.62 |
+| mt_clkbuf_8 | X = A, as mt_buf_8 with 0.77 um NMOS for equal rise and fall | 11.04 by 4.62 |
+| mt_tiehi | HI = 1 | 1.92 by 4.62 |
+| mt_tielo | LO = 0 | 1.92 by 4.62 |
 | mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 |
 | mt_fill_1 | rails and wells, one site | 0.48 by 4.62 |
 
@@ -59,7 +67,7 @@ Yosys can read the library as black boxes with `read_liberty -lib`. A structural
 yosys -p "read_liberty -lib lib/mt_typ_3p30V_25C.lib; read_verilog tests/cases/readme/chain.v; hierarchy -top chain; stat -liberty lib/mt_typ_3p30V_25C.lib"
 ```
 
-Synthesis from RTL does not work yet. This run stops in ABC, although tests/cases/readme/invert.v needs nothing but an inverter:
+ABC maps RTL onto the library only where an inverter, a buffer or a constant will do. tests/cases/readme/invert.v needs nothing but an inverter, and this run maps it onto one mt_inv_1:
 
 ```sh
 yosys -p "read_verilog tests/cases/readme/invert.v; synth -top invert; abc -liberty lib/mt_typ_3p30V_25C.lib"
@@ -68,11 +76,21 @@ yosys -p "read_verilog tests/cases/readme/invert.v; synth -top invert; abc -libe
 Its output contains these two lines:
 
 ```text
-Library with only 2 cell classes cannot be used.
-ERROR: ABC script did not complete successfully
+ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR2 gate.
+ABC RESULTS:          mt_inv_1 cells:        1
 ```
 
-ABC groups the cells of a Liberty file into classes by function and refuses ours, which has two: the inverters (mt_inv_1 and mt_inv_4) and the buffer (mt_buf_4). mt_tap and mt_fill_1 are marked dont_use and do not count. ABC also needs a two-input gate such as a NAND2 or NOR2 to build any logic, so synthesis from RTL becomes possible only once the library has one. The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
+ABC groups the cells of a Liberty file into classes by function. Ours has four (the inverters, the buffers and clock buffers, mt_tiehi and mt_tielo), and mt_tap and mt_fill_1 are marked dont_use and do not count. The warning says that no class is a two-input gate, and without one ABC cannot build any other logic. The AND of tests/cases/readme/both.v stops ABC on an internal assertion:
+
+```sh
+yosys -p "read_verilog tests/cases/readme/both.v; synth -top both; abc -liberty lib/mt_typ_3p30V_25C.lib"
+```
+
+```text
+ERROR: ABC failed with status 6
+```
+
+The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
 
 ### KLayout
 
@@ -80,17 +98,25 @@ Every cell is a PCell. To place the cells by hand in KLayout's editor, load the 
 
     klayout -e -rm pcells/library.py
 
-It registers a library named meter_taps with four PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers), mt_tap and mt_fill (sites). The library's cells are these parameter values, which cells/cells.toml gives for each cell and `make gds` draws with:
+It registers a library named meter_taps with five PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers, input_fingers and n_width), mt_tie (level), mt_tap and mt_fill (sites). The library's cells are these parameter values, which cells/cells.toml gives for each cell and `make gds` draws with:
 
 | PCell | parameters | library cell |
 |---|---|---|
 | mt_inv | fingers = 1, n_width and p_width at their defaults | mt_inv_1 |
+| mt_inv | fingers = 2 | mt_inv_2 |
 | mt_inv | fingers = 4 | mt_inv_4 |
+| mt_inv | fingers = 8 | mt_inv_8 |
+| mt_buf | fingers = 2 | mt_buf_2 |
 | mt_buf | fingers = 4 | mt_buf_4 |
+| mt_buf | fingers = 8, input_fingers = 2 | mt_buf_8 |
+| mt_buf | fingers = 4, n_width = 0.77 | mt_clkbuf_4 |
+| mt_buf | fingers = 8, input_fingers = 2, n_width = 0.77 | mt_clkbuf_8 |
+| mt_tie | level = 1 | mt_tiehi |
+| mt_tie | level = 0 | mt_tielo |
 | mt_tap | none | mt_tap |
 | mt_fill | sites = 1 | mt_fill_1 |
 
-Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv refuses every finger count but one and four, because its input bar runs between exactly two drain straps, so the planned mt_inv_2 and mt_inv_8 will need drawings of their own. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up, and refuses other counts with a ValueError. mt_buf takes an even number of output fingers and one or two input fingers. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
@@ -110,13 +136,13 @@ This prints signoff/pending, one row per item, each a key and its reason. Keys t
 
 ## Routed block
 
-The routed block, mt_block, shows that the row cells place and route in a real block. block/make_block.py writes its structural Verilog from the cell list, cells/cells.toml. Each logic cell gets four chains of 16 stages and a fan-out of one stage to eight, and one more chain passes through every logic cell in turn. Every input is driven by a block port or by another cell, and every chain end and fan-out leaf is a block port. Taps and fill are added by the flow.
+The routed block, mt_block, shows that the row cells place and route in a real block. block/make_block.py writes its structural Verilog from the cell list, cells/cells.toml. Each logic cell gets two chains of 10 stages and a fan-out of one stage to eight, and one more chain passes through every logic cell in turn. The first chain of each logic cell starts at a tie cell, mt_tiehi and mt_tielo in turn, and every other input is driven by a block port or by another cell. Every chain end and fan-out leaf is a block port. Taps and fill are added by the flow. Before the new cells came in, each logic cell had four chains of 16 stages, and they were shortened to keep the block under 400 instances.
 
 ORFS places and routes the block on a copy of the kit's ihp-sg13g2 platform that is assembled in build/block/platform at build time. The copy holds none of the kit's cells. It takes the kit's technology LEF, our site and cell LEF from lef/, the typical Liberty from lib/ and the layouts just built in build/gds. Our own files in block/platform replace the platform's:
 
 | file | sets |
 |---|---|
-| config.mk | site mt_site, fill mt_fill_1, routing on Metal1 to Metal5, no tie or buffer cell |
+| config.mk | site mt_site, fill mt_fill_1, routing on Metal1 to Metal5, no tie or buffer cell added by the flow |
 | make_tracks.tcl | Metal1 tracks every 0.42 um in y, Metal2 to Metal5 every 0.48 um in x |
 | tapcell.tcl | mt_tap at both ends of every row and every 38.4 um along it (`tapcell -distance 19.2`, staggered by row) |
 | pdn.tcl | Metal1 followpins 0.30 um wide on the cells' rails, joined by TopMetal1 straps that are the VDD and VSS pins |
@@ -127,12 +153,12 @@ The block as `make block` builds it, with figures read from the routed DEF and t
 
 | figure | value |
 |---|---|
-| die | 103.97 by 103.25 um |
-| core | 84.48 by 83.16 um, 18 rows of 176 sites |
-| cells | 81 each of mt_inv_1, mt_inv_4 and mt_buf_4, 76 mt_tap, 910 mt_fill_1 |
-| ports | 16 inputs, 37 outputs, VDD and VSS |
-| utilisation | 71 % with the taps (66 % without) |
-| wire length | 1868 um, of which 85 um on Metal1 |
+| die | 141.23 by 140.51 um |
+| core | 121.92 by 120.12 um, 26 rows of 254 sites |
+| cells | 37 of each of the nine logic cells, 5 mt_tiehi, 4 mt_tielo, 136 mt_tap, 1967 mt_fill_1 |
+| ports | 19 inputs, 91 outputs, VDD and VSS |
+| utilisation | 70 % with the taps (66 % without) |
+| wire length | 3523 um, of which 167 um on Metal1 |
 | detailed router violations | 0 |
 
     make block        # runs the flow into build/block/flow and leaves build/block/6_final.odb and 6_final.gds
