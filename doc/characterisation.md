@@ -70,6 +70,10 @@ mt_tap and mt_fill_1 have no logic and are not simulated. Like the kit's fill ce
 
 Area is the LEF SIZE of lef/CELL.lef or, where there is no LEF yet, the prBoundary (189/4) of build/gds/CELL.gds. The characteriser stops if neither exists.
 
+## Tie cells
+
+mt_tiehi and mt_tielo have no input, so they get their function and leakage but no arcs. Their extracted netlists have no path from VDD to VSS (the output's only device is fully on with no voltage across it), and the leakage run gives noise of either sign near 1e-18 W. The characteriser writes a tie's leakage as zero when it is smaller than 1 fW either way, which lies below the 1e-15 S gmin of the leakage run times VDD squared. A tie whose run gives more than that in magnitude is kept as it is, and a negative one still stops the run. An inverter leaks some 0.07 to 0.55 pW at the typical corner, far above this floor.
+
 ## Verilog
 
 views/make_verilog.py writes one behavioural module for each cell of the typical Liberty, with its ports in the cell list's order, with an `assign` of the Liberty function and a `specify` path for each timing arc. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
@@ -87,6 +91,25 @@ After `make all`, `python3 char/fo4.py` printed this on the committed netlists a
 | mean | | 213.4 | 214.6 | +0.5 % |
 
 The FO4 delay of mt_inv_1 at the typical corner is therefore about 213 ps.
+
+## Clock-buffer and tie benches
+
+Two benches in benches/ feed spec rows of signoff/mt.toml, and `signoff sim signoff/mt.toml clkbuf` (or `tie`) runs one of them alone on the extracted netlists.
+
+benches/clkbuf_fo4.sp drives each clock buffer from one of its own kind and loads it with four more, whose outputs are open. It prints the middle stage's rise and fall delay, their difference as a share of their mean, its input slews and its output transitions. The limit on that share is 10 % at the typical corner only. benches/tie_load.sp loads each tie output with the inputs of eight mt_inv_8 and a 100 kohm resistor to the other rail, about 33 uA, and prints how far the output lies from its own rail as a share of VDD. Its limit is 10 % at every corner.
+
+| figure | typ_3p30V_25C | slow_3p00V_125C |
+|---|---|---|
+| mt_clkbuf_4 rise, fall (ps) | 244.9, 244.9 | 369.4, 379.6 |
+| mt_clkbuf_4 difference | 0.03 % | 2.7 % |
+| mt_clkbuf_4 output transition rise, fall (ps) | 85.5, 82.5 | 128.7, 125.4 |
+| mt_clkbuf_8 rise, fall (ps) | 236.8, 237.2 | 356.4, 366.8 |
+| mt_clkbuf_8 difference | 0.19 % | 2.9 % |
+| mt_clkbuf_8 output transition rise, fall (ps) | 82.8, 80.0 | 124.5, 121.3 |
+| mt_tiehi, HI below VDD | 3.1 % | 5.0 % |
+| mt_tielo, LO above VSS | 2.2 % | 3.5 % |
+
+Note that the typical Liberty, read at a straight 100 ps input ramp and four times the pin capacitance, gives a larger difference for the clock buffers (2.7 % for mt_clkbuf_4 and 3.0 % for mt_clkbuf_8, against 6.8 % for mt_buf_4), because its fall delays come out about 2 % slower than behind a real buffer. tests/test_benches.py compares both delays of the bench with the Liberty at the bench's own input slews (within 5 %, and within 2.5 points on the difference), and the tie levels with a second run on the schematics at the same load (within 3 %).
 
 ## Limits
 

@@ -14,8 +14,20 @@ Every signal pin should have at least two points. The check fails when fewer tha
 | mt_inv_4/Y | 19 | x = 1.44 and 3.36 at y = 0.84 to 3.78, and y = 2.10 at x = 1.92, 2.40 and 2.88 |
 | mt_buf_4/A | 3 | y = 1.68 at x = 0.96, 1.44 and 1.92 |
 | mt_buf_4/X | 19 | x = 2.40 and 4.32 at y = 0.84 to 3.78, and y = 1.68 at x = 2.88, 3.36 and 3.84 |
+| mt_inv_2/A | 2 | y = 1.68 at x = 0.48 and 0.96 |
+| mt_inv_2/Y | 8 | x = 1.44 at y = 0.84 to 3.78 |
+| mt_inv_8/A | 3 | y = 1.68 at x = 3.84, 4.32 and 4.80 |
+| mt_inv_8/Y | 41 | x = 1.44, 3.36, 5.28 and 7.20 at y = 0.84 to 3.78, and y = 2.10 between them |
+| mt_buf_2/A | 3 | y = 1.68 at x = 0.96, 1.44 and 1.92 |
+| mt_buf_2/X | 8 | x = 2.40 at y = 0.84 to 3.78 |
+| mt_buf_8/A | 3 | y = 1.68 at x = 1.92, 2.40 and 2.88 |
+| mt_buf_8/X | 41 | x = 3.36, 5.28, 7.20 and 9.12 at y = 0.84 to 3.78, and y = 1.68 between them |
+| mt_clkbuf_4/A, mt_clkbuf_4/X | 3, 19 | as mt_buf_4 |
+| mt_clkbuf_8/A, mt_clkbuf_8/X | 3, 41 | as mt_buf_8 |
+| mt_tiehi/HI | 5 | x = 1.44 at y = 2.10 to 3.78 |
+| mt_tielo/LO | 3 | x = 1.44 at y = 0.84, 1.26 and 1.68 |
 
-The pads at y = 1.26 and 2.52 on mt_inv_1's A end exactly on the pin's ends. The inputs of mt_inv_4 and mt_buf_4 run along the Metal1 track at y = 1.68, so only the pad that is long in x fits on them.
+The pads at y = 1.26 and 2.52 on mt_inv_1's A end exactly on the pin's ends. The inputs of every cell but mt_inv_1 run along the Metal1 track at y = 1.68, so only the pad that is long in x fits on them.
 
 ## Comparison with OpenROAD
 
