@@ -136,7 +136,7 @@ class Fingers:
         self.drawing.box("Metal1", x - half, 0, x + half, self.n_high + self.cap)
         self.drawing.box("Metal1", x - half, self.p_low - self.cap, x + half, ROW_HEIGHT)
 
-    def drain(self, number, net=None, label=False):
+    def drain(self, number, net=None):
         """Column number joined from NMOS to PMOS, widened over the nearest Metal2 track for a Via1 pad.
 
         Returns the strap's (left, right).
@@ -146,7 +146,7 @@ class Fingers:
         left, right = min(x - self.contact / 2, track - self.half), max(x + self.contact / 2, track + self.half)
         box = (left, self.n_low - self.cap, right, self.p_high + self.cap)
         if net:
-            self.drawing.pin(net, *box, at=(track, 4 * M1_PITCH), label=label)
+            self.drawing.pin(net, *box, at=(track, 4 * M1_PITCH), label=False)
         else:
             self.drawing.box("Metal1", *box)
         return snap(left), snap(right)
@@ -231,9 +231,8 @@ def inverter_fingers(layout, name, gates, cell=None):
 def beside(name, strap, width, half, space):
     """(left, right) of an input bar next to a lone drain strap, on the first side where two Via1 pads fit.
 
-    half is the pad's reach along the bar, from its track.
-
-    The bar keeps M1.b from the strap and half of it from the cell's side, and its far end stops at the last pad.
+    The bar keeps M1.b from the strap and half of it from the cell's side, and its far end stops at the last pad,
+    which reaches half along the bar from its track.
     """
     edge = space / 2
     sides = [(edge, strap[0] - space), (strap[1] + space, width - edge)]
