@@ -33,7 +33,7 @@ def read_text(tmp_path, text):
 
 def test_the_list_reads():
     listed = cells.read()
-    assert list(listed)[:3] == ["mt_inv_1", "mt_inv_4", "mt_buf_4"]
+    assert list(listed)[:4] == ["mt_inv_1", "mt_inv_2", "mt_inv_4", "mt_inv_8"]
     buffer = listed["mt_buf_4"]
     assert (buffer.inputs, buffer.outputs, buffer.direction("X"), buffer.direction("VDD")) == (["A"], ["X"], "O", "B")
 
@@ -165,14 +165,14 @@ def test_the_makefile_reads_the_list():
 FOLDERS = ["mt", "pcells", "char", "views", "block", "qa", "cells", "lef", "lib", "signoff"]
 NEW = '''
 [[cell]]
-name = "mt_buf_2"
+name = "mt_buf_6"
 kind = "logic"
 ports = "A X VDD VSS"
 function = { X = "A" }
-drive = 2
+drive = 6
 footprint = "buf"
 pcell = "mt_buf"
-parameters = { fingers = 2 }
+parameters = { fingers = 6 }
 '''
 
 
@@ -190,35 +190,37 @@ def run(folder, *command):
 
 def test_a_new_entry_reaches_every_consumer(copy):
     (copy / "cells" / "cells.toml").write_text((copy / "cells" / "cells.toml").read_text() + NEW)
-    schematic = (copy / "cells" / "mt_buf_4.cdl").read_text().replace("mt_buf_4", "mt_buf_2")
-    (copy / "cells" / "mt_buf_2.cdl").write_text(re.sub(r"M[NP][34] .*\n", "", schematic))
+    schematic = (copy / "cells" / "mt_buf_4.cdl").read_text().replace("mt_buf_4", "mt_buf_6")
+    more = "".join(f"M{kind}{number} X n1 {rail} {rail} sg13_hv_{model} w={width} l={length} ng=1\n" for number in (5, 6)
+                   for kind, rail, model, width, length in (("N", "VSS", "nmos", "0.9u", "0.6u"), ("P", "VDD", "pmos", "1.74u", "0.5u")))
+    (copy / "cells" / "mt_buf_6.cdl").write_text(schematic.replace(".ENDS", more + ".ENDS"))
 
     result = run(copy, "make", "-s", "--eval", "show:\n\t@echo $(CELLS)", "show")
-    assert "mt_buf_2" in result.stdout.split(), result.stderr
+    assert "mt_buf_6" in result.stdout.split(), result.stderr
 
-    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_6")
     assert result.returncode == 0, result.stderr
-    result = run(copy, sys.executable, "views/make_lef.py", "mt_buf_2", "--jobs", "1")
+    result = run(copy, sys.executable, "views/make_lef.py", "mt_buf_6", "--jobs", "1")
     assert result.returncode == 0, result.stderr
-    lef = (copy / "build" / "lef" / "mt_buf_2.lef").read_text()
+    lef = (copy / "build" / "lef" / "mt_buf_6.lef").read_text()
     assert re.findall(r"^  PIN (\S+)$", lef, re.M) == ["A", "X", "VDD", "VSS"] and "CLASS CORE ;" in lef
 
     result = run(copy, sys.executable, "-c", "from char import cells; print(' '.join(cells.read().cells))")
-    assert "mt_buf_2" in result.stdout.split(), result.stderr
+    assert "mt_buf_6" in result.stdout.split(), result.stderr
 
     # A Liberty cell copied under the new name stands in for characterisation
     library = (copy / "lib" / "mt_typ_3p30V_25C.lib").read_text()
-    (copy / "lib" / "mt_typ_3p30V_25C.lib").write_text(library.replace("cell (mt_buf_4)", "cell (mt_buf_2)"))
+    (copy / "lib" / "mt_typ_3p30V_25C.lib").write_text(library.replace("cell (mt_buf_4)", "cell (mt_buf_6)"))
     result = run(copy, sys.executable, "views/make_verilog.py", "--lib", "lib/mt_typ_3p30V_25C.lib")
     assert result.returncode == 0, result.stderr
-    assert "module mt_buf_2 (A, X);" in (copy / "build" / "verilog" / "mt_buf_2.v").read_text()
+    assert "module mt_buf_6 (A, X);" in (copy / "build" / "verilog" / "mt_buf_6.v").read_text()
 
     result = run(copy, sys.executable, "block/make_block.py", "--out", "build/block/mt_block.v")
     assert result.returncode == 0, result.stderr
-    assert re.search(r"^  mt_buf_2 ", (copy / "build" / "block" / "mt_block.v").read_text(), re.M)
+    assert re.search(r"^  mt_buf_6 ", (copy / "build" / "block" / "mt_block.v").read_text(), re.M)
 
     result = run(copy, sys.executable, "-c", "import sys; sys.path.insert(0, 'qa'); import hv_only; print(hv_only.default_files()[1])")
-    assert "cells/mt_buf_2.cdl" in result.stdout, result.stderr
+    assert "cells/mt_buf_6.cdl" in result.stdout, result.stderr
 
 
 def test_an_entry_without_its_pcell_fails(copy):
@@ -226,42 +228,102 @@ def test_an_entry_without_its_pcell_fails(copy):
     (copy / "cells" / "cells.toml").write_text(text + NEW.replace('pcell = "mt_buf"', 'pcell = "mt_nand"'))
     result = run(copy, sys.executable, "pcells/make_gds.py")
     assert result.returncode == 1
-    assert "mt_buf_2 names PCell mt_nand, which pcells/cells.py does not draw" in result.stderr
+    assert "mt_buf_6 names PCell mt_nand, which pcells/cells.py does not draw" in result.stderr
 
 
 def test_a_pcell_without_an_entry_fails(copy):
     text = (copy / "cells" / "cells.toml").read_text()
-    start = text.index('[[cell]]\nname = "mt_buf_4"')
+    start = text.index('[[cell]]\nname = "mt_tap"')
     end = text.index("[[cell]]", start + 1)
     (copy / "cells" / "cells.toml").write_text(text[:start] + text[end:])
     result = run(copy, sys.executable, "pcells/make_gds.py")
     assert result.returncode == 1
-    assert "PCell mt_buf draws no cell of the list" in result.stderr
+    assert "PCell mt_tap draws no cell of the list" in result.stderr
 
 
 def test_a_pcell_given_a_parameter_it_lacks_fails(copy):
     text = (copy / "cells" / "cells.toml").read_text()
-    (copy / "cells" / "cells.toml").write_text(text + NEW.replace("{ fingers = 2 }", "{ gates = 2 }"))
-    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_2")
+    (copy / "cells" / "cells.toml").write_text(text + NEW.replace("{ fingers = 6 }", "{ gates = 6 }"))
+    result = run(copy, sys.executable, "pcells/make_gds.py", "mt_buf_6")
     assert result.returncode == 1
     assert "PCell mt_buf takes no such parameters" in result.stderr
 
 
-# The planned mt_inv_2 and mt_inv_8 are not drawn by the mt_inv PCell as it stands
+# Finger counts the PCells draw and refuse
 
-@pytest.mark.xfail(strict=True, reason="miss: the input bar runs between two drain straps, and two fingers have one; "
-                                       "mt_inv_2 needs its own drawing")
-def test_the_inverter_pcell_draws_two_fingers():
+def drawn(pcell, **parameters):
     sys.path.insert(0, str(ROOT / "pcells"))
     from cells import PCELLS
     from draw import new_layout
-    PCELLS["mt_inv"](new_layout(), "mt_inv_2", fingers=2)
+    layout = new_layout()
+    return layout, PCELLS[pcell](layout, "probe", **parameters)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: a third drain strap would cross the input bar and short A to Y; "
-                                       "mt_inv_8 needs its own input routing")
-def test_the_inverter_pcell_draws_eight_fingers():
+def metal(layout, cell):
+    """The merged Metal1 polygons and {label: index of the polygon under it}."""
+    import klayout.db as db
     sys.path.insert(0, str(ROOT / "pcells"))
-    from cells import PCELLS
-    from draw import new_layout
-    PCELLS["mt_inv"](new_layout(), "mt_inv_8", fingers=8)
+    import tech
+    polygons = list(db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Metal1")))).merged().each())
+    found = {}
+    for text in cell.shapes(layout.layer(*tech.layer("Metal1", "text"))).each():
+        point = text.text.trans.disp
+        found[text.text.string] = next(number for number, polygon in enumerate(polygons) if polygon.inside(point))
+    return polygons, found
+
+
+def nets(layout, cell):
+    return metal(layout, cell)[1]
+
+
+@pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10])
+def test_an_inverter_of_even_fingers_keeps_its_input_apart(fingers):
+    layout, cell = drawn("mt_inv", fingers=fingers)
+    found = nets(layout, cell)
+    assert set(found) >= {"A", "Y", "VDD", "VSS"}
+    assert len({found[name] for name in ("A", "Y", "VDD", "VSS")}) == 4
+
+
+@pytest.mark.parametrize("fingers", [0, -2, 3, 7])
+def test_an_odd_or_too_small_finger_count_is_refused(fingers):
+    with pytest.raises(ValueError, match=f"an even count of at least two, not {fingers}"):
+        drawn("mt_inv", fingers=fingers)
+
+
+def test_a_buffer_takes_one_or_two_input_fingers():
+    layout, cell = drawn("mt_buf", fingers=8, input_fingers=2)
+    found = nets(layout, cell)
+    assert len({found[name] for name in ("A", "X", "VDD", "VSS")}) == 4
+    with pytest.raises(ValueError, match="one or two fingers, not 3"):
+        drawn("mt_buf", fingers=8, input_fingers=3)
+
+
+def test_a_narrow_nmos_keeps_the_band_bottom_and_a_wide_one_is_refused():
+    import klayout.db as db
+    sys.path.insert(0, str(ROOT / "pcells"))
+    import tech
+    from template import NMOS_BOTTOM, NMOS_TOP
+    layout, cell = drawn("mt_buf", fingers=4, n_width=0.77)
+    active = db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer("Activ")))).merged()
+    lowest = min(active.each(), key=lambda polygon: polygon.bbox().bottom).bbox()
+    assert (lowest.bottom * layout.dbu, lowest.top * layout.dbu) == pytest.approx((NMOS_BOTTOM, NMOS_BOTTOM + 0.77))
+    with pytest.raises(ValueError, match="wider than its band"):
+        drawn("mt_buf", fingers=4, n_width=round(NMOS_TOP - NMOS_BOTTOM + 0.01, 3))
+
+
+@pytest.mark.parametrize("level, port", [(1, "HI"), (0, "LO")])
+def test_a_tie_keeps_its_gate_off_the_pin(level, port):
+    import klayout.db as db
+    sys.path.insert(0, str(ROOT / "pcells"))
+    import tech
+    layout, cell = drawn("mt_tie", level=level)
+    polygons, found = metal(layout, cell)
+    assert set(found) == {port, "VDD", "VSS"}
+    assert len(set(found.values())) == 3
+
+    region = {name: db.Region(cell.begin_shapes_rec(layout.layer(*tech.layer(name)))) for name in ("Cont", "GatPoly")}
+    gate_contacts = region["Cont"].interacting(region["GatPoly"])
+    assert gate_contacts.count() == 1
+    assert db.Region(polygons[found[port]]).interacting(gate_contacts).is_empty()
+    with pytest.raises(ValueError, match="level 0 or 1, not 2"):
+        drawn("mt_tie", level=2)

@@ -102,3 +102,13 @@ def test_max_capacitance_at_the_fast_corner_is_the_largest_load(tmp_path):
     (largest,) = slower_transitions(tmp_path, fast, [bench.loads[-1]])
     assert largest < table.slews[-1]
     assert largest == pytest.approx(measure.slower(last_row[-1]), rel=0.02)
+
+
+@pytest.mark.parametrize("cell", ["mt_tiehi", "mt_tielo"])
+def test_a_tie_cell_runs_its_leakage_deck(tmp_path, typical, cell):
+    table = cells.read()
+    bench = characterise.Bench(table.cells[cell], typical, table, schematic=True, build=tmp_path)
+    assert bench.inputs == []
+    assert bench.leakage() == [{"when": "1", "watts": 0.0}]
+    deck = next(tmp_path.rglob("deck.sp")).read_text()
+    assert "alter vin" not in deck and "vin in" not in deck
