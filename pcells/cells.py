@@ -293,7 +293,11 @@ def tap(layout, name="mt_tap", cell=None):
     left, right = (width - TIE_WIDTH) / 2, (width + TIE_WIDTH) / 2
     if left < TIE_INSET:
         raise ValueError(f"{name}: ties are closer than TGO.a to the cell's side")
-    ntap_bottom = ROW_HEIGHT - TIE_INSET - TIE_HEIGHT
+    # The NWell tie sits low enough for a strip of pSD above it, so that pSD runs along the top edge as in
+    # every other cell; without it, taps placed diagonally in abutting rows leave neighbours' pSD meeting at a corner
+    ntap_bottom = snap(ROW_HEIGHT - rule("pSD_a") - rule("pSD_d1") - TIE_MARGIN - TIE_HEIGHT)
+    if ntap_bottom + TIE_HEIGHT > ROW_HEIGHT - TIE_INSET:
+        raise ValueError(f"{name}: the NWell tie is closer than TGO.a to the cell's top")
 
     # The band stops short of the NWell tie
     psd_top = snap(ntap_bottom - rule("pSD_d1") - TIE_MARGIN)
@@ -314,6 +318,7 @@ def tap(layout, name="mt_tap", cell=None):
     # NWell tie
     ntap_top = ntap_bottom + TIE_HEIGHT
     drawing.box("Activ", left, ntap_bottom, right, ntap_top)
+    drawing.box("pSD", 0, ntap_top + rule("pSD_d1") + TIE_MARGIN, width, ROW_HEIGHT)
     low, _ = drawing.contacts(left, right, ntap_bottom + enclosure, ntap_top - enclosure)
     drawing.box("Metal1", strap_left, low - cap, strap_right, ROW_HEIGHT)
     return drawing.cell

@@ -6,13 +6,23 @@ Every cell of the library has a one-page datasheet, generated from the committed
 | cell | area (um2) | kit cell | kit area (um2) | area ratio | FO4 rise / fall (ps) | kit FO4 rise / fall (ps) | FO4 ratio |
 |---|---|---|---|---|---|---|---|
 | [mt_inv_1](mt_inv_1.md) | 8.870 | sg13g2_inv_1 | 5.443 | 1.63 | 214.8 / 191.5 | 62.0 / 60.8 | 3.31 |
+| [mt_inv_2](mt_inv_2.md) | 13.306 | sg13g2_inv_2 | 7.258 | 1.83 | 197.4 / 175.9 | 59.4 / 58.1 | 3.18 |
 | [mt_inv_4](mt_inv_4.md) | 22.176 | sg13g2_inv_4 | 10.886 | 2.04 | 202.7 / 180.9 | 58.5 / 57.3 | 3.31 |
+| [mt_inv_8](mt_inv_8.md) | 42.134 | sg13g2_inv_8 | 18.144 | 2.32 | 201.0 / 179.2 | 58.5 / 57.2 | 3.28 |
+| [mt_buf_2](mt_buf_2.md) | 17.741 | sg13g2_buf_2 | 9.072 | 1.96 | 223.1 / 226.6 | 78.0 / 79.0 | 2.86 |
 | [mt_buf_4](mt_buf_4.md) | 26.611 | sg13g2_buf_4 | 14.515 | 1.83 | 243.1 / 258.9 | 89.8 / 75.9 | 3.03 |
+| [mt_buf_8](mt_buf_8.md) | 51.005 | sg13g2_buf_8 | 23.587 | 2.16 | 234.2 / 249.8 | 74.9 / 79.6 | 3.13 |
+| [mt_clkbuf_4](mt_clkbuf_4.md) | 26.611 | sg13g2_buf_4 | 14.515 | 1.83 | 255.1 / 261.1 | 89.8 / 75.9 | 3.12 |
+| [mt_clkbuf_8](mt_clkbuf_8.md) | 51.005 | sg13g2_buf_8 | 23.587 | 2.16 | 245.2 / 251.4 | 74.9 / 79.6 | 3.22 |
+| [mt_tiehi](mt_tiehi.md) | 8.870 | sg13g2_tiehi | 7.258 | 1.22 |  |  |  |
+| [mt_tielo](mt_tielo.md) | 8.870 | sg13g2_tielo | 7.258 | 1.22 |  |  |  |
 | [mt_tap](mt_tap.md) | 4.435 | none |  |  |  |  |  |
 | [mt_fill_1](mt_fill_1.md) | 2.218 | sg13g2_fill_1 | 1.814 | 1.22 |  |  |  |
 
 Notes on the comparison:
 
+- mt_clkbuf_4: The kit has no clock buffer, so its plain buffer of the same drive stands in.
+- mt_clkbuf_8: The kit has no clock buffer, so its plain buffer of the same drive stands in.
 - mt_tap: The kit's core library has no tap cell.
 
 The FO4 ratio is that of the means of rise and fall. The figures come from lib/mt_typ_3p30V_25C.lib, lib/mt_slow_3p00V_125C.lib, lib/mt_fast_3p60V_m40C.lib and the kit's Liberty, and views/make_datasheet.py wrote this page without simulating anything.
