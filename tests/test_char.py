@@ -574,7 +574,8 @@ def test_the_rest_reuses_the_results_of_the_subset(tmp_path):
     folder.mkdir(parents=True)
     (folder / "result.json").write_text(json.dumps(result_for("mt_inv_1", corner.name, source)))
     assert [entry["cell"] for entry in characterise.assemble(part, corner, True, tmp_path)] == ["mt_inv_1", "mt_fill_1"]
-    with pytest.raises(CharError, match="mt_inv_4 has no result"):
+    missing = next(name for name in table.cells if name not in ("mt_inv_1", "mt_fill_1"))
+    with pytest.raises(CharError, match=f"{missing} has no result"):
         characterise.assemble(table, corner, True, tmp_path)
 
 

@@ -68,28 +68,11 @@ def test_the_corner_order_does_not_follow_the_arguments(tmp_path):
 
 
 def test_a_tie_cell_gets_a_sheet_without_fo4(tmp_path):
-    folders = {name: tmp_path / name for name in ("lef", "cells", "lib")}
-    for name, folder in folders.items():
-        folder.mkdir()
-        for path in (ROOT / name).iterdir():
-            (folder / path.name).write_text(path.read_text())
-    (folders["cells"] / "cells.toml").write_text((ROOT / "cells" / "cells.toml").read_text()
-                                                 + '\n[[cell]]\nname = "mt_tiehi"\nkind = "tie"\nports = "HI VDD VSS"\n'
-                                                 'function = { HI = "1" }\npcell = "mt_tie"\nkit = "sg13g2_tiehi"\n')
-    (folders["cells"] / "mt_tiehi.cdl").write_text(".SUBCKT mt_tiehi HI VDD VSS\n*.PININFO HI:O VDD:B VSS:B\n"
-                                                   "MP0 HI VSS VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1\n.ENDS\n")
-    lef = (ROOT / "lef" / "mt_inv_1.lef").read_text().replace("mt_inv_1", "mt_tiehi")
-    (folders["lef"] / "mt_tiehi.lef").write_text(lef)
-    tie = ('  cell (mt_tiehi) {\n    area : 8.8704;\n    cell_leakage_power : 12.5;\n'
-           '    pin (HI) {\n      direction : output;\n      function : "1";\n    }\n  }\n}\n')
-    for path in folders["lib"].glob("*.lib"):
-        path.write_text(path.read_text().rstrip()[:-1] + tie)
-
-    code, out = generate(tmp_path, "--list", str(folders["cells"] / "cells.toml"), "--lef", str(folders["lef"]),
-                         "--schematics", str(folders["cells"]), "--lib", *map(str, folders["lib"].glob("*.lib")))
+    code, out = generate(tmp_path)
     assert code == 0
     text = (out / "mt_tiehi.md").read_text()
-    assert "a tie-high cell (HI = 1)" in text and "FO4" not in text and "| cell_leakage_power | 12.5 | 12.5 |" in text
+    assert "a tie-high cell (HI = 1)" in text and "FO4" not in text
+    assert "| cell_leakage_power | 0 | 0 | 0 |" in text
     assert "sg13g2_tiehi (kit) | 7.258 |" in text
 
 
