@@ -1,5 +1,6 @@
 """Row cells of the meter-taps library, drawn on the template of doc/template.md."""
 
+import dataclasses
 import math
 
 import tech
@@ -31,8 +32,21 @@ def site_multiple(span):
     return math.ceil(round(span / SITE_WIDTH, 6)) * SITE_WIDTH
 
 
-def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PMOS_BOTTOM, cell=None):
-    """One inverter finger: source on the left, drain on the Metal2 track at three sites."""
+@dataclasses.dataclass
+class Finger:
+    """One NMOS and one PMOS on shared contact columns, its source strapped to both rails."""
+    drawing: Drawing
+    width: float
+    source: float
+    drain: float
+    centre: float
+    n_top: float
+    n_contacts: tuple  # (lowest, highest) y of the contact columns
+    p_contacts: tuple
+
+
+def one_finger(layout, name, n_width, p_width, cell):
+    """A cell frame around one finger, the source on the left and the drain on the Metal2 track at three sites."""
     rule = tech.rule
     contact, enclosure, to_gate = rule("Cnt_a"), rule("Cnt_c"), rule("Cnt_f")
     column_pitch = NMOS_LENGTH + 2 * to_gate + contact
@@ -59,29 +73,37 @@ def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PM
     drawing.box("GatPoly", centre - NMOS_LENGTH / 2, NMOS_BOTTOM - endcap, centre + NMOS_LENGTH / 2, NWELL_EDGE)
     drawing.box("GatPoly", centre - PMOS_LENGTH / 2, NWELL_EDGE, centre + PMOS_LENGTH / 2, PMOS_TOP + endcap)
 
-    # Gate contact on the Metal1 track above the NMOS, under the input pin's Metal2 track
-    pin_x = 2 * M2_PITCH
-    gate_y = 4 * M1_PITCH
-    if gate_y - contact / 2 - n_top < rule("Cnt_e") or NWELL_EDGE - (gate_y + contact / 2) < rule("Cnt_d"):
-        raise ValueError(f"{name}: the gate contact does not fit between the devices")
-    drawing.box("Cont", pin_x - contact / 2, gate_y - contact / 2, pin_x + contact / 2, gate_y + contact / 2)
-
     # Source and drain contacts
-    n_low, n_high = drawing.contacts(source - contact / 2, source + contact / 2, NMOS_BOTTOM + enclosure, n_top - enclosure)
+    n_contacts = drawing.contacts(source - contact / 2, source + contact / 2, NMOS_BOTTOM + enclosure, n_top - enclosure)
     drawing.contacts(drain - contact / 2, drain + contact / 2, NMOS_BOTTOM + enclosure, n_top - enclosure)
-    p_low, p_high = drawing.contacts(source - contact / 2, source + contact / 2, p_bottom + enclosure, PMOS_TOP - enclosure)
+    p_contacts = drawing.contacts(source - contact / 2, source + contact / 2, p_bottom + enclosure, PMOS_TOP - enclosure)
     drawing.contacts(drain - contact / 2, drain + contact / 2, p_bottom + enclosure, PMOS_TOP - enclosure)
 
     # Source straps to the rails
     cap = rule("M1_c1")
-    drawing.box("Metal1", source - contact / 2, 0, source + contact / 2, n_high + cap)
-    drawing.box("Metal1", source - contact / 2, p_low - cap, source + contact / 2, ROW_HEIGHT)
+    drawing.box("Metal1", source - contact / 2, 0, source + contact / 2, n_contacts[1] + cap)
+    drawing.box("Metal1", source - contact / 2, p_contacts[0] - cap, source + contact / 2, ROW_HEIGHT)
+    return Finger(drawing, width, source, drain, centre, n_top, n_contacts, p_contacts)
+
+
+def inverter(layout, name, n_width=NMOS_TOP - NMOS_BOTTOM, p_width=PMOS_TOP - PMOS_BOTTOM, cell=None):
+    """One inverter finger: source on the left, drain on the Metal2 track at three sites."""
+    rule = tech.rule
+    finger = one_finger(layout, name, n_width, p_width, cell)
+    drawing, drain, contact, cap = finger.drawing, finger.drain, rule("Cnt_a"), rule("M1_c1")
+
+    # Gate contact on the Metal1 track above the NMOS, under the input pin's Metal2 track
+    pin_x = 2 * M2_PITCH
+    gate_y = 4 * M1_PITCH
+    if gate_y - contact / 2 - finger.n_top < rule("Cnt_e") or NWELL_EDGE - (gate_y + contact / 2) < rule("Cnt_d"):
+        raise ValueError(f"{name}: the gate contact does not fit between the devices")
+    drawing.box("Cont", pin_x - contact / 2, gate_y - contact / 2, pin_x + contact / 2, gate_y + contact / 2)
 
     # Pins: wide enough for a Via1 and its enclosure on their Metal2 tracks
     via_pad = rule("V1_a") + 2 * rule("V1_c")
     via_end = rule("V1_a") / 2 + rule("V1_c1")
     half = snap(via_pad / 2 + PIN_SLACK)
-    drawing.pin("Y", drain - half, n_low - cap, drain + half, p_high + cap, at=(drain, gate_y))
+    drawing.pin("Y", drain - half, finger.n_contacts[0] - cap, drain + half, finger.p_contacts[1] + cap, at=(drain, gate_y))
     first, last = 3 * M1_PITCH, 6 * M1_PITCH
     drawing.pin("A", pin_x - half, first - via_end, pin_x + half, last + via_end, at=(pin_x, gate_y))
     return drawing.cell
@@ -339,29 +361,10 @@ def tie(layout, name, level=1, cell=None):
     if level not in (0, 1):
         raise ValueError(f"{name}: a tie drives level 0 or 1, not {level}")
     rule = tech.rule
-    contact, enclosure, cap, space = rule("Cnt_a"), rule("Cnt_c"), rule("M1_c1"), rule("M1_b")
-    column_pitch = NMOS_LENGTH + 2 * rule("Cnt_f") + contact
-    drain = 3 * M2_PITCH
-    source = drain - column_pitch
-    left, right = source - contact / 2 - enclosure, drain + contact / 2 + enclosure
-    width = site_multiple(right + rule("TGO_a"))
-
-    drawing = Drawing(layout, name, cell)
-    frame(drawing, width)
-
-    # Devices, as in mt_inv_1
-    drawing.box("Activ", left, NMOS_BOTTOM, right, NMOS_TOP)
-    drawing.box("Activ", left, PMOS_BOTTOM, right, PMOS_TOP)
-    centre = (source + drain) / 2
-    endcap = rule("Gat_c")
-    drawing.box("GatPoly", centre - NMOS_LENGTH / 2, NMOS_BOTTOM - endcap, centre + NMOS_LENGTH / 2, NWELL_EDGE)
-    drawing.box("GatPoly", centre - PMOS_LENGTH / 2, NWELL_EDGE, centre + PMOS_LENGTH / 2, PMOS_TOP + endcap)
-    n_low, n_high = drawing.contacts(source - contact / 2, source + contact / 2, NMOS_BOTTOM + enclosure, NMOS_TOP - enclosure)
-    drawing.contacts(drain - contact / 2, drain + contact / 2, NMOS_BOTTOM + enclosure, NMOS_TOP - enclosure)
-    p_low, p_high = drawing.contacts(source - contact / 2, source + contact / 2, PMOS_BOTTOM + enclosure, PMOS_TOP - enclosure)
-    drawing.contacts(drain - contact / 2, drain + contact / 2, PMOS_BOTTOM + enclosure, PMOS_TOP - enclosure)
-    drawing.box("Metal1", source - contact / 2, 0, source + contact / 2, n_high + cap)
-    drawing.box("Metal1", source - contact / 2, p_low - cap, source + contact / 2, ROW_HEIGHT)
+    contact, cap, space = rule("Cnt_a"), rule("M1_c1"), rule("M1_b")
+    finger = one_finger(layout, name, NMOS_TOP - NMOS_BOTTOM, PMOS_TOP - PMOS_BOTTOM, cell)
+    drawing, drain, centre = finger.drawing, finger.drain, finger.centre
+    n_low, p_high = finger.n_contacts[0], finger.p_contacts[1]
 
     # Gate contact on the Metal1 track next to the diode's side, so that the pin's strap can reach past the gap
     gate_y = (4 if level else 5) * M1_PITCH
