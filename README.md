@@ -197,26 +197,26 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
-signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits and judges the two locked corners, and it carries the same two mt_tap faults with the central block restreamed. When the fast corner comes, it is added to mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The library's half builds its Liberty from the results that the central half stored in build/char, and the two agree exactly. In the run below, the cell groups of build/lib/central/mt_CORNER.lib and build/lib/mt_CORNER.lib were identical at both corners, and build/lib equalled the committed lib/. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ will hold the other cells too.
+signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same two mt_tap faults, with the central block restreamed. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too.
 
-`make test` ends by printing the stage table with a line for each half. This is the run of `bash .ci/run` on a fresh clone limited to two cores (`taskset -c 6,7`), with the five central cells only, so the library's characterisation had nothing left to simulate:
+`make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit dd4268b with all thirteen cells, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
 
-| stage | wall s | core-min |
-|---|---|---|
-| central.build | 5.5 | 0.10 |
-| central.characterisation | 34.8 | 1.08 |
-| central.block | 26.1 | 0.46 |
-| central.signoff-run | 51.7 | 1.51 |
-| library.build | 0.4 | 0.01 |
-| library.characterisation | 0.7 | 0.02 |
-| library.block | 18.4 | 0.33 |
-| library.pytest | 23.3 | 0.40 |
-| library.qa | 0.6 | 0.01 |
-| library.signoff-run | 50.8 | 1.49 |
-| central.* | 118.1 | 3.15 |
-| library.* | 94.3 | 2.25 |
+| stage | 8 cores: wall s | core-min | 2 cores: wall s | core-min |
+|---|---|---|---|---|
+| central.build | 6.8 | 0.18 | 5.7 | 0.10 |
+| central.characterisation | 13.6 | 1.55 | 41.2 | 1.35 |
+| central.block | 20.0 | 0.41 | 16.9 | 0.30 |
+| central.signoff-run | 22.1 | 1.41 | 43.0 | 1.25 |
+| library.build | 9.5 | 0.26 | 8.3 | 0.15 |
+| library.characterisation | 38.2 | 4.79 | 128.8 | 4.25 |
+| library.block | 21.0 | 0.51 | 20.0 | 0.39 |
+| library.pytest | 61.7 | 1.11 | 57.8 | 0.97 |
+| library.qa | 0.8 | 0.01 | 0.6 | 0.01 |
+| library.signoff-run | 58.8 | 3.15 | 88.8 | 2.65 |
+| central.* | 62.4 | 3.55 | 106.7 | 3.01 |
+| library.* | 190.0 | 9.84 | 304.2 | 8.42 |
 
-With the install step, the run took 213 s and 5.42 core-minutes, and both sign-off runs ended SIGNOFF PASS with their faults caught. The clone had no ../shared beside it, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for both configurations.
+With the install step, the runs took 254 s (13.4 core-minutes) and 413 s (11.5 core-minutes). Both sign-off runs of each ended SIGNOFF PASS with their faults caught. The clones had no ../shared beside them, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for both configurations.
 
 ## Layout of the repository
 

@@ -13,7 +13,7 @@ Every cell of the list has a one-page datasheet in doc/cells, and doc/cells/inde
 
     make datasheets    # draws the GDS if needed, then writes doc/cells/*.md and the PNGs
 
-The corners are whatever Liberty files lib/ holds, ordered as in signoff/mt.limits.toml, so a new corner appears in every sheet on the next run. The generator stops with a message on a missing or cut Liberty, a cell that a Liberty lacks, a garbled table, units other than ns, pF and pW, a Liberty whose first line does not say what generated it, and a Liberty area that differs from the LEF size. The PNGs carry no metadata, so a rerun on the same inputs writes the same bytes.
+The corners are whatever Liberty files lib/ holds, ordered as signoff/mt.toml lists its corners, so a new corner appears in every sheet on the next run. The generator stops with a message on a missing or cut Liberty, a cell that a Liberty lacks, a garbled table, units other than ns, pF and pW, a Liberty whose first line does not say what generated it, and a Liberty area that differs from the LEF size. The PNGs carry no metadata, so a rerun on the same inputs writes the same bytes.
 
 ## The kit's nearest cell
 
