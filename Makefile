@@ -114,7 +114,7 @@ extract-central: $(CENTRAL:%=build/extracted/%.spice)
 # signoff/central.toml reads the two locked corners only
 lib-central: extract-central lef-central
 	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib/central --runs $(RUNS)/central.characterisation/ngspice.tsv \
-		--cells $(CENTRAL) --subset
+		--timing build/char/timing-central.csv --cells $(CENTRAL) --subset
 
 verilog-central: lib-central
 	$(PYTHON) views/make_verilog.py --lib build/lib/central/mt_$(TYPICAL).lib --out build/verilog

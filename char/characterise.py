@@ -290,7 +290,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
     parser.add_argument("--config", default=str(spice.CONFIG), help="the configuration whose [[corner]] tables, with those of its includes, are read")
     parser.add_argument("--out", help="the folder for the Liberty files (default: build/lib)")
-    parser.add_argument("--runs", type=Path, help="the file of ngspice run times, beside which timing.csv goes (default: build/char/runs.tsv)")
+    parser.add_argument("--runs", type=Path, help="the file of ngspice run times (default: build/char/runs.tsv)")
+    parser.add_argument("--timing", type=Path, help="the table of runs and seconds of each cell and corner (default: build/char/timing.csv)")
     parser.add_argument("--schematic", action="store_true",
                         help="simulate cells/CELL.cdl instead of the extracted netlist, and write to build/char/schematic")
     args = parser.parse_args(argv)
@@ -314,8 +315,7 @@ def main(argv=None):
             liberty.write(path, corner, table.slews, table.loads, assemble(table, corner, args.schematic, build), source)
             print(f"wrote {spice.shown(path)}")
         if benches:
-            runs = args.runs or build / "runs.tsv"
-            timing(benches, runs.parent / "timing.csv", runs)
+            timing(benches, args.timing or build / "timing.csv", args.runs or build / "runs.tsv")
         print(f"{sum(len(bench.runs) for bench in benches)} ngspice runs in {time.monotonic() - started:.1f} s with {args.jobs} jobs")
     except CharError as error:
         print(f"characterise: {error}", file=sys.stderr)

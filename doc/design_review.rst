@@ -45,7 +45,7 @@ Where the part is built, the last column names the test or run that answers the 
      - The shares added up to 58 of 60 minutes on 8 cores, with no row for the faults step, extraction, the array and die builds or the estimator. On 2 cores the parallel stages grow up to four times, to about 200 minutes, past CI's hard limit.
      - serious
      - Every stage is budgeted in core-minutes and by its longest single run, the total is held to 60 minutes on 2 cores (the plan, section Budgets), and CI prints both figures for each stage.
-     - tools/stage.py wraps the install step of CI and each stage of ``make test``. It counts the CPU time of the stage's whole process tree, orphans included, and prints the stage's wall time, core-minutes and longest run, then a total with its time on 2 cores (tests/test_stage.py). The characteriser reports each ngspice run to it. Nothing fails CI when the total passes 60 minutes, and the faults step is timed inside the signoff-run stage, not on its own.
+     - tools/stage.py wraps the install step of CI and each stage of ``make test``. It counts the CPU time of the stage's whole process tree, orphans included, and prints the stage's wall time, core-minutes and longest run, then a total with its time on 2 cores (tests/test_stage.py). The characteriser reports each ngspice run to it. Nothing fails CI when the total passes 60 minutes, and the faults step is timed inside each sign-off stage (central.signoff-run and library.signoff-run), not on its own.
    * - R7. The ring benches would blow the budget or measure the wrong mode
      - A thick-oxide stage is about 87 ps at the typical corner, so a 50 MHz ring needs about 115 stages, and the extracted mt_inv_8 ring at the slow corner takes about 12 minutes a run. A 101-stage ring started with ``uic`` had not reached its fundamental mode after 16 ns and would print about twice the frequency.
      - serious

@@ -34,7 +34,7 @@ Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash 
 
 `make test` uses both. Its central half runs `make lib-central`, which simulates the central cells (those marked `central = true` in the cell list) and writes their own Liberty files to build/lib/central with `--subset`. These files are not committed, because lib/ already holds the same cells and signoff/central.toml judges the files just built. The library's half then simulates only the other cells (`make lib CHARACTERISED="..."`) and takes the central ones from the results that the first half stored. Note that the stored results carry the netlist's hash but not the characteriser's, so after a change to char/ the next `make lib` must simulate every cell, as it does by default.
 
-The characteriser prints, and writes to timing.csv, the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run. Every ngspice run's wall time also goes, a line each, to the file that `--runs` names (build/char/runs.tsv by default), and timing.csv is written beside it. `make lib` points it into build/runs/characterisation, and `make test` into the folder of its stage, where the CI stage timer reads it, so the central and the library stage each keep their own table.
+The characteriser prints, and writes to the file that `--timing` names (build/char/timing.csv by default), the number of runs of each cell and corner, their wall and CPU seconds summed, and the longest single run. `make lib-central` writes build/char/timing-central.csv instead, so that the library's stage of `make test` keeps the central stage's table. Every ngspice run's wall time also goes, a line each, to the file that `--runs` names (build/char/runs.tsv by default). `make lib` points it into build/runs/characterisation, and `make test` into the folder of its stage, where the CI stage timer reads it.
 
 ## Benches
 
