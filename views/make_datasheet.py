@@ -394,8 +394,11 @@ def sheet_text(sheet, corners, typical):
                 rows.append([output, *(ff(number(pin, "max_capacitance", cell.name)) for pin in pins)])
         if rows:
             lines += table(["output", *(f"max_capacitance at {name} (fF)" for name in names)], rows) + [""]
-        lines += ["cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output "
-                  "transition, with the input at the largest table slew, reaches that slew.", ""]
+        notes = ["cell_leakage_power is the mean over the input states."]
+        if rows:
+            notes.append("max_capacitance is the load at which the slower output transition, with the input at the largest table slew, "
+                         "reaches that slew, or the largest table load where it stays quicker.")
+        lines += [" ".join(notes), ""]
     else:
         marks = [key for key in ("dont_touch", "dont_use", "is_filler_cell") if sheet.per_corner[names[0]].attributes.get(key) == "true"]
         leakage = significant(number(sheet.per_corner[names[0]], "cell_leakage_power", cell.name))

@@ -54,7 +54,7 @@ The plot gives cell_rise and cell_fall against load at each corner, each at its 
 |---|---|---|---|
 | X | 429.89 | 272.55 | 500.00 |
 
-cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew.
+cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker.
 
 ## Source of the figures
 

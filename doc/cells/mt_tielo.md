@@ -28,7 +28,7 @@ mt_tielo takes 1.22 times the area of sg13g2_tielo, the nearest cell of the kit'
 |---|---|---|---|
 | cell_leakage_power | 0 | 0 | 0 |
 
-cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew.
+cell_leakage_power is the mean over the input states.
 
 ## Source of the figures
 
