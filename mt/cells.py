@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from mt import ROOT, shown  # noqa: E402
+from mt import ROOT, netlist, shown  # noqa: E402
 
 LIST = ROOT / "cells" / "cells.toml"
 KINDS = ("logic", "tap", "fill", "tie")
@@ -149,6 +149,19 @@ def schematic_faults(cell, part):
         elif given != cell.direction(port):
             faults.append(f"*.PININFO gives {port}:{given}, the list {port}:{cell.direction(port)}")
     return faults
+
+
+def schematic(path, cell):
+    """The cell's .subckt in the CDL at path, which must agree with the list."""
+    if not Path(path).is_file():
+        raise ListError(f"no schematic {shown(path)}")
+    try:
+        part = netlist.subcircuit(path, cell.name)
+    except ValueError as error:
+        raise ListError(str(error)) from None
+    if faults := schematic_faults(cell, part):
+        raise ListError(f"{shown(path)}: {'; '.join(faults)}")
+    return part
 
 
 USAGE = "usage: mt/cells.py names [--central | --rest]"

@@ -274,14 +274,10 @@ def metal(layout, cell):
     return polygons, found
 
 
-def nets(layout, cell):
-    return metal(layout, cell)[1]
-
-
 @pytest.mark.parametrize("fingers", [2, 4, 6, 8, 10])
 def test_an_inverter_of_even_fingers_keeps_its_input_apart(fingers):
     layout, cell = drawn("mt_inv", fingers=fingers)
-    found = nets(layout, cell)
+    _, found = metal(layout, cell)
     assert set(found) >= {"A", "Y", "VDD", "VSS"}
     assert len({found[name] for name in ("A", "Y", "VDD", "VSS")}) == 4
 
@@ -294,7 +290,7 @@ def test_an_odd_or_too_small_finger_count_is_refused(fingers):
 
 def test_a_buffer_takes_one_or_two_input_fingers():
     layout, cell = drawn("mt_buf", fingers=8, input_fingers=2)
-    found = nets(layout, cell)
+    _, found = metal(layout, cell)
     assert len({found[name] for name in ("A", "X", "VDD", "VSS")}) == 4
     with pytest.raises(ValueError, match="one or two fingers, not 3"):
         drawn("mt_buf", fingers=8, input_fingers=3)

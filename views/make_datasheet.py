@@ -14,9 +14,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from char import liberty, spice  # noqa: E402
+from char.cells import lef_size as macro_size  # noqa: E402
 from char.spice import CharError  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
-from mt import kit, netlist, shown  # noqa: E402
+from mt import kit, shown  # noqa: E402
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
@@ -218,13 +219,10 @@ def lef_size(path, name):
     """(width, height) in um of the MACRO's SIZE."""
     if not path.is_file():
         raise SheetError(f"no LEF {shown(path)}; make views writes it")
-    macro = re.search(rf"^\s*MACRO\s+{re.escape(name)}\s*$(.*?)^\s*END\s+{re.escape(name)}\s*$", path.read_text(), re.M | re.S)
-    if not macro:
-        raise SheetError(f"{shown(path)} has no MACRO {name}")
-    size = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro[1], re.M)
-    if not size:
-        raise SheetError(f"{shown(path)} gives {name} no SIZE")
-    return float(size[1]), float(size[2])
+    try:
+        return macro_size(path, name)
+    except CharError as error:
+        raise SheetError(str(error)) from None
 
 
 def site_width(path):
@@ -237,15 +235,10 @@ def site_width(path):
 
 
 def directions(path, cell):
-    if not path.is_file():
-        raise SheetError(f"no schematic {shown(path)}")
     try:
-        part = netlist.subcircuit(path, cell.name)
-    except ValueError as error:
+        return cell_list.schematic(path, cell).pininfo
+    except cell_list.ListError as error:
         raise SheetError(str(error)) from None
-    if faults := cell_list.schematic_faults(cell, part):
-        raise SheetError(f"{shown(path)}: {'; '.join(faults)}")
-    return part.pininfo
 
 
 # Gathering

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "pcells"))
 sys.path.insert(0, str(ROOT))
 import tech  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
-from mt import netlist, shown  # noqa: E402
+from mt import shown  # noqa: E402
 from template import ROW_HEIGHT, SITE_NAME, SITE_WIDTH  # noqa: E402
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
@@ -38,14 +38,10 @@ def in_um(nm):
 
 def read_schematic(path, cell):
     """(ports in order, {port: I, O or B}) of the CDL, which must agree with the cell list."""
-    if not path.is_file():
-        raise LefError(f"no schematic {shown(path)}")
     try:
-        part = netlist.subcircuit(path, cell.name)
-    except ValueError as error:
+        part = cell_list.schematic(path, cell)
+    except cell_list.ListError as error:
         raise LefError(str(error)) from None
-    if faults := cell_list.schematic_faults(cell, part):
-        raise LefError(f"{shown(path)}: {'; '.join(faults)}")
     return part.ports, part.pininfo
 
 
