@@ -17,7 +17,7 @@ The corners are whatever Liberty files lib/ holds, ordered as signoff/mt.toml li
 
 ## The kit's nearest cell
 
-A cell's entry in the cell list may name the kit cell that it is compared with (`kit = "sg13g2_inv_1"`) and add a sentence for the sheet and the index (`kit_note`). For example, the clock buffers will be compared with sg13g2_buf_4 and sg13g2_buf_8, because the kit has no clock buffer, and their notes will say so. mt_tap has only a note, because the kit's core library has no tap cell. A new cell therefore needs its entry, its views and `make datasheets`, and nothing in the generator.
+A cell's entry in the cell list may name the kit cell that it is compared with (`kit = "sg13g2_inv_1"`) and add a sentence for the sheet and the index (`kit_note`). For example, the clock buffers are compared with sg13g2_buf_4 and sg13g2_buf_8, because the kit has no clock buffer, and their notes say so. mt_tap has only a note, because the kit's core library has no tap cell. A new cell therefore needs its entry, its views and `make datasheets`, and nothing in the generator.
 
 Note that the kit's cells are 1.2 V thin-oxide cells. The ratios in the index show what the thick oxide costs and are no like-for-like comparison.
 
@@ -32,6 +32,6 @@ On the committed netlists and Liberty, `python3 char/fo4.py` and `make datasheet
 | rise | 214.8 | 229.1 | -6.2 % | 205.9 | 243.0 | -15 % |
 | fall | 191.5 | 197.7 | -3.1 % | 171.9 | 212.2 | -19 % |
 
-The fall delay passes. The rise delay and both transitions miss, and the test keeps them as listed misses. The tables predict the chain's delays well at the slews that the chain really has (char/fo4.py prints -0.2 % and +1.4 %), so the error lies in the transitions. At four times the pin capacitance the tables give output transitions 15 to 19 % shorter than the slews that the chain's stage receives, and the shorter input slew then makes the FO4 rise short too. We have not yet found whether the whole-edge pin capacitance or the straight input ramp of the characteriser causes most of it. The ring work is planned to measure both.
+The fall delay passes. The rise delay and both transitions miss, and the test keeps them as listed misses, with the row plan:figure:datasheet_fo4_chain in signoff/pending. The tables predict the chain's delays well at the slews that the chain really has (char/fo4.py prints -0.2 % and +1.4 %), so the error lies in the transitions. At four times the pin capacitance the tables give output transitions 15 to 19 % shorter than the slews that the chain's stage receives, and the shorter input slew then makes the FO4 rise short too. We have not yet found whether the whole-edge pin capacitance or the straight input ramp of the characteriser causes most of it. The ring work is planned to measure both.
 
 The FO4 iteration itself is checked by hand on a Liberty cell whose tables are planes, for an inverting and a non-inverting arc, where the fixed point has a closed form.
