@@ -87,8 +87,14 @@ max_capacitance is never more than the cell's largest table load (250 fF times i
 | cell | typ_3p30V_25C | slow_3p00V_125C | fast_3p60V_m40C |
 |---|---|---|---|
 | mt_inv_1 | 208 | 131 | 250 (largest load) |
+| mt_inv_2 | 417 | 264 | 500 (largest load) |
 | mt_inv_4 | 834 | 528 | 1000 (largest load) |
+| mt_inv_8 | 1667 | 1055 | 2000 (largest load) |
+| mt_buf_2 | 430 | 273 | 500 (largest load) |
 | mt_buf_4 | 858 | 544 | 1000 (largest load) |
+| mt_buf_8 | 1716 | 1087 | 2000 (largest load) |
+| mt_clkbuf_4 | 858 | 543 | 1000 (largest load) |
+| mt_clkbuf_8 | 1716 | 1086 | 2000 (largest load) |
 
 signoff does not simulate max_capacitance, so tests/test_char_ngspice.py checks it at one point. It finds max_capacitance of mt_inv_1 on its schematic at the typical corner, and then a separate deck with plain `.meas` statements drives a 1.6 ns ramp into that load and into half of it. The slower transition must lie within 2 % of 1.6 ns at the full load and below 75 % of it at half, so a result twice too large or too small fails. A second test does the same at the fast corner, where max_capacitance must be the largest load without a maxcap run, and the separate deck must find the slower transition at that load below 1.6 ns and within 2 % of the characteriser's own figure.
 
