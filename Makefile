@@ -11,13 +11,14 @@ $(error the cell list marks no central cell: run $(PYTHON) mt/cells.py names --c
 endif
 REST := $(filter-out $(CENTRAL),$(CELLS))
 CENTRAL_CONFIG := signoff/central.toml
+STRUCTURES_CONFIG := signoff/structures.toml
 TYPICAL := typ_3p30V_25C
 RUNS := build/runs
 
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract lib verilog views datasheets block block-platform block-gds test pytest qa pin-access pin-access-openroad signoff pending clean \
+.PHONY: all gds lef extract lib verilog views datasheets block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
 all: gds lef extract lib verilog
@@ -70,8 +71,12 @@ LOGS := $(BLOCK)/flow/logs/ihp-sg13g2/mt_block/base
 FLOW := $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/config.mk \
 	BLOCK_DIR=$(BLOCK) WORK_HOME=$(BLOCK)/flow NUM_CORES=$(BLOCK_CORES)
 
+block: block-route
+	$(PYTHON) block/check_rows.py $(BLOCK)/6_final.def
+	$(PYTHON) block/flow_times.py $(LOGS) --runs $(BLOCK_RUNS)/orfs.tsv
+
 # The block has no clock, so the placed design is copied in as the clock tree stage's result
-block: $(BLOCK_CELLS:%=build/gds/%.gds) block-platform
+block-route: $(BLOCK_CELLS:%=build/gds/%.gds) block-platform
 	$(PYTHON) block/make_block.py --out $(BLOCK)/mt_block.v --cells $(BLOCK_CELLS)
 	rm -rf $(BLOCK)/flow
 	$(FLOW) synth
@@ -79,9 +84,7 @@ block: $(BLOCK_CELLS:%=build/gds/%.gds) block-platform
 	cp $(RESULTS)/3_place.odb $(RESULTS)/4_cts.odb
 	cp $(RESULTS)/3_place.sdc $(RESULTS)/4_cts.sdc
 	$(FLOW) do-route do-finish do-gds
-	$(PYTHON) block/check_rows.py $(RESULTS)/6_final.def
-	$(PYTHON) block/flow_times.py $(LOGS) --runs $(BLOCK_RUNS)/orfs.tsv
-	cp $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(BLOCK)/
+	cp $(RESULTS)/6_final.odb $(RESULTS)/6_final.gds $(RESULTS)/6_final.def $(BLOCK)/
 
 # The kit's platform without its cells, then our own files over it
 block-platform:
@@ -140,15 +143,16 @@ STAGE := $(PYTHON) tools/stage.py
 test:
 	$(STAGE) central.build -- $(MAKE) gds-central lef-central extract-central
 	$(STAGE) central.characterisation -- $(MAKE) lib-central verilog-central
-	$(STAGE) central.block -- $(MAKE) block-central
+	$(STAGE) central.block -- $(MAKE) block-central tap-qa-central
 	$(STAGE) central.signoff-run -- $(MAKE) signoff-central
 	$(STAGE) library.build -- $(MAKE) gds lef extract
 	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISED="$(REST)" \
 		CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
 	$(STAGE) library.block -- $(MAKE) block BLOCK_RUNS=$(RUNS)/library.block
 	$(STAGE) library.pytest -- $(MAKE) pytest
-	$(STAGE) library.qa -- $(MAKE) qa pin-access-openroad
+	$(STAGE) library.qa -- $(MAKE) qa pin-access-openroad tap-qa
 	$(STAGE) library.signoff-run -- signoff run $(CONFIG)
+	$(STAGE) structures.signoff-run -- signoff run $(STRUCTURES_CONFIG)
 	$(STAGE) --summary
 
 pytest:
@@ -156,6 +160,15 @@ pytest:
 
 qa: extract pin-access
 	$(PYTHON) qa/hv_only.py
+
+# Every diffusion of the routed block against the farthest a row tapped at the block's pitch allows. tapcell.tcl
+# taps each row every 38.4 um, twice its -distance.
+BLOCK_TAP_PITCH := 38.4
+tap-qa:
+	$(PYTHON) qa/tap_distance.py $(BLOCK)/6_final.def --gds-dir build/gds --pitch $(BLOCK_TAP_PITCH)
+
+tap-qa-central:
+	$(MAKE) tap-qa BLOCK=build/block-central
 
 # On-grid Via1 access points of every signal pin in the committed LEF
 pin-access:

@@ -20,7 +20,7 @@ Where the part is built, the last column names the test or run that answers the 
      - With its ptap1 deleted, mt_tap still passes signoff's lvs, because ntap1 and ptap1 are wires to it and a tap's ties to the wells are not judged in its own cell. A fault entry with fails = "lvs" is never caught, and the faults check then fails CI.
      - serious
      - One patch (tests/faults/mt_tap_no_ptap.patch) carries one named entry for each check that must catch it. In drc, LU.b fires on a row cell that signoff lays between two such taps. In routed:lvs, mt_tap's GDS is rebuilt and the block's GDS is restreamed without routing again, which leaves every NMOS body on an untied substrate. A third entry, a command that runs our tap QA check, comes with that check.
-     - The ``[[fault]]`` entries mt_tap_no_ptap (fails = "drc", build ``python3 pcells/make_gds.py mt_tap``) and mt_tap_no_ptap_routed (fails = "routed:lvs", build adds ``make block-gds``) in signoff/mt.toml, planted by the faults check of ``signoff run``, which ``make test`` runs. The QA entry is not built yet (plan:fault:mt_tap_no_ptap_qa).
+     - The ``[[fault]]`` entries mt_tap_no_ptap (fails = "drc", build ``python3 pcells/make_gds.py mt_tap``), mt_tap_no_ptap_routed (fails = "routed:lvs", build adds ``make block-gds``) and mt_tap_no_ptap_qa (command ``make tap-qa``, which stops with "no ptap1 in it") in signoff/mt.toml, planted by the faults check of ``signoff run``, which ``make test`` runs. All three are caught.
    * - R2. The injection terminals are ties, to LVS and to the kit's deck
      - INJ_P is pSD Activ in the substrate and INJ_N is N+ Activ in the NWell apron. Extraction joins INJ_P to VSS and INJ_N to VDD, so an array schematic with four separate nets fails lvs ("the ports VSS and INJ_P are shorted"). On the die every sg13g2_io cell ties vss and iovss to the substrate, so every substrate-tied ground is one net.
      - serious
@@ -40,7 +40,7 @@ Where the part is built, the last column names the test or run that answers the 
      - The deck counts the injection terminals as ties, so at Xp = 38.4 um no diffusion lies more than 19.2 um from one, and LU.a and LU.b stay clean there and mostly clean at 76.8 um. A pending row with nothing failing under it is itself a failure. Note that LU.a flags any portion of a diffusion beyond 20 um, while LU.b flags only a diffusion no part of which is in reach.
      - serious
      - Pending rows for LU markers are written only from a real run of the kit's deck. Our tap QA check measures from any point of a diffusion for both wells and counts only the supply ties of mt_tap. Its at-limit cases are run once through the kit's deck to show where each rule fires.
-     - not built yet (plan:part:tap_qa). signoff/pending holds no LU row today. block/check_rows.py holds each row of the routed block to taps at most 38.4 um apart, but it counts tap positions and measures no diffusion.
+     - qa/tap_distance.py measures every diffusion from any point, for both wells, against ties of mt_tap only (doc/tap_qa.md). tests/test_qa_tap_distance.py runs the cases of tests/cases/tap_qa: a row at the limit passes, and one tap column a site too far fails on NMOS only (nmos_far) and on PMOS only (pmos_far). The kit's deck was run once on those cases and on past_rule, and its results are recorded in doc/tap_qa.md: LU.a and LU.b fire on none of the cases at the limit, and on past_rule LU.b passes an mt_inv_8 part of which is in reach while LU.a flags only the part beyond 20 um. ``make tap-qa`` runs the check on the routed block in the qa stage of ``make test``. signoff/pending holds no LU row, because no kit run has fired on a layout of ours. The fault entry tap_one_site_far is not caught by this check, because the block's staggered columns still cover the moved tap (mt:faults:tap_one_site_far in signoff/pending).
    * - R6. The budget table fitted 8 cores only, and left stages out
      - The shares added up to 58 of 60 minutes on 8 cores, with no row for the faults step, extraction, the array and die builds or the estimator. On 2 cores the parallel stages grow up to four times, to about 200 minutes, past CI's hard limit.
      - serious

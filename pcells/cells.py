@@ -6,13 +6,11 @@ import math
 import tech
 from draw import Drawing
 from template import (NMOS_BOTTOM, NMOS_LENGTH, NMOS_TOP, NWELL_EDGE, NWELL_OVERHANG, PMOS_BOTTOM, PMOS_LENGTH,
-                      PMOS_TOP, PSD_EDGE, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_HEIGHT, TIE_INSET, TIE_WIDTH,
-                      M1_PITCH, M2_PITCH, snap)
+                      PMOS_TOP, PSD_EDGE, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_HEIGHT, TIE_INSET, TIE_MARGIN,
+                      TIE_WIDTH, NTAP_BOTTOM, PTAP_BOTTOM, M1_PITCH, M2_PITCH, snap)
 
 # Pins are a grid step wider each side than V1.c asks, so that a Via1 a grid step off its track still fits
 PIN_SLACK = 0.005
-# Tie straps and the tap's pSD band keep this much over M1.c and pSD.d1, as first drawn
-TIE_MARGIN = 0.02
 
 
 def frame(drawing, width, psd_top=ROW_HEIGHT):
@@ -315,9 +313,9 @@ def tap(layout, name="mt_tap", cell=None):
     left, right = (width - TIE_WIDTH) / 2, (width + TIE_WIDTH) / 2
     if left < TIE_INSET:
         raise ValueError(f"{name}: ties are closer than TGO.a to the cell's side")
-    # The NWell tie sits low enough for a strip of pSD above it, so that pSD runs along the top edge as in
-    # every other cell; without it, taps placed diagonally in abutting rows leave neighbours' pSD meeting at a corner
-    ntap_bottom = snap(ROW_HEIGHT - rule("pSD_a") - rule("pSD_d1") - TIE_MARGIN - TIE_HEIGHT)
+    # The strip of pSD above the NWell tie keeps pSD along the top edge as in every other cell; without it,
+    # taps placed diagonally in abutting rows leave neighbours' pSD meeting at a corner
+    ntap_bottom = NTAP_BOTTOM
     if ntap_bottom + TIE_HEIGHT > ROW_HEIGHT - TIE_INSET:
         raise ValueError(f"{name}: the NWell tie is closer than TGO.a to the cell's top")
 
@@ -330,7 +328,7 @@ def tap(layout, name="mt_tap", cell=None):
     strap_left, strap_right = (width - contact) / 2 - TIE_MARGIN, (width + contact) / 2 + TIE_MARGIN
 
     # Substrate tie
-    ptap_bottom, ptap_top = TIE_INSET, TIE_INSET + TIE_HEIGHT
+    ptap_bottom, ptap_top = PTAP_BOTTOM, PTAP_BOTTOM + TIE_HEIGHT
     drawing.box("Activ", left, ptap_bottom, right, ptap_top)
     grow = rule("pSD_c1")
     drawing.box("pSD", left - grow, ptap_bottom - grow, right + grow, ptap_top + grow)

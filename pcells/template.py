@@ -1,5 +1,6 @@
 """The row template that every meter-taps row cell keeps. doc/template.md gives the reasons."""
 
+import math
 import re
 from functools import lru_cache
 
@@ -53,6 +54,11 @@ NWELL_OVERHANG = 0.35
 TIE_WIDTH = 0.42
 TIE_HEIGHT = 0.64
 TIE_INSET = rule("TGO_a")
+# Tie straps and the tap's pSD band keep this much over M1.c and pSD.d1, as first drawn
+TIE_MARGIN = 0.02
+PTAP_BOTTOM = TIE_INSET
+# The NWell tie sits low enough for a strip of pSD of pSD.a above it, so that pSD runs along the top edge
+NTAP_BOTTOM = snap(ROW_HEIGHT - rule("pSD_a") - rule("pSD_d1") - TIE_MARGIN - TIE_HEIGHT)
 
 # A row tapped at this pitch keeps every diffusion within LU.a and LU.b of a tie
 TAP_PITCH = snap(80 * SITE_WIDTH)
@@ -62,6 +68,24 @@ def bands():
     return {"NMOS_BOTTOM": NMOS_BOTTOM, "NMOS_TOP": NMOS_TOP, "NWELL_EDGE": NWELL_EDGE, "PMOS_BOTTOM": PMOS_BOTTOM,
             "PMOS_TOP": PMOS_TOP, "PSD_EDGE": PSD_EDGE, "ROW_HEIGHT": ROW_HEIGHT, "NMOS_LENGTH": NMOS_LENGTH,
             "PMOS_LENGTH": PMOS_LENGTH, "TAP_PITCH": TAP_PITCH}
+
+
+def row_worst(pitch, values=None):
+    """{'NMOS': um, 'PMOS': um}: the farthest any point of a band lies from its tie in a row tapped every pitch.
+
+    The point lies midway between two tap columns, at the band's edge farthest from the tie's span in y.
+    doc/tap_qa.md gives the derivation.
+    """
+    values = values or bands()
+    across = pitch / 2 - TIE_WIDTH / 2
+    ptap = (PTAP_BOTTOM, PTAP_BOTTOM + TIE_HEIGHT)
+    ntap = (NTAP_BOTTOM, NTAP_BOTTOM + TIE_HEIGHT)
+
+    def apart(band, tie):
+        return max(0.0, tie[0] - band[0], band[1] - tie[1])
+
+    return {"NMOS": math.hypot(across, apart((values["NMOS_BOTTOM"], values["NMOS_TOP"]), ptap)),
+            "PMOS": math.hypot(across, apart((values["PMOS_BOTTOM"], values["PMOS_TOP"]), ntap))}
 
 
 def faults(values):
@@ -83,7 +107,7 @@ def faults(values):
     need("Gat.b between mirrored endcaps", 2 * (values["NMOS_BOTTOM"] - rule("Gat_c")), rule("Gat_b"))
     need("Gat.a3", values["NMOS_LENGTH"], rule("Gat_a3"))
     need("Gat.a4", values["PMOS_LENGTH"], rule("Gat_a4"))
-    need("LU.a and LU.b at half the tap pitch", min(rule("LU_a"), rule("LU_b")), values["TAP_PITCH"] / 2)
+    need("LU.a and LU.b at the tap pitch", min(rule("LU_a"), rule("LU_b")), max(row_worst(values["TAP_PITCH"], values).values()))
     return found
 
 

@@ -150,7 +150,8 @@ def test_the_central_configuration_judges_the_central_cells():
     locked = tomllib.loads((ROOT / "signoff" / "mt.limits.toml").read_text())
     assert [corner["lib"] for corner in central["corner"]] == [[f"build/lib/central/mt_{corner['name']}.lib"] for corner in locked["corner"]]
     # Every fault of the library's configuration on a central cell, and no other
-    drawn = {fault["name"]: fault["build"].split()[2] for fault in library["fault"]}
+    drawn = {fault["name"]: fault["build"].split()[2] for fault in library["fault"]
+             if fault["build"].startswith("python3 pcells/make_gds.py ")}
     assert [fault["name"] for fault in central["fault"]] == [name for name, cell in drawn.items() if cell in CENTRAL]
 
 

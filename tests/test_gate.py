@@ -83,8 +83,9 @@ def test_the_central_half_runs_first_and_through_the_gate():
     names = [stage[1] for stage in stages if stage]
     central = [name for name in names if name.startswith("central.")]
     assert central and names[:len(central)] == central
-    assert all(name.startswith("library.") for name in names[len(central):])
-    assert names[len(central) - 1] == "central.signoff-run" and names[-1] == "library.signoff-run"
+    library = [name for name in names if name.startswith("library.")]
+    assert names[len(central):] == library + ["structures.signoff-run"]
+    assert names[len(central) - 1] == "central.signoff-run" and library[-1] == "library.signoff-run"
     assert stages[len(central) - 1][2] == "$(MAKE) signoff-central"
     assert recipe("signoff-central") == ["$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)"]
     assert "CENTRAL_CONFIG := signoff/central.toml" in (ROOT / "Makefile").read_text()

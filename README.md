@@ -33,6 +33,7 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
     make datasheets            # writes the cells' datasheets in doc/cells from the committed views
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
     make pin-access-openroad   # compares them with OpenROAD's in the routed block (BLOCK_ODB=.../6_final.odb)
+    make tap-qa                # measures every diffusion of the routed block against the distance its tap pitch allows
 
 `make views` copies freshly built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
@@ -125,7 +126,7 @@ Any other values draw cells that are not in the library. They have no LEF, Liber
 
 ### Signoff and open items
 
-`make test` ends with `signoff run signoff/mt.toml`, and the last line that signoff prints is its verdict:
+`make test` runs `signoff run signoff/mt.toml` and then `signoff run signoff/structures.toml`, and the last line that each run prints is its verdict:
 
 | verdict | meaning | exit code |
 |---|---|---|
@@ -137,7 +138,7 @@ Any other values draw cells that are not in the library. They have no LEF, Liber
 
     make pending
 
-This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
+This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: or structures: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
 
 ## Routed block
 
@@ -149,7 +150,7 @@ ORFS places and routes the block on a copy of the kit's ihp-sg13g2 platform that
 |---|---|
 | config.mk | site mt_site, fill mt_fill_1, routing on Metal1 to Metal5, no tie or buffer cell added by the flow |
 | make_tracks.tcl | Metal1 tracks every 0.42 um in y, Metal2 to Metal5 every 0.48 um in x |
-| tapcell.tcl | mt_tap at both ends of every row and every 38.4 um along it (`tapcell -distance 19.2`, staggered by row) |
+| tapcell.tcl | mt_tap at both ends of every row and every 38.4 um along it (`tapcell -distance 19.2`, staggered by row), every 19.2 um along the first and last row |
 | pdn.tcl | Metal1 followpins 0.30 um wide on the cells' rails, joined by TopMetal1 straps that are the VDD and VSS pins |
 
 The core origin lies on the track grid (9.60 um in x, 9.24 um in y), so every site edge is on a Metal2 track. The netlist is placed as it is written. Ports are not buffered and the resizer's repair steps are replaced by block/hold_netlist.tcl, because they would change the cells under test. The block has no clock, so the placed design is copied in for the clock-tree stage.
@@ -166,10 +167,13 @@ The block as `make block` builds it, with figures read from the routed DEF and t
 | wire length | 3523 um, of which 167 um on Metal1 |
 | detailed router violations | 0 |
 
-    make block        # runs the flow into build/block/flow and leaves build/block/6_final.odb and 6_final.gds
+    make block        # runs the flow into build/block/flow, leaves build/block/6_final.odb, .gds and .def, and checks the rows
+    make block-route  # the same without the row check
     make block-gds    # streams the GDS again from the routed DEF with the cells' current layouts
 
 `make block` fails unless block/check_rows.py finds, on the routed DEF, that every row starts on a Metal1 and a Metal2 track, has taps no more than 38.4 um apart and has one within 19.2 um of each end. It then prints the wall and CPU time of each ORFS step. The flow uses every core that `nproc` gives (BLOCK_CORES). signoff's check routed judges the block's GDS with the kit's DRC and LVS.
+
+`make tap-qa` runs qa/tap_distance.py on the routed DEF with the cells' GDS. It measures, from any point of each NMOS and PMOS diffusion, the straight-line distance to the nearest ptap1 or ntap1 of an mt_tap, and fails when one is farther than 19.024 um, the farthest that a row tapped every 38.4 um leaves. In the block that `make block` builds at this commit, `make tap-qa` finds the worst NMOS 9.453 um and the worst PMOS 9.590 um from a tie, because the neighbouring rows' columns stand between each row's own. doc/tap_qa.md derives the limit and records its cases against the kit's LU.a and LU.b.
 
 `make block-central` builds the same kind of block from the central cells alone in build/block-central. Its platform holds only their LEF and layouts, and their own Liberty from build/lib/central (see Testing order). `make block-central-gds` restreams it.
 
@@ -186,18 +190,19 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 |---|---|
 | central.build | GDS, LEF and extracted netlists of the central cells |
 | central.characterisation | their Liberty, holding only them, in build/lib/central, and their Verilog |
-| central.block | the central block in build/block-central |
+| central.block | the central block in build/block-central, and the tap-distance check on it |
 | central.signoff-run | `signoff run signoff/central.toml`, which must end SIGNOFF PASS |
 | library.build | GDS, LEF and extracted netlists of every cell |
 | library.characterisation | Liberty of every cell in build/lib, simulating only the cells that are not central |
 | library.block | the whole library's block in build/block |
 | library.pytest | `python3 -m pytest -q -rx tests` |
-| library.qa | the thick-oxide check and pin access against OpenROAD |
+| library.qa | the thick-oxide check, pin access against OpenROAD and the tap-distance check on the routed block |
 | library.signoff-run | `signoff run signoff/mt.toml` |
+| structures.signoff-run | `signoff run signoff/structures.toml`, whose rows stand in signoff/pending until the rings are built |
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
-signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same two mt_tap faults, with the central block restreamed. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too.
+signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too.
 
 `make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit dd4268b with all thirteen cells, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
 
@@ -223,14 +228,14 @@ With the install step, the runs took 254 s (13.4 core-minutes) and 413 s (11.5 c
 | folder | holds |
 |---|---|
 | cells/ | the cell list (cells.toml) and each cell's schematic in CDL, written apart from the layout |
-| pcells/ | technology (layers and rules read from the kit), template and PCells |
+| pcells/ | technology (layers and rules read from the kit), template, PCells and a placer of rows of cells |
 | char/ | the characteriser, which writes the Liberty files |
 | views/ | the LEF, Verilog and datasheet writers |
 | lef/, lib/, verilog/ | committed views, each made by its writer |
 | mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
-| qa/ | our own checks, such as the thick-oxide check and the pin-access count |
+| qa/ | our own checks: the thick-oxide check, the pin-access count and the tap-distance check |
 | block/ | the routed block: netlist generator, ORFS design and platform files, row check |
-| signoff/ | the signoff configurations (mt.toml for the library, central.toml for the central cells), the locked limits and the list of open items |
+| signoff/ | the signoff configurations (mt.toml for the library, central.toml for the central cells, structures.toml for the test structures), the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
 | tools/ | the CI stage timer and the gate on signoff's verdict |
 | doc/ | the row template, characterisation, pin access, the review table and the cells' datasheets (doc/cells) |

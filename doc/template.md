@@ -53,4 +53,4 @@ The tie cells use one finger on the same columns as mt_inv_1. One device is diod
 
 Logic cells hold no tap. mt_tap is two sites wide and holds one ptap1 (pSD Activ, 0.42 by 0.64, at y = 0.27) above the VSS rail and one ntap1 (Activ without pSD, 0.42 by 0.64, from y = 3.62 to 4.26) under the VDD rail, each joined to its rail by Metal1. In mt_tap the pSD band stops 0.05 below the NWell tie, and a strip of pSD of the minimum width (pSD.a, 0.31) runs above the tie along the top edge. The tie sits that much lower to make room for it. Without the strip, two taps placed corner to corner in abutting rows would leave the pSD of their neighbours touching at a single point, which signoff's abutment check found (pSD.a and pSD.b) once the library grew to thirteen cells.
 
-LU.a and LU.b allow at most 20 um from any diffusion to a tie of its well. A block is therefore tapped with mt_tap at a pitch of at most 38.4 um (80 sites): a diffusion halfway between two tap columns then lies at most 19.2 um from a tie, whatever its width.
+LU.a and LU.b allow at most 20 um from any diffusion to a tie of its well. A block is therefore tapped with mt_tap at a pitch of at most 38.4 um (80 sites). The farthest point of a row tapped at that pitch, midway between two columns at the lower edge of the PMOS band, then lies 19.024 um from an ntap1, and qa/tap_distance.py holds a placed layout to that distance. doc/tap_qa.md gives the derivation.
