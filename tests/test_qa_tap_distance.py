@@ -254,3 +254,12 @@ def test_a_description_without_its_pitch_or_flip_is_refused(tmp_path, text):
 def test_a_cell_not_in_the_list_is_refused():
     with pytest.raises(rows.RowError, match="mt_nothing"):
         rows.draw([(False, ["mt_tap", "mt_nothing"])])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_diffusion_of_several_boxes_takes_its_worst_box_in_either_order(order):
+    ties = {"NMOS": [(0, 0, 10, 10)], "PMOS": [(0, 0, 10, 10)]}
+    near, far = (20, 0, 40, 10), (20, 100, 40, 110)
+    pieces = [near, far][::order]
+    found, = tap_distance.judge(ties, [tap_distance.Diffusion("NMOS", "mt_inv_1", "x", pieces)])
+    assert found.squared == 30 ** 2 + 100 ** 2 and found.point == (40, 110)
