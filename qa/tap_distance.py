@@ -18,6 +18,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "pcells"))
 
+import rows  # noqa: E402
 import tech  # noqa: E402
 import template  # noqa: E402
 
@@ -175,9 +176,10 @@ def from_def(path, gds_dir):
         if orientation not in ORIENTATIONS:
             raise TapError(f"{name}: orientation {orientation} is not one of a row's")
         cell = masters[master]
-        outline = cell.bbox_per_layer(layout.layer(*tech.layer("prBoundary", "boundary")))
-        if outline.empty() or outline.left != 0 or outline.bottom != 0:
-            raise TapError(f"{master} has no prBoundary from its origin")
+        try:
+            outline = rows.boundary(layout, cell)
+        except rows.RowError as error:
+            raise TapError(str(error)) from None
         rotation, across, up = ORIENTATIONS[orientation]
         scale = 1 / (units * layout.dbu)
         placements.append((name, cell, db.ICplxTrans(db.Trans(rotation, round(x * scale) + across * outline.width(),

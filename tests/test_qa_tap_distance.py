@@ -198,7 +198,7 @@ def def_text(placed, cells):
             if (Path(cells) / f"{name}.gds").exists():
                 layout = db.Layout()
                 layout.read(str(Path(cells) / f"{name}.gds"))
-                x += layout.cell(name).bbox_per_layer(layout.layer(*tech.layer("prBoundary", "boundary"))).width()
+                x += rows.boundary(layout, layout.cell(name)).width()
     return "\n".join(["VERSION 5.8 ;", "DESIGN rows ;", f"UNITS DISTANCE MICRONS {units} ;",
                       f"COMPONENTS {len(entries)} ;", *entries, "END COMPONENTS", "END DESIGN", ""])
 
