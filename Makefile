@@ -18,7 +18,7 @@ RUNS := build/runs
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract lib verilog views datasheets block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
+.PHONY: all gds lef extract lib verilog views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
 all: gds lef extract lib verilog
@@ -58,6 +58,20 @@ views: lef lib verilog
 # Datasheets from the committed views, with pictures of the layouts just drawn
 datasheets: gds
 	$(PYTHON) views/make_datasheet.py
+
+# Latch-up arrays: layout and schematic of each, from structures/arrays.toml
+ARRAYS := build/structures
+arrays:
+	$(PYTHON) pcells/arrays.py --out $(ARRAYS)
+
+# Every diffusion of every array against LU.a and LU.b, counting the injection terminals as ties
+array-qa:
+	$(PYTHON) qa/array_distance.py $(ARRAYS)/*.gds
+
+# Committed schematics, and the picture of one period in doc/arrays.md
+array-views: arrays
+	cp $(ARRAYS)/*.cdl structures/
+	$(PYTHON) views/array_picture.py $(ARRAYS)/mt_lu_xp38p4.gds --pitch 38.4 --out doc/arrays_period.png
 
 # Routed block, through ORFS on a copy of the kit's platform
 BLOCK := build/block
@@ -152,6 +166,7 @@ test:
 	$(STAGE) library.pytest -- $(MAKE) pytest
 	$(STAGE) library.qa -- $(MAKE) qa pin-access-openroad tap-qa
 	$(STAGE) library.signoff-run -- signoff run $(CONFIG)
+	$(STAGE) structures.build -- $(MAKE) arrays array-qa
 	$(STAGE) structures.signoff-run -- signoff run $(STRUCTURES_CONFIG)
 	$(STAGE) --summary
 

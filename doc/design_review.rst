@@ -25,7 +25,7 @@ Where the part is built, the last column names the test or run that answers the 
      - INJ_P is pSD Activ in the substrate and INJ_N is N+ Activ in the NWell apron. Extraction joins INJ_P to VSS and INJ_N to VDD, so an array schematic with four separate nets fails lvs ("the ports VSS and INJ_P are shorted"). On the die every sg13g2_io cell ties vss and iovss to the substrate, so every substrate-tied ground is one net.
      - serious
      - Array schematics draw each terminal as a ptap1 to VSS or an ntap1 to VDD. The die netlist joins every substrate-tied ground through ptap1 devices and keeps the pads separate. LVS therefore cannot tell those pads apart, and the die connectivity check (C5) covers their wires instead. The estimator states that it leaves out the substrate's return path through other ties.
-     - not built yet (plan:part:arrays, plan:part:die, plan:part:estimator)
+     - The arrays' part is built. pcells/arrays.py writes each array's schematic (structures/) with every terminal as a ptap1 to the substrate node or an ntap1 to the VDD node, and signoff's lvs matches all four arrays with their four ports (doc/arrays.md). The die's part and the estimator's statement are not built yet (plan:part:die, plan:part:estimator).
    * - R3. The ORFS platform's tracks are off the site grid
      - The kit's ORFS platform puts Metal2 tracks every 0.42 um in x and Metal1 every 0.48 um in y, the reverse of the technology LEF. A site edge then meets a Metal2 track only every 7 sites, a pin with two access points on the 0.48 um grid can get one in the block, and the pin-access count says nothing about routing.
      - serious
@@ -55,12 +55,12 @@ Where the part is built, the last column names the test or run that answers the 
      - Without ``set num_threads=1``, ngspice here runs two OpenMP threads and ignores OMP_NUM_THREADS, so every characterisation run costs 1.5 times the CPU and breaks the one-thread rule.
      - minor
      - Every deck we run sets ``num_threads=1`` in its start-up file.
-     - char/spice.py writes a .spiceinit with ``set num_threads=1`` into the folder of every run and points SPICE_USERINIT_DIR at it. tests/test_char_ngspice.py checks that ngspice reads it (test_ngspice_reads_the_start_up_file, where the deck echoes threads=1), that the leakage deck and one slew deck of mt_inv_1 carry it (test_every_deck_sets_one_thread), and that no other module of char/ calls Popen, subprocess.run or os.system (test_only_spice_run_starts_ngspice). The ring and array benches are not built yet (plan:part:rings, plan:part:arrays).
+     - char/spice.py writes a .spiceinit with ``set num_threads=1`` into the folder of every run and points SPICE_USERINIT_DIR at it. tests/test_char_ngspice.py checks that ngspice reads it (test_ngspice_reads_the_start_up_file, where the deck echoes threads=1), that the leakage deck and one slew deck of mt_inv_1 carry it (test_every_deck_sets_one_thread), and that no other module of char/ calls Popen, subprocess.run or os.system (test_only_spice_run_starts_ngspice). The ring benches are not built yet (plan:part:rings). The arrays have no bench, because nothing simulates them.
    * - C1. The arrays injected on the far side of the taps
      - INJ_P sat 15 um below the VSS tap line while every NMOS lay above it, so the taps collected the current before it reached a source. At Xp = 19.2 um the terminal sees about 1.9 R_s and an NMOS at most about 0.5 R_s, so I_trg+ came out about four times too low, and the silicon would not have tested h = 15 um.
      - critical
      - Each array stacks tap row, P apron, inverter row and N apron, ending on a tap row (the plan, section Latch-up arrays). The ptap1 line lies h = 15 um below the inverter row's NWell edge and the next tap row's ntap1 line h above it, so the NMOS sources lie between the ptap1 line and the edge and the PMOS sources between the edge and the ntap1 line, as in the latch-up thesis (chapter 6, section 6.2). mt_inj, placed midway between two tap columns, holds both terminals as close to the well edge as the rules allow. The estimator takes R at the nearest source.
-     - not built yet (plan:review:arrays_injection_side)
+     - The stacked geometry is built (doc/arrays.md). tests/test_arrays.py reads each array's drawn polygons and finds every NMOS between its ptap1 line and the NWell edge and every PMOS between the edge and its ntap1 line, with line and edge 15 um apart within one grid step, and every terminal midway between two tap columns and NW.f1 or NW.e1 from the edge. The estimator's part, R at the nearest source, is not built yet (plan:review:arrays_injection_side).
    * - C2. The 1.2 V reference ring had no working path to a pad
      - A 3.3 V mt_buf_8 with a 1.2 V input never toggles.
      - critical
@@ -70,7 +70,7 @@ Where the part is built, the last column names the test or run that answers the 
      - In the first geometry, diffusions midway between taps at Xp = 76.8 um lay about 38 um from a tap, so no release of the die could be cut.
      - serious
      - The die carries arrays at Xp = 9.6, 19.2, 38.4 and 76.8 um (20, 40, 80 and 160 sites). The second review's rule of 9.6, 19.2 and 38.4 um only is dropped, because in the stacked geometry every period holds a terminal that is a tie in the kit's sense, and the array PCell leaves out any cell beyond 20 um of every tie and terminal (S2).
-     - not built yet (plan:review:array_pitches)
+     - The four arrays are built at 9.6, 19.2, 38.4 and 76.8 um, and signoff's drc (the kit's default and maximal decks) passes on all four with no LU.a or LU.b marker. At 76.8 um the PCell leaves out 30 of 120 inverters, and ``make array-qa`` finds the worst diffusion 19.423 um from a tie or terminal (doc/arrays.md).
    * - C4. Rings without an enable can start in a higher mode
      - The nodes of a plain ring leave mid-rail together on silicon. A 115-stage ring at 90 ps a stage should show about 48 MHz at the pad and may show about 145 MHz, and nothing off chip can tell.
      - critical
@@ -90,7 +90,7 @@ Where the part is built, the last column names the test or run that answers the 
      - With supply ties only, a diffusion midway between taps at Xp = 38.4 um lies sqrt(19.0^2 + 14.1^2) = 23.6 um from a tie, and the limit is an Xp of about 28.9 um. With terminals as ties, the kit's deck passes even 76.8 um (LU.b by whole polygon, LU.a by max(\|dx\|, \|dy\|) at about 19.0 um), while the straight-line distance there is about 21.7 um. The plan had dropped 76.8 um under one reading and kept 38.4 um under the other.
      - serious
      - We take the kit's reading. The terminals are ties, because INJ_P and INJ_N are held at VSS and VDD except while a trigger current is injected. The array PCell places mt_fill_1 instead of mt_inv_4 wherever a diffusion would lie beyond 20 um of every tie and terminal, measured in a straight line from any portion, so all four pitches pass the rules' text and not only the deck. Nothing is left out at 19.2 and 38.4 um, and at 76.8 um only a few cells of each period are, all far from the terminal. The tap QA check of blocks still counts only mt_tap, because blocks hold no terminals.
-     - not built yet (plan:review:array_pitches)
+     - ``make array-qa`` (qa/array_distance.py) measures every diffusion from any point in a straight line against ties and terminals alike, with the limit of 20 um, and its cases in tests/cases/arrays pass a diffusion 5 nm inside and fail one 5 nm outside in each well. The fault array_keeps_every_cell keeps every inverter at 76.8 um. The kit's decks still pass that layout, and the faults check of ``signoff run signoff/structures.toml`` finds that ``make array-qa`` catches it (60 diffusions, up to 21.592 um). tests/test_arrays.py holds the drawn arrays inside the union of 20 um circles round their ties, drawn as inscribed polygons, and shows each left-out cell outside the circumscribed ones.
    * - S3. Changing one characterisation term would break the ring that passes
      - The mt_inv_1 ring is predicted within 0.2 % (typical) and 0.5 % (slow) because the straight ramp (-5.5 %) and the whole-edge pin capacitance (+7.9 %) cancel. Fixing either alone moves the prediction to 6 to 8 %, past the 5 % limit.
      - serious

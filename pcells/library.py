@@ -11,6 +11,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import arrays  # noqa: E402
 import cells  # noqa: E402
 from template import NMOS_BOTTOM, NMOS_TOP, PMOS_BOTTOM, PMOS_TOP  # noqa: E402
 
@@ -77,7 +78,31 @@ class Fill(db.PCellDeclarationHelper):
         cells.PCELLS["mt_fill"](self.layout, "mt_fill", self.sites, cell=self.cell)
 
 
+class LatchUpArray(db.PCellDeclarationHelper):
+    def __init__(self):
+        super().__init__()
+        self.param("pitch", self.TypeInt, "Tap pitch Xp (sites, even)", default=80)
+        self.param("h", self.TypeDouble, "Contact line to NWell edge h (um)", default=15.0)
+        self.param("rows", self.TypeInt, "Inverter rows", default=2)
+        self.param("periods", self.TypeInt, "Tap pitches across", default=4)
+
+    def display_text_impl(self):
+        return f"mt_lu (Xp {self.pitch} sites, h {self.h:g} um)"
+
+    def produce_impl(self):
+        arrays.PCELLS["mt_lu"](self.layout, "mt_lu", self.pitch, self.h, self.rows, self.periods, cell=self.cell)
+
+
+class Injector(db.PCellDeclarationHelper):
+    def display_text_impl(self):
+        return "mt_inj"
+
+    def produce_impl(self):
+        arrays.PCELLS["mt_inj"](self.layout, "mt_inj", cell=self.cell)
+
+
 DECLARATIONS = {"mt_inv": Inverter, "mt_buf": Buffer, "mt_tie": Tie, "mt_tap": Tap, "mt_fill": Fill}
+STRUCTURES = {"mt_lu": LatchUpArray, "mt_inj": Injector}
 
 
 class MeterTaps(db.Library):
@@ -91,4 +116,16 @@ class MeterTaps(db.Library):
         self.register("meter_taps")
 
 
+class MeterTapsStructures(db.Library):
+    def __init__(self):
+        super().__init__()
+        self.description = "meter-taps test structures"
+        if set(STRUCTURES) != set(arrays.PCELLS):
+            raise RuntimeError(f"pcells/library.py declares {sorted(STRUCTURES)}, pcells/arrays.py draws {sorted(arrays.PCELLS)}")
+        for name, declaration in STRUCTURES.items():
+            self.layout().register_pcell(name, declaration())
+        self.register("meter_taps_structures")
+
+
 MeterTaps()
+MeterTapsStructures()

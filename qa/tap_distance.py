@@ -5,7 +5,6 @@ The limit is the farthest a diffusion can lie from its tie in a row tapped every
 """
 
 import argparse
-import heapq
 import math
 import re
 import sys
@@ -18,6 +17,7 @@ import numpy
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "pcells"))
 
+import reach  # noqa: E402
 import rows  # noqa: E402
 import tech  # noqa: E402
 import template  # noqa: E402
@@ -69,39 +69,31 @@ def layer(layout, name):
 
 def boxes(region, trans, where):
     """The region's polygons, placed by trans, as boxes in half database units."""
-    found = []
-    for polygon in region.each():
-        for piece in polygon.transformed(trans).decompose_trapezoids(db.Polygon.TD_htrapezoids):
-            if not piece.is_box():
-                raise TapError(f"{where}: a diffusion or tie is not Manhattan")
-            box = piece.bbox()
-            found.append((box.left * SCALE, box.bottom * SCALE, box.right * SCALE, box.top * SCALE))
-    return found
+    try:
+        return reach.boxes(region, trans, SCALE, where)
+    except reach.ReachError as error:
+        raise TapError(str(error)) from None
 
 
-def own(cell, layout):
-    """(ptap1, ntap1) of an mt_tap, or (NMOS, PMOS) diffusions of any other cell, from its own shapes."""
-    def region(name):
-        return db.Region(cell.shapes(layer(layout, name))).merged()
-
-    activ, nwell, psd = region("Activ"), region("NWell"), region("pSD")
-    if cell.name == TAP:
-        return activ.outside(nwell).inside(psd), activ.inside(nwell).not_interacting(psd)
-    devices = activ.interacting(region("GatPoly"))
-    straddling = devices.overlapping(nwell).not_inside(nwell)
-    if not straddling.is_empty():
-        raise TapError(f"{cell.name}: a diffusion straddles the NWell edge")
-    return devices.outside(nwell), devices.inside(nwell)
+def own(cell, layout, tie_cells=(TAP,)):
+    """(ptap1, ntap1) of a cell that holds ties, or (NMOS, PMOS) diffusions of any other cell, from its own shapes."""
+    try:
+        return reach.ties(cell, layout) if cell.name in tie_cells else reach.diffusions(cell, layout)
+    except reach.ReachError as error:
+        raise TapError(str(error)) from None
 
 
-def gather(layout, placements):
-    """Ties {well: [box]} and diffusions [Diffusion] of the placed cells, each placement a (name, cell, trans)."""
+def gather(layout, placements, tie_cells=(TAP,)):
+    """Ties {well: [box]} and diffusions [Diffusion] of the placed cells, each placement a (name, cell, trans).
+
+    Only the cells named in tie_cells give ties.
+    """
     ties, diffusions, cache, taps = {well: [] for well in WELLS}, [], {}, 0
     for name, cell, trans in placements:
         if cell.cell_index() not in cache:
-            cache[cell.cell_index()] = own(cell, layout)
+            cache[cell.cell_index()] = own(cell, layout, tie_cells)
         first, second = cache[cell.cell_index()]
-        if cell.name == TAP:
+        if cell.name in tie_cells:
             taps += 1
             ties["NMOS"] += boxes(first, trans, name)
             ties["PMOS"] += boxes(second, trans, name)
@@ -110,7 +102,7 @@ def gather(layout, placements):
             for polygon in region.each():
                 diffusions.append(Diffusion(well, cell.name, name, boxes(db.Region(polygon), trans, name)))
     if not taps:
-        raise TapError(f"the layout holds no {TAP}")
+        raise TapError(f"the layout holds no {' or '.join(tie_cells)}")
     for well in WELLS:
         if not any(diffusion.well == well for diffusion in diffusions):
             raise TapError(f"the layout holds no {well} diffusion")
@@ -189,69 +181,6 @@ def from_def(path, gds_dir):
 
 # Distance
 
-def reach(x, y, tie):
-    dx = max(tie[0] - x, 0, x - tie[2])
-    dy = max(tie[1] - y, 0, y - tie[3])
-    return dx * dx + dy * dy
-
-
-def corners(box):
-    return ((box[0], box[1]), (box[2], box[1]), (box[0], box[3]), (box[2], box[3]))
-
-
-def bound(box, ties):
-    """No point of the box lies farther than this from its nearest tie, because the distance to one tie is convex."""
-    return min(max(reach(x, y, tie) for x, y in corners(box)) for tie in ties)
-
-
-def candidates(box, ties):
-    """The ties that can be nearest to some point of the box."""
-    left, bottom, right, top = (ties[:, column] for column in range(4))
-    far = numpy.zeros(len(ties), dtype=numpy.int64)
-    for x, y in corners(box):
-        dx = numpy.maximum(numpy.maximum(left - x, x - right), 0)
-        dy = numpy.maximum(numpy.maximum(bottom - y, y - top), 0)
-        far = numpy.maximum(far, dx * dx + dy * dy)
-    dx = numpy.maximum(numpy.maximum(left - box[2], box[0] - right), 0)
-    dy = numpy.maximum(numpy.maximum(bottom - box[3], box[1] - top), 0)
-    return [tuple(int(value) for value in tie) for tie in ties[dx * dx + dy * dy <= far.min()]]
-
-
-def farthest(box, ties):
-    """(squared, point, undecided) of the box's point farthest from its nearest tie, by branch and bound."""
-    near = candidates(box, ties)
-    best, point, undecided = -1, None, 0
-
-    def visit(piece):
-        nonlocal best, point
-        for x, y in corners(piece):
-            squared = min(reach(x, y, tie) for tie in near)
-            if squared > best:
-                best, point = squared, (x, y)
-        return bound(piece, near)
-
-    queue = [(-visit(box), box)]
-    while queue:
-        upper, piece = heapq.heappop(queue)
-        if -upper <= best:
-            break
-        left, bottom, right, top = piece
-        if right - left <= 1 and top - bottom <= 1:
-            undecided = max(undecided, -upper)
-            continue
-        if right - left >= top - bottom:
-            middle = (left + right) // 2
-            halves = ((left, bottom, middle, top), (middle, bottom, right, top))
-        else:
-            middle = (bottom + top) // 2
-            halves = ((left, bottom, right, middle), (left, middle, right, top))
-        for half in halves:
-            upper = visit(half)
-            if upper > best:
-                heapq.heappush(queue, (-upper, half))
-    return best, point, undecided if undecided > best else 0
-
-
 def judge(ties, diffusions):
     """One Finding per diffusion, measured to the ties of its own well."""
     arrays = {well: numpy.array(ties[well], dtype=numpy.int64).reshape(-1, 4) for well in WELLS}
@@ -262,7 +191,7 @@ def judge(ties, diffusions):
                            f"diffusion has a tie")
         worst = None
         for box in diffusion.boxes:
-            squared, point, undecided = farthest(box, arrays[diffusion.well])
+            squared, point, undecided = reach.farthest(box, arrays[diffusion.well])
             if worst is None or squared > worst.squared:
                 worst = Finding(diffusion, squared, point, max(undecided, worst.undecided if worst else 0))
             else:

@@ -84,7 +84,7 @@ def test_the_central_half_runs_first_and_through_the_gate():
     central = [name for name in names if name.startswith("central.")]
     assert central and names[:len(central)] == central
     library = [name for name in names if name.startswith("library.")]
-    assert names[len(central):] == library + ["structures.signoff-run"]
+    assert names[len(central):] == library + ["structures.build", "structures.signoff-run"]
     assert names[len(central) - 1] == "central.signoff-run" and library[-1] == "library.signoff-run"
     assert stages[len(central) - 1][2] == "$(MAKE) signoff-central"
     assert recipe("signoff-central") == ["$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)"]

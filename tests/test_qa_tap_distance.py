@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "qa"))
 sys.path.insert(0, str(ROOT / "pcells"))
 sys.path.insert(0, str(ROOT))
 
+import reach  # noqa: E402
 import rows  # noqa: E402
 import tap_distance  # noqa: E402
 import tech  # noqa: E402
@@ -166,14 +167,14 @@ def finding(squared, well="NMOS", undecided=0):
 
 def test_one_tie_gives_the_far_corner():
     box, tie = (0, 0, 100, 40), (200, 0, 220, 10)
-    squared, point, undecided = tap_distance.farthest(box, numpy.array([tie]))
+    squared, point, undecided = reach.farthest(box, numpy.array([tie]))
     assert (squared, point, undecided) == (200 ** 2 + 30 ** 2, (0, 40), 0)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_two_ties_give_the_midline_in_either_order(order):
     ties = [(-20, 0, -10, 10), (1000, 0, 1010, 10)][::order]
-    squared, point, _ = tap_distance.farthest((0, 0, 900, 40), numpy.array(ties))
+    squared, point, _ = reach.farthest((0, 0, 900, 40), numpy.array(ties))
     assert point == (495, 40) and squared == 505 ** 2 + 30 ** 2
 
 

@@ -1,0 +1,17 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="session")
+def built_arrays(tmp_path_factory):
+    """The folder where pcells/arrays.py has just written every array's GDS and CDL."""
+    folder = tmp_path_factory.mktemp("arrays")
+    result = subprocess.run([sys.executable, str(ROOT / "pcells" / "arrays.py"), "--out", str(folder)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder

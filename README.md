@@ -24,6 +24,8 @@ Each cell has a one-page datasheet with its pins, area, FO4 delay, leakage and a
 
 The row template (site, tracks, rails, wells and implants) is in doc/template.md.
 
+The die's four latch-up arrays, at tap pitches Xp of 9.6, 19.2, 38.4 and 76.8 um, are built from these cells and an injection cell, mt_inj. They are described in [Latch-up arrays](doc/arrays.md).
+
 ## Setting up
 
 The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command, with the Python packages of requirements.txt (matplotlib draws the datasheets' plots). `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
@@ -34,8 +36,10 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
     make pin-access-openroad   # compares them with OpenROAD's in the routed block (BLOCK_ODB=.../6_final.odb)
     make tap-qa                # measures every diffusion of the routed block against the distance its tap pitch allows
+    make arrays                # draws the latch-up arrays and writes their schematics, in build/structures
+    make array-qa              # measures every diffusion of each array against 20 um from its nearest tie or terminal
 
-`make views` copies freshly built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
+`make views` copies freshly built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/, and `make array-views` copies the arrays' schematics into structures/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
 ## Using the library
 
@@ -122,7 +126,7 @@ It registers a library named meter_taps with five PCells: mt_inv (parameters fin
 | mt_tap | none | mt_tap |
 | mt_fill | sites = 1 | mt_fill_1 |
 
-Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up, and refuses other counts with a ValueError. mt_buf takes an even number of output fingers and one or two input fingers. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+pcells/library.py also registers a second library, meter_taps_structures, with the latch-up array mt_lu (parameters pitch in sites, h, rows and periods) and its injection cell mt_inj. Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up, and refuses other counts with a ValueError. mt_buf takes an even number of output fingers and one or two input fingers. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
@@ -138,7 +142,7 @@ Any other values draw cells that are not in the library. They have no LEF, Liber
 
     make pending
 
-This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: or structures: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, the arrays, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
+This prints signoff/pending, one row per item, each a key and its reason. Keys that begin with mt: or structures: are signoff's own checks that fail and are accepted for now. signoff still runs and prints them. Keys that begin with plan: are parts of the plan that are not built yet, such as cells, rings and die, planted faults and the answers to the design review. tests/test_pending.py checks that no listed cell, corner or fault has been built while its row stays.
 
 ## Routed block
 
@@ -198,7 +202,8 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 | library.pytest | `python3 -m pytest -q -rx tests` |
 | library.qa | the thick-oxide check, pin access against OpenROAD and the tap-distance check on the routed block |
 | library.signoff-run | `signoff run signoff/mt.toml` |
-| structures.signoff-run | `signoff run signoff/structures.toml`, whose rows stand in signoff/pending until the rings are built |
+| structures.build | the latch-up arrays' layouts and schematics, and the distance check on them |
+| structures.signoff-run | `signoff run signoff/structures.toml` on the four arrays, whose ring rows stand in signoff/pending until the rings are built |
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
@@ -229,17 +234,18 @@ With the install step, the runs took 306 s (15.8 core-minutes) and 512 s (14.4 c
 | folder | holds |
 |---|---|
 | cells/ | the cell list (cells.toml) and each cell's schematic in CDL, written apart from the layout |
-| pcells/ | technology (layers and rules read from the kit), template, PCells and a placer of rows of cells |
+| pcells/ | technology (layers and rules read from the kit), template, PCells, a placer of rows of cells and the latch-up arrays |
+| structures/ | the arrays' description (arrays.toml) and their schematics, written by pcells/arrays.py |
 | char/ | the characteriser, which writes the Liberty files |
-| views/ | the LEF, Verilog and datasheet writers |
+| views/ | the LEF, Verilog and datasheet writers, and the arrays' picture |
 | lef/, lib/, verilog/ | committed views, each made by its writer |
 | mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
-| qa/ | our own checks: the thick-oxide check, the pin-access count and the tap-distance check |
+| qa/ | our own checks: the thick-oxide check, the pin-access count, the tap-distance check and the arrays' distance check |
 | block/ | the routed block: netlist generator, ORFS design and platform files, row check |
 | signoff/ | the signoff configurations (mt.toml for the library, central.toml for the central cells, structures.toml for the test structures), the locked limits and the list of open items |
 | tests/ | pytest, with cases/ for inputs we write, fixtures/ for files taken from elsewhere and faults/ for planted bugs |
 | tools/ | the CI stage timer and the gate on signoff's verdict |
-| doc/ | the row template, characterisation, pin access, the review table and the cells' datasheets (doc/cells) |
+| doc/ | the row template, characterisation, pin access, tap QA, the latch-up arrays, the review table and the cells' datasheets (doc/cells) |
 
 ## Adding a cell
 
