@@ -107,7 +107,7 @@ def test_a_missing_layout_fails(tmp_path):
 
 
 def test_a_garbled_layout_fails():
-    code, output = run(CASES / "garbled.gds")
+    code, output = run(CASES / "garbled_gds.txt")
     assert code == 1 and "cannot read" in output
 
 
