@@ -24,7 +24,7 @@ from cells import PCELLS as ROW_PCELLS  # noqa: E402
 from draw import Drawing, new_layout  # noqa: E402
 from mt import ROOT, shown  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
-from template import (M2_PITCH, NWELL_EDGE, NWELL_OVERHANG, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_HEIGHT, TIE_INSET,  # noqa: E402
+from template import (M1_PITCH, M2_PITCH, NWELL_EDGE, NWELL_OVERHANG, RAIL_WIDTH, ROW_HEIGHT, SITE_WIDTH, TIE_HEIGHT, TIE_INSET,  # noqa: E402
                       TIE_WIDTH, snap)
 
 DESCRIPTION = ROOT / "structures" / "arrays.toml"
@@ -36,7 +36,7 @@ SCALE = 2
 # Layers of the array's own wiring
 RAIL, STRAP, BUS = "Metal1", "Metal2", "Metal3"
 
-# Rule values
+# Rule values; Via2 is drawn with Via1's, which Vn.a, Vn.b and Vn.c1 equal
 rule = tech.rule
 VIA_SIZE = rule("V1_a")
 VIA_SPACE = rule("V1_b")
@@ -44,11 +44,12 @@ VIA_END = rule("V1_c1")
 LU_LIMIT = min(rule("LU_a"), rule("LU_b"))
 
 # Wiring sizes
-CHAIN_Y = 4 * 0.42
+CHAIN_Y = 4 * M1_PITCH
 CHAIN_WIDTH = 0.30
 STRAP_WIDTH = 0.60
 BUS_WIDTH = 1.00
 SIDE_GAP = 1.00
+# Narrower than Mn.e's wide-metal width, so the plain Metal3 spacing holds
 INJ_BUS_WIDTH = 0.38
 
 
