@@ -33,7 +33,7 @@ mt_inj is an array cell, not a library cell. It is two sites wide and holds a pt
 | INJ_P | Metal2 | collector right of the VDD bus, joined to the ptap1 terminals by a Metal3 bus along each inverter row |
 | INJ_N | Metal2 | collector right of INJ_P, joined to the ntap1 terminals by a Metal3 bus along each inverter row |
 
-Metal2 straps join the inverter row's rails to the tap rows' rails across each apron at every tap column. The chain runs on Metal2 along the inverter row, one wire from each output to the next inverter's input on the Metal1 track at 1.68 um, passing over any mt_inj and fill in between. The last inverter's output is left open. The sizes below include the buses.
+Metal2 straps join the inverter row's rails to the tap rows' rails across each apron at every tap column. The chain runs on Metal2 along the inverter row, one wire from each output to the next inverter's input on the Metal1 track at 1.68 um, passing over any mt_inj and fill in between. The last inverter's output is left open. `make arrays` prints each array's size, buses included, and its inverters, here at commit 02467fe:
 
 | array | Xp (um) | size (um) | mt_inv_4 | left out |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The substrate joins INJ_P to VSS and the NWell joins INJ_N to VDD, so extraction
 
 With supply ties only, a diffusion midway between two tap columns lies sqrt((Xp/2 - 0.21)^2 + 14.06^2) um from the nearest one, which passes 20 um above an Xp of about 28.9 um. The terminals bring every diffusion at 9.6, 19.2 and 38.4 um within 20 um. At 76.8 um two bands of each period, between a tap column and the terminal, would lie up to 21.592 um from both, measured from any portion in a straight line as the rules read. The PCell computes the farthest point of each inverter's diffusions from its own drawn ties and terminals and places ten mt_fill_1 instead of any mt_inv_4 with a point beyond 20 um. At 76.8 um it leaves out 15 inverters of each row, two on each side of every terminal but the right side of the last, where the packing puts only one inverter across the band, and none at the other pitches.
 
-`make array-qa` runs qa/array_distance.py on the four GDS files. It uses the tap-distance check's geometry (doc/tap_qa.md), with the ptap1 and ntap1 of both mt_tap and mt_inj as ties and the limit of LU.a and LU.b, 20 um. At the commit that added the arrays it reported:
+`make array-qa` runs qa/array_distance.py on the four GDS files. It uses the tap-distance check's geometry (doc/tap_qa.md), with the ptap1 and ntap1 of both mt_tap and mt_inj as ties and the limit of LU.a and LU.b, 20 um. In the CI runs of commit 02467fe it reported:
 
 | array | worst NMOS (um) | worst PMOS (um) |
 |---|---|---|
@@ -65,7 +65,7 @@ With supply ties only, a diffusion midway between two tap columns lies sqrt((Xp/
 
 At 38.4 um the worst NMOS point lies as far from the terminal as from the ptap1 of the tap column: with 18.78 um between the near edges of tie and terminal and 14.06 um between the ptap1's top and the NMOS band's top, sqrt(14.06^2 + u^2) = 18.78 - u gives u = 4.127 um and 14.653 um, which tests/test_qa_array_distance.py holds.
 
-The kit's deck is lenient here. Its LU.b passes a diffusion polygon when any part of it is in reach, and its LU.a measures max(|dx|, |dy|). With every inverter kept at 76.8 um (the fault array_keeps_every_cell), `signoff run --only drc` on mt_lu_xp76p8 still found no violation in either deck, while `make array-qa` found 60 diffusions beyond 20 um, the farthest 21.592 um from every tie. The faults check of `signoff run signoff/structures.toml` plants that patch and expects our check to catch it.
+The kit's deck is lenient here. Its LU.b passes a diffusion polygon when any part of it is in reach, and its LU.a measures max(|dx|, |dy|). With every inverter kept at 76.8 um (the fault array_keeps_every_cell, planted in a copy of commit 4068a7e), `signoff run --only drc` on mt_lu_xp76p8 still found no violation in either deck, while qa/array_distance.py found 60 diffusions beyond 20 um, the farthest 21.592 um from every tie. The faults check of `signoff run signoff/structures.toml` plants that patch and expects our check to catch it.
 
 tests/test_arrays.py reads the drawn polygons of each array, flattened, and holds them to the description: every NMOS between its ptap1 line and the well edge and every PMOS between the edge and its ntap1 line, with the line and edge h apart within one grid step, five tap columns Xp apart, each terminal Xp/2 from a column and NW.f1 or NW.e1 from the edge, and every diffusion inside the union of 20 um circles round the ties of its well. That last test uses a different method from the PCell and qa/array_distance.py. Each circle is a 256-sided polygon drawn inside it, and a second test draws the polygon round the circle to show that every inverter the PCell left out would have a point outside all of them.
 
