@@ -19,8 +19,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import reach  # noqa: E402
+import rows  # noqa: E402
 import tech  # noqa: E402
-from cells import PCELLS as ROW_PCELLS  # noqa: E402
+from cells import PCELLS as ROW_PCELLS, frame  # noqa: E402
 from draw import Drawing, new_layout  # noqa: E402
 from mt import ROOT, shown  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
@@ -105,12 +106,8 @@ def injector(layout, name=INJ, cell=None):
     left, right = (width - TIE_WIDTH) / 2, (width + TIE_WIDTH) / 2
     centre = width / 2
     drawing = Drawing(layout, name, cell)
-    drawing.box("prBoundary", 0, 0, width, ROW_HEIGHT, "boundary")
-    drawing.box("ThickGateOx", 0, 0, width, ROW_HEIGHT)
-    drawing.box("NWell", -NWELL_OVERHANG, NWELL_EDGE, width + NWELL_OVERHANG, ROW_HEIGHT + NWELL_OVERHANG)
-    half = RAIL_WIDTH / 2
-    drawing.pin("VSS", 0, -half, width, half, at=(centre, 0))
-    drawing.pin("VDD", 0, ROW_HEIGHT - half, width, ROW_HEIGHT + half, at=(centre, ROW_HEIGHT))
+    # No pSD band: the ntap1 terminal takes the PMOS band
+    frame(drawing, width, psd_top=None)
 
     ptap = (snap(NWELL_EDGE - rule("NW_f1") - TIE_HEIGHT), snap(NWELL_EDGE - rule("NW_f1")))
     ntap = (snap(NWELL_EDGE + rule("NW_e1")), snap(NWELL_EDGE + rule("NW_e1") + TIE_HEIGHT))
@@ -189,11 +186,10 @@ def masters(layout):
 
 
 def sites(layout, cell):
-    box = cell.bbox_per_layer(layout.layer(*tech.layer("prBoundary", "boundary")))
-    count = box.width() * layout.dbu / SITE_WIDTH
-    if box.left != 0 or abs(count - round(count)) > 1e-6:
-        raise ArrayError(f"{cell.name} is not whole sites from its origin")
-    return round(count)
+    try:
+        return round(rows.boundary(layout, cell).width() * layout.dbu / SITE_WIDTH)
+    except rows.RowError as error:
+        raise ArrayError(str(error)) from None
 
 
 def centre_y(region, layout, where):

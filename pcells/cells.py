@@ -14,12 +14,13 @@ PIN_SLACK = 0.005
 
 
 def frame(drawing, width, psd_top=ROW_HEIGHT):
-    """Rails, wells, implant band, thick oxide and outline, common to every row cell."""
+    """Rails, wells, implant band, thick oxide and outline, common to every row cell. psd_top None draws no band."""
     height = ROW_HEIGHT
     drawing.box("prBoundary", 0, 0, width, height, "boundary")
     drawing.box("ThickGateOx", 0, 0, width, height)
     drawing.box("NWell", -NWELL_OVERHANG, NWELL_EDGE, width + NWELL_OVERHANG, height + NWELL_OVERHANG)
-    drawing.box("pSD", 0, PSD_EDGE, width, psd_top)
+    if psd_top is not None:
+        drawing.box("pSD", 0, PSD_EDGE, width, psd_top)
     half = RAIL_WIDTH / 2
     drawing.pin("VSS", 0, -half, width, half, at=(width / 2, 0))
     drawing.pin("VDD", 0, height - half, width, height + half, at=(width / 2, height))

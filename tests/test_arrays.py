@@ -137,7 +137,7 @@ def test_cells_are_left_out_at_76p8_um_only():
         assert bool(where.left_out()) == (array.pitch_um > 40), name
 
 
-def test_every_cell_left_out_would_lie_beyond_20_um(built_arrays, drawn):
+def test_every_cell_left_out_would_lie_beyond_20_um(drawn):
     # The polygon is drawn round the circle this time, so a diffusion that leaves it is beyond the limit for sure
     array = DESCRIBED["mt_lu_xp76p8"]
     found = drawn[array.name]

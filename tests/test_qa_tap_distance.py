@@ -124,8 +124,10 @@ def test_a_missing_gds_fails(tmp_path):
     assert code == 1 and "no layout" in output
 
 
-def test_a_garbled_def_fails(drawn):
-    code, output = run(CASES / "garbled.def", "--pitch", 38.4, "--gds-dir", drawn[1])
+def test_a_garbled_def_fails(tmp_path, drawn):
+    # The case is kept as text, because no DEF is committed, and read under a .def name
+    (tmp_path / "garbled.def").write_text((CASES / "garbled_def.txt").read_text())
+    code, output = run(tmp_path / "garbled.def", "--pitch", 38.4, "--gds-dir", drawn[1])
     assert code == 1 and "COMPONENTS declares 3" in output
 
 
