@@ -9,14 +9,18 @@ CENTRAL := $(shell $(PYTHON) mt/cells.py names --central)
 ifeq ($(CENTRAL),)
 $(error the cell list marks no central cell: run $(PYTHON) mt/cells.py names --central)
 endif
-REST := $(filter-out $(CENTRAL),$(CELLS))
 CENTRAL_CONFIG := signoff/central.toml
 STRUCTURES_CONFIG := signoff/structures.toml
+CORNERS := typ_3p30V_25C slow_3p00V_125C fast_3p60V_m40C
 TYPICAL := typ_3p30V_25C
 RUNS := build/runs
 
 GDS := $(CELLS:%=build/gds/%.gds)
+LEF := build/lef/mt_site.lef $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/mt_%.lib)
+VERILOG := $(CELLS:%=build/verilog/%.v)
+CHARACTERISER := $(wildcard char/*.py char/templates/*) char/tables.toml cells/cells.toml signoff/mt.toml signoff/mt.limits.toml
 
 .PHONY: all gds lef extract lib verilog views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
@@ -30,7 +34,9 @@ build/gds/%.gds: pcells/*.py cells/cells.toml
 	$(PYTHON) pcells/make_gds.py $*
 
 # Abstracts, from the layout
-lef: gds
+lef: $(LEF)
+
+$(LEF) &: $(GDS) $(CELLS:%=cells/%.cdl) views/make_lef.py
 	$(PYTHON) views/make_lef.py --out build/lef $(CELLS)
 
 # Netlists with parasitics, the ones that every check simulates
@@ -39,14 +45,17 @@ extract: $(EXTRACTED)
 build/extracted/%.spice: build/gds/%.gds cells/%.cdl
 	signoff extract $(CONFIG) $*
 
-# Liberty for every corner, then Verilog from the typical one. Cells left out of CHARACTERISED must have
-# stored results from this netlist in build/char, as the central stage of `make test` leaves them.
-CHARACTERISED := $(CELLS)
+# Liberty for every corner, then Verilog from the typical one. A cell is simulated again only where its extracted netlist or
+# the characteriser has changed since its stored result in build/char, so the central stage's results serve the library's.
 CHARACTERISATION_RUNS := $(RUNS)/characterisation
-lib: extract lef
-	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib --runs $(CHARACTERISATION_RUNS)/ngspice.tsv --cells $(CHARACTERISED)
+lib: $(LIBERTY)
 
-verilog: lib
+$(LIBERTY) &: $(EXTRACTED) $(CELLS:%=lef/%.lef) $(CHARACTERISER)
+	$(PYTHON) char/characterise.py --reuse --jobs $(JOBS) --out build/lib --runs $(CHARACTERISATION_RUNS)/ngspice.tsv
+
+verilog: $(VERILOG)
+
+$(VERILOG) &: build/lib/mt_$(TYPICAL).lib views/make_verilog.py
 	$(PYTHON) views/make_verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
 
 # Copy freshly built views over the committed ones
@@ -129,8 +138,11 @@ extract-central: $(CENTRAL:%=build/extracted/%.spice)
 
 # Every corner of signoff/mt.toml, fast included, because the library's stage reuses these results;
 # signoff/central.toml reads the two locked corners only
-lib-central: extract-central lef-central
-	$(PYTHON) char/characterise.py --jobs $(JOBS) --out build/lib/central --runs $(RUNS)/central.characterisation/ngspice.tsv \
+CENTRAL_LIBERTY := $(CORNERS:%=build/lib/central/mt_%.lib)
+lib-central: $(CENTRAL_LIBERTY)
+
+$(CENTRAL_LIBERTY) &: $(CENTRAL:%=build/extracted/%.spice) $(CENTRAL:%=lef/%.lef) $(CHARACTERISER)
+	$(PYTHON) char/characterise.py --reuse --jobs $(JOBS) --out build/lib/central --runs $(RUNS)/central.characterisation/ngspice.tsv \
 		--timing build/char/timing-central.csv --cells $(CENTRAL) --subset
 
 verilog-central: lib-central
@@ -152,7 +164,7 @@ signoff-central:
 	$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)
 
 # The CI order, each stage timed: wall time, core-minutes and longest single run. The library's half
-# starts only once the central half has passed, and characterises only the cells that it has not.
+# starts only once the central half has passed, and simulates only the cells that it has not.
 STAGE := $(PYTHON) tools/stage.py
 test:
 	$(STAGE) central.build -- $(MAKE) gds-central lef-central extract-central
@@ -160,8 +172,7 @@ test:
 	$(STAGE) central.block -- $(MAKE) block-central tap-qa-central
 	$(STAGE) central.signoff-run -- $(MAKE) signoff-central
 	$(STAGE) library.build -- $(MAKE) gds lef extract
-	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISED="$(REST)" \
-		CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
+	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
 	$(STAGE) library.block -- $(MAKE) block BLOCK_RUNS=$(RUNS)/library.block
 	$(STAGE) library.pytest -- $(MAKE) pytest
 	$(STAGE) library.qa -- $(MAKE) qa pin-access-openroad tap-qa
@@ -169,6 +180,7 @@ test:
 	$(STAGE) structures.build -- $(MAKE) arrays array-qa
 	$(STAGE) structures.signoff-run -- signoff run $(STRUCTURES_CONFIG)
 	$(STAGE) --summary
+	@$(PYTHON) tools/verdicts.py mt-central mt structures
 
 pytest:
 	$(PYTHON) -m pytest -q -rx tests

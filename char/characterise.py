@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import csv
 import dataclasses
+import hashlib
 import json
 import os
 import re
@@ -21,6 +22,8 @@ from char.spice import ROOT, CharError  # noqa: E402
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = ROOT / "build/char"
+# A stored result is reused only while these and the netlist are unchanged, so that make reruns just the cells it must.
+CHARACTERISER = sorted([*Path(__file__).resolve().parent.glob("*.py"), *TEMPLATES.iterdir()])
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15 abstol=1e-12"
 # At ngspice's default gmin of 1e-12 S a junction can pass more than a thick-oxide transistor leaks.
 LEAKAGE_OPTIONS = "klu gmin=1e-15 abstol=1e-16 vntol=1e-7 itl1=1000"
@@ -64,6 +67,40 @@ def leakage_states(values, states, inputs, wanted, vdd, what):
     return found
 
 
+def setup(cell, corner, slews):
+    """A digest of everything but the netlist that a stored result depends on."""
+    found = hashlib.sha256()
+    for path in CHARACTERISER:
+        found.update(path.name.encode() + b"\0" + path.read_bytes())
+    found.update(repr((cell, corner, tuple(slews))).encode())
+    return found.hexdigest()
+
+
+def stored(cell, corner, table, schematic, build=BUILD):
+    """The result of this cell at this corner in build, which must come from the netlist and the characteriser as they are now."""
+    path = Path(build) / corner.name / cell.name / "result.json"
+    if not path.is_file():
+        raise CharError(f"{cell.name} has no result at {corner.name}; characterise it too (leave out --cells for all)")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise CharError(f"{spice.shown(path)} is no result: {error}") from None
+    source = spice.netlist_path(cell.name, schematic)
+    if (found.get("netlist"), found.get("digest")) != (spice.shown(source), spice.digest(source)):
+        raise CharError(f"the result of {cell.name} at {corner.name} comes from another netlist than {spice.shown(source)}; characterise it again")
+    if found.get("setup") != setup(cell, corner, table.slews):
+        raise CharError(f"the result of {cell.name} at {corner.name} comes from another characteriser, table or corner; characterise it again")
+    return found
+
+
+def reusable(cell, corner, table, schematic, build=BUILD):
+    try:
+        stored(cell, corner, table, schematic, build)
+    except CharError:
+        return False
+    return True
+
+
 class Bench:
     """One logic cell at one corner, run in its own folder."""
 
@@ -87,6 +124,7 @@ class Bench:
         self.output = cell.outputs[0]
         if self.inputs and self.level([0]) == self.level([1]):
             raise CharError(f"{cell.name}: {self.output} = {cell.functions[self.output]} does not follow the input {self.inputs[0]}, so it has no arc to time")
+        self.setup = setup(cell, corner, table.slews)
         self.folder = spice.fresh(Path(build) / corner.name / cell.name)
         self.netlist = spice.prepared(self.source, self.folder)
         self.runs = []
@@ -196,7 +234,7 @@ class Bench:
 
     def result(self, rows, leakage, max_capacitance):
         found = {"cell": self.cell.name, "corner": self.corner.name, "netlist": spice.shown(self.source), "digest": spice.digest(self.source),
-                 "leakage": leakage, "inputs": {}, "outputs": {self.output: {"function": self.cell.functions[self.output], "arcs": []}}}
+                 "setup": self.setup, "leakage": leakage, "inputs": {}, "outputs": {self.output: {"function": self.cell.functions[self.output], "arcs": []}}}
         if not self.inputs:
             return found
         table = {kind: [[point[edge][part] for point in row] for row in rows]
@@ -246,19 +284,12 @@ def timing(benches, path, runs):
 
 
 def assemble(table, corner, schematic, build=BUILD):
-    """Every cell of the table at this corner: its stored result, which must come from the netlist as it is now, and its area."""
+    """Every cell of the table at this corner: its stored result, which must be current, and its area."""
     found = []
     for cell in table.cells.values():
         entry = {"cell": cell.name, "area": cells.area(cell.name), "footprint": cell.footprint, "physical": cell.physical}
         if not cell.physical:
-            path = Path(build) / corner.name / cell.name / "result.json"
-            if not path.is_file():
-                raise CharError(f"{cell.name} has no result at {corner.name}; characterise it too (leave out --cells for all)")
-            stored = json.loads(path.read_text())
-            source = spice.netlist_path(cell.name, schematic)
-            if (stored.get("netlist"), stored.get("digest")) != (spice.shown(source), spice.digest(source)):
-                raise CharError(f"the result of {cell.name} at {corner.name} comes from another netlist than {spice.shown(source)}; characterise it again")
-            entry |= stored
+            entry |= stored(cell, corner, table, schematic, build)
         found.append(entry)
     return found
 
@@ -285,6 +316,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", nargs="*", help="cells to simulate (default: all); the others come from their stored results, "
                         "and --cells with no name simulates none")
+    parser.add_argument("--reuse", action="store_true", help="simulate a cell at a corner only where its stored result does not "
+                        "come from its netlist and this characteriser as they are now")
     parser.add_argument("--subset", action="store_true", help="the Liberty files hold only the cells of --cells, not the whole list")
     parser.add_argument("--corners", nargs="+", default=["all"], help="corner names, or all")
     parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="ngspice runs side by side")
@@ -304,7 +337,9 @@ def main(argv=None):
             cells.area(cell.name)
         started = time.monotonic()
         build = BUILD / "schematic" if args.schematic else BUILD
-        benches = [Bench(cell, corner, table, args.schematic, build) for corner in corners for cell in chosen if not cell.physical]
+        wanted = [(cell, corner) for corner in corners for cell in chosen if not cell.physical]
+        kept = [(cell, corner) for cell, corner in wanted if args.reuse and reusable(cell, corner, table, args.schematic, build)]
+        benches = [Bench(cell, corner, table, args.schematic, build) for cell, corner in wanted if (cell, corner) not in kept]
         for bench, result in characterise(benches, args.jobs).items():
             (bench.folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
         output = ROOT / (args.out or ("build/char/schematic" if args.schematic else "build/lib"))
@@ -314,9 +349,9 @@ def main(argv=None):
             path = output / f"mt_{corner.name}.lib"
             liberty.write(path, corner, table.slews, table.loads, assemble(table, corner, args.schematic, build), source)
             print(f"wrote {spice.shown(path)}")
-        if benches:
-            timing(benches, args.timing or build / "timing.csv", args.runs or build / "runs.tsv")
-        print(f"{sum(len(bench.runs) for bench in benches)} ngspice runs in {time.monotonic() - started:.1f} s with {args.jobs} jobs")
+        timing(benches, args.timing or build / "timing.csv", args.runs or build / "runs.tsv")
+        print(f"{sum(len(bench.runs) for bench in benches)} ngspice runs in {time.monotonic() - started:.1f} s with {args.jobs} jobs"
+              + (f", {len(kept)} stored results reused" if args.reuse else ""))
     except CharError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read in three reviews before most of its parts were built, and every finding below changed it. In the first review (R1 to R8) three reviewers each hunted one kind of fault (ordinary operation, limits and errors and mode changes, and the budgets), and every finding was checked against the kit's files or signoff's manual. The second review (C1 to C5) read the plan and the SG13G2 Process Specification, and nothing was simulated for it. The third review (S1 to S5) read the changed plan, worked the cases with the kit's netlists and Liberty, and ran ngspice where numbers were needed. Where a later review changed the fix of an earlier one, the row gives the plan as it now stands.
+The plan was read in three reviews before most of its parts were built, and every finding below changed it. In the first review (R1 to R8) three reviewers each hunted one kind of fault (ordinary operation, limits and errors and mode changes, and the budgets), and every finding was checked against the kit's files or signoff's manual. The second review (C1 to C5) read the plan and the SG13G2 Process Specification, and nothing was simulated for it. The third review (S1 to S5) read the changed plan, worked the cases with the kit's netlists and Liberty, and ran ngspice where numbers were needed. The fourth review (T1 to T5) read the locked specification of the structures and the plan for the estimator, the NAND2 cells and the rings, and ran small solves and one ngspice run. Where a later review changed the fix of an earlier one, the row gives the plan as it now stands.
 
 A finding is critical when, left in, the die or the latch-up study would give a wrong answer that no check shows, serious when a check or CI would fail a correct design, pass a wrong one or break its budget, and minor when it only costs CPU time or breaks a rule of the project.
 
@@ -106,3 +106,28 @@ Where the part is built, the last column names the test or run that answers the 
      - serious
      - Each trace starts at the pad cell's core-side pin (pad for IOPadAnalog, p2c for IOPadIn, c2p for IOPadOut16mA, and the supply pins of the supply pads).
      - not built yet (plan:review:die_connectivity)
+   * - T1. The structures' lock fails every local run until a configuration adopts it
+     - Once structures.limits.toml is in the shared lock, every local ``signoff run`` (mt-central, mt) fails its lock check until the project holds an equal copy, and the gate stops ``make test``. CI shows N/A, because it has no shared lock. Once signoff/structures.toml includes the file, its ring rows fail at once for want of benches.
+     - serious
+     - The arrays' change copies the file unchanged, includes it from signoff/structures.toml and lists each row not built yet as structures:spec:ROW. The reference ring's stretch row is not in the lock, because a stretch row with no bench cannot stand as a pending row.
+     - signoff/structures.limits.toml is the locked file unchanged and signoff/structures.toml includes it. ``signoff lock`` in the working tree ends LOCK PASS (0 of 2 locked files missing or changed), and ``signoff run signoff/structures.toml`` in CI ends SIGNOFF OPEN only on the nine structures:spec rows of the rings in signoff/pending, while the lock check of every configuration passes locally.
+   * - T2. The strip model and the finite differences still modelled different regions
+     - A flipped tap row keeps about 0.95 um of P region behind the ptap1 and 1.76 um of NWell behind the ntap1. A strip that ends at the tie line reads R 5 to 10 % high (P) and 6 to 13.5 % high (NWell) against the drawn band, so the listed misses would measure the region left out and not the methods.
+     - serious
+     - The strip takes the drawn band with interior contacts at their drawn places, the plain-rectangle case has a set-back contact, and the finite differences stop after two halvings under 1 % and extrapolate.
+     - not built yet (plan:part:estimator)
+   * - T3. The ring bench could not read its wire capacitance and would count the cells' wiring twice
+     - ``bench`` is no key of an analog ``[[cell]]``, and a deck's post script gets no extracted netlist. The Liberty already holds each cell's own wiring, so a net's whole extracted capacitance counts it twice (about 0.5 fF twice is about 2.5 ps, 3.6 % of a 70 ps mt_inv_1 stage, against a 5 % limit).
+     - serious
+     - Each ring's bench is a ``command`` bench with ``cell``, which receives $SIGNOFF_NETLIST. A stage's wire capacitance is the net's total less what the two cells' extracted netlists hold on those pins, and a test works one net by hand.
+     - not built yet (plan:part:rings)
+   * - T4. The fallback for a missed ring broke the library's sign-off
+     - Changing the characterisation's waveform in signoff/mt.toml alone leaves mt-central's arcs simulated with the straight ramp against the new tables, about 5.5 % apart against a 5 % limit.
+     - serious
+     - The rings' work does not change the characteriser. A miss stays pending with both terms, and a change of both terms is a change of its own, made to both library configurations.
+     - not built yet (plan:review:ring_prediction_terms)
+   * - T5. The structures' budget could not hold the runs that the lock requires
+     - Pad swing rows at every corner mean twelve extracted ring runs with pad chains, about 56 core-minutes with a longest run of about 11 minutes (mt_inv_8, slow), against 25 core-minutes and 8 minutes planned, and the plan's total came to 141 core-minutes, 71 minutes on 2 cores.
+     - serious
+     - The budget table was redone from the measured stages, giving the structures 60 core-minutes and 12 minutes. The stage count is chosen from one measured mt_inv_8 run at the slow corner with its pad chain, a larger time step is allowed only where one comparison moves the frequency by less than 0.5 %, and each ring bench sets ``minutes``.
+     - not built yet (plan:part:rings)

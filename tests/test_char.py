@@ -1,5 +1,6 @@
 """Characteriser parts that need no ngspice: readers, measurements, pickers and writers."""
 
+import dataclasses
 import json
 import re
 import sys
@@ -508,7 +509,10 @@ def test_a_waveform_in_the_configuration_stops_the_characteriser(tmp_path):
 # Stored results
 
 def result_for(cell, corner, source):
-    return {"cell": cell, "corner": corner, "netlist": spice.shown(source), "digest": spice.digest(source), "leakage": [], "inputs": {}, "outputs": {}}
+    table = cells.read()
+    found = next(entry for entry in spice.corners() if entry.name == corner)
+    return {"cell": cell, "corner": corner, "netlist": spice.shown(source), "digest": spice.digest(source),
+            "setup": characterise.setup(table.cells[cell], found, table.slews), "leakage": [], "inputs": {}, "outputs": {}}
 
 
 def test_assemble_takes_a_current_result(tmp_path):
@@ -535,6 +539,31 @@ def test_assemble_refuses_a_missing_or_stale_result(tmp_path):
     (folder / "result.json").write_text(json.dumps(stale))
     with pytest.raises(CharError, match="another netlist"):
         characterise.assemble(only, corner, True, tmp_path)
+    (folder / "result.json").write_text("{\"cell\": ")
+    with pytest.raises(CharError, match="is no result"):
+        characterise.assemble(only, corner, True, tmp_path)
+
+
+@pytest.mark.parametrize("change", ["characteriser", "corner", "slews"])
+def test_a_result_of_another_setup_is_simulated_again(tmp_path, change):
+    table = cells.read()
+    corner = spice.corners()[0]
+    cell = table.cells["mt_inv_1"]
+    folder = tmp_path / corner.name / "mt_inv_1"
+    folder.mkdir(parents=True)
+    (folder / "result.json").write_text(json.dumps(result_for("mt_inv_1", corner.name, spice.netlist_path("mt_inv_1", schematic=True))))
+    assert characterise.reusable(cell, corner, table, True, tmp_path)
+
+    if change == "characteriser":
+        stored = json.loads((folder / "result.json").read_text())
+        (folder / "result.json").write_text(json.dumps(stored | {"setup": "0" * 64}))
+    elif change == "corner":
+        corner = dataclasses.replace(corner, vdd=corner.vdd + 0.1)
+    else:
+        table = dataclasses.replace(table, slews=table.slews[:-1])
+    assert not characterise.reusable(cell, corner, table, True, tmp_path)
+    with pytest.raises(CharError, match="another characteriser, table or corner"):
+        characterise.stored(cell, corner, table, True, tmp_path)
 
 
 # Cells to simulate and cells to write

@@ -89,3 +89,11 @@ def test_the_central_half_runs_first_and_through_the_gate():
     assert stages[len(central) - 1][2] == "$(MAKE) signoff-central"
     assert recipe("signoff-central") == ["$(PYTHON) tools/gate.py -- signoff run $(CENTRAL_CONFIG)"]
     assert "CENTRAL_CONFIG := signoff/central.toml" in (ROOT / "Makefile").read_text()
+
+
+def test_the_verdicts_come_last_in_the_order_run():
+    lines = recipe("test")
+    assert lines[-2] == "$(STAGE) --summary"
+    names = lines[-1].split("tools/verdicts.py")[1].split()
+    configs = ["signoff/central.toml", "signoff/mt.toml", "signoff/structures.toml"]
+    assert names == [re.search(r'^name = "(.*)"', (ROOT / config).read_text(), re.M)[1] for config in configs]
