@@ -13,7 +13,8 @@ MACRO mt_demo
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.0200 LAYER Metal1 ;
+    ANTENNAMODEL OXIDE1 ;
+      ANTENNAGATEAREA 0.0200 LAYER Metal1 ;
     PORT
       LAYER Metal1 ;
         RECT 0.100 2.000 0.300 2.600 ;
