@@ -18,10 +18,10 @@ RUNS := build/runs
 GDS := $(CELLS:%=build/gds/%.gds)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 
-.PHONY: all gds lef extract lib verilog views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
+.PHONY: all gds lef extract lib verilog cdl views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
-all: gds lef extract lib verilog
+all: gds lef extract lib verilog cdl
 
 # Layout
 gds: $(GDS)
@@ -49,11 +49,16 @@ lib: extract lef
 verilog: lib
 	$(PYTHON) views/make_verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
 
+# Every schematic in one file, as the kit ships its own
+cdl:
+	$(PYTHON) views/make_cdl.py --out build/cdl
+
 # Copy freshly built views over the committed ones
-views: lef lib verilog
+views: lef lib verilog cdl
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/cdl/meter_taps.cdl cdl/
 
 # Datasheets from the committed views, with pictures of the layouts just drawn
 datasheets: gds
@@ -159,7 +164,7 @@ test:
 	$(STAGE) central.characterisation -- $(MAKE) lib-central verilog-central
 	$(STAGE) central.block -- $(MAKE) block-central tap-qa-central
 	$(STAGE) central.signoff-run -- $(MAKE) signoff-central
-	$(STAGE) library.build -- $(MAKE) gds lef extract
+	$(STAGE) library.build -- $(MAKE) gds lef extract cdl
 	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISED="$(REST)" \
 		CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
 	$(STAGE) library.block -- $(MAKE) block BLOCK_RUNS=$(RUNS)/library.block
