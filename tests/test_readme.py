@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 README = ROOT / "README.md"
@@ -160,6 +161,56 @@ def test_the_planned_two_input_gates_are_named():
         assert key in keys, f"README.md names {key}, which signoff/pending does not hold"
 
 
+# OpenROAD
+
+def openroad_command():
+    found = re.findall(r"run with `(openroad [^`]*)`", section())
+    assert len(found) == 1, f"'Using the library' should show one openroad command, not {found}"
+    return shlex.split(found[0])
+
+
+def place(script, folder):
+    path = folder / "place.tcl"
+    path.write_text(script)
+    argv = openroad_command()
+    assert argv[-1] == "place.tcl", argv
+    return run([*argv[:-1], str(path)])
+
+
+def test_openroad_places_the_netlist(tmp_path):
+    script = block("tcl", "detailed_placement")
+    assert script.splitlines()[:2] == [
+        "read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef", "read_lef lef/meter_taps.lef"]
+    netlist = (ROOT / re.search(r"^read_verilog (\S+)$", script, re.M)[1]).read_text()
+    instances = re.findall(r"^\s*(mt_\w+)\s+\w+\s*\(", netlist, re.M)
+    assert len(instances) == 8, instances
+
+    code, output = place(script, tmp_path)
+    assert code == 0, output
+    assert not re.search(r"\[(WARNING|ERROR)|^Error", output, re.M), output
+    assert "Added 4 rows of 40 site mt_site" in output, output
+    assert re.search(rf"^Total cells:\s+{len(instances)}$", output, re.M), output
+    assert re.search(r"^Total Placement Failures:\s+0$", output, re.M), output
+
+
+@pytest.mark.parametrize("site_first", [False, True])
+def test_single_cell_files_in_name_order_fail_to_place(tmp_path, site_first):
+    script = block("tcl", "detailed_placement")
+    files = sorted((ROOT / "lef").glob("mt_*.lef"))
+    site = ROOT / "lef" / "mt_site.lef"
+    if site_first:
+        files = [site] + [path for path in files if path != site]
+    assert files.index(site) == (0 if site_first else 10)
+    reads = "\n".join(f"read_lef {path.relative_to(ROOT)}" for path in files)
+    code, output = place(script.replace("read_lef lef/meter_taps.lef", reads), tmp_path)
+    if site_first:
+        assert code == 0 and not re.search(r"\[(WARNING|ERROR)", output), output
+        return
+    assert code != 0, output
+    assert len(re.findall(r"\[WARNING ODB-0186\] macro mt_\w+ references unknown site mt_site", output)) == 10, output
+    assert "[WARNING IFP-0052]" in output and "[ERROR DPL-0036] Detailed placement failed." in output, output
+
+
 # KLayout
 
 def registration():
@@ -184,12 +235,13 @@ def mapping():
 
 def macros():
     sizes = {}
-    for path in sorted((ROOT / "lef").glob("*.lef")):
-        for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", path.read_text(), re.M | re.S):
-            size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body)
-            assert size, f"{path}: {name} has no SIZE"
-            sizes[name] = (float(size[1]), float(size[2]))
-    assert sizes, "lef/ holds no macro"
+    path = ROOT / "lef" / "meter_taps.lef"
+    for name, body in re.findall(r"^MACRO (\S+)\n(.*?)^END \1", path.read_text(), re.M | re.S):
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", body)
+        assert size, f"{path}: {name} has no SIZE"
+        assert name not in sizes, f"{path}: {name} twice"
+        sizes[name] = (float(size[1]), float(size[2]))
+    assert sizes, f"{path} holds no macro"
     return sizes
 
 

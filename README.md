@@ -28,9 +28,9 @@ The die's four latch-up arrays, at tap pitches Xp of 9.6, 19.2, 38.4 and 76.8 um
 
 ## Setting up
 
-The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command, with the Python packages of requirements.txt (matplotlib draws the datasheets' plots). `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
+The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command, with the Python packages of requirements.txt (matplotlib draws the datasheets' plots). `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
 
-    make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog, in build/
+    make          # builds the library: GDS, LEF, extracted netlists, Liberty, Verilog and CDL, in build/
     make test     # signs off the central cells with their own block, then builds and signs off the whole library
     make datasheets            # writes the cells' datasheets in doc/cells from the committed views
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
@@ -39,11 +39,13 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
     make arrays                # draws the latch-up arrays and writes their schematics, in build/structures
     make array-qa              # measures every diffusion of each array against 20 um from its nearest tie or terminal
 
-`make views` copies freshly built LEF, Liberty and Verilog over the committed ones in lef/, lib/ and verilog/, and `make array-views` copies the arrays' schematics into structures/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
+`make views` copies freshly built LEF, Liberty, Verilog and CDL over the committed ones in lef/, lib/, verilog/ and cdl/, and `make array-views` copies the arrays' schematics into structures/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
 ## Using the library
 
-The committed views in lib/, lef/ and verilog/ are all that other tools need, so nothing has to be built first. The examples below are run from the project's root, and tests/test_readme.py runs each of them as it is written here.
+The committed views in lib/, lef/, verilog/ and cdl/ are all that other tools need, so nothing has to be built first. The examples below are run from the project's root, and tests/test_readme.py runs each of them as it is written here.
+
+Each view of the whole library is one file, as in the kit: lef/meter_taps.lef (the site mt_site, then every cell), verilog/meter_taps.v and cdl/meter_taps.cdl with the `*.PININFO` line of every cell. signoff's checks read the files of single cells beside them in lef/ and verilog/, and hold the library files equal to the ones just built. The Verilog models have VDD and VSS as inout ports, after the signal ports, when USE_POWER_PINS is defined (`iverilog -DUSE_POWER_PINS`), so a netlist that connects the supplies reads as well as one that does not.
 
 ### Timing in OpenSTA
 
@@ -101,6 +103,29 @@ ERROR: ABC failed with status 6
 ```
 
 The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
+
+### Placement in OpenROAD
+
+OpenROAD reads the kit's technology LEF, then lef/meter_taps.lef, then the typical Liberty and a structural netlist of our cells. This script places tests/cases/readme/row.v, a chain of seven logic cells with an mt_tiehi beside it, in four rows of 40 sites:
+
+```tcl
+read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+read_lef lef/meter_taps.lef
+read_liberty lib/mt_typ_3p30V_25C.lib
+read_verilog tests/cases/readme/row.v
+link_design row
+
+initialize_floorplan -site mt_site -die_area {0 0 28.80 27.72} -core_area {4.80 4.62 24.00 23.10}
+make_tracks
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement
+detailed_placement
+check_placement
+```
+
+Saved as place.tcl, it is run with `openroad -exit -no_init -threads 1 place.tcl` and places all eight cells with no warning. The core starts ten sites and one row from the die's corner, so the floorplan has nothing to snap.
+
+The cells must not be read from the files of single cells in name order. mt_site.lef then comes after ten cells that name the site, OpenROAD warns for each of them (ODB-0186, macro references unknown site mt_site) and for each instance (IFP-0052, no site found), and detailed placement fails (DPL-0036). Where the single files are wanted, mt_site.lef is read first.
 
 ### KLayout
 
@@ -207,7 +232,7 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
-signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too.
+signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too. Only a run over every cell of the list writes meter_taps.lef and meter_taps.v, so the central stage removes any left in build/lef and build/verilog, and the library's stage writes them again.
 
 `make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit 02467fe with all thirteen cells and the four latch-up arrays, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
 
@@ -239,8 +264,8 @@ With the install step, the runs took 291.3 s (15.30 core-minutes) and 459.7 s (1
 | pcells/ | technology (layers and rules read from the kit), template, PCells, a placer of rows of cells and the latch-up arrays |
 | structures/ | the arrays' description (arrays.toml) and their schematics, written by pcells/arrays.py |
 | char/ | the characteriser, which writes the Liberty files |
-| views/ | the LEF, Verilog and datasheet writers, and the arrays' picture |
-| lef/, lib/, verilog/ | committed views, each made by its writer |
+| views/ | the LEF, Verilog, CDL and datasheet writers, and the arrays' picture |
+| lef/, lib/, verilog/, cdl/ | committed views, each made by its writer (lef/ and verilog/ hold a file per cell and one for the whole library, cdl/ the whole library only) |
 | mt/ | what the others share: the cell list reader, the kit locator and the SPICE and CDL reader |
 | qa/ | our own checks: the thick-oxide check, the pin-access count, the tap-distance check and the arrays' distance check |
 | block/ | the routed block: netlist generator, ORFS design and platform files, row check |
