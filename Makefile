@@ -16,16 +16,17 @@ TYPICAL := typ_3p30V_25C
 RUNS := build/runs
 
 GDS := $(CELLS:%=build/gds/%.gds)
-LEF := build/lef/mt_site.lef $(CELLS:%=build/lef/%.lef)
+LEF := build/lef/meter_taps.lef build/lef/mt_site.lef $(CELLS:%=build/lef/%.lef)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/mt_%.lib)
-VERILOG := $(CELLS:%=build/verilog/%.v)
+VERILOG := build/verilog/meter_taps.v $(CELLS:%=build/verilog/%.v)
+CDL := build/cdl/meter_taps.cdl
 CHARACTERISER := $(wildcard char/*.py char/templates/*) char/tables.toml cells/cells.toml signoff/mt.toml signoff/mt.limits.toml
 
-.PHONY: all gds lef extract lib verilog views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
+.PHONY: all gds lef extract lib verilog cdl views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
-all: gds lef extract lib verilog
+all: gds lef extract lib verilog cdl
 
 # Layout
 gds: $(GDS)
@@ -58,11 +59,18 @@ verilog: $(VERILOG)
 $(VERILOG) &: build/lib/mt_$(TYPICAL).lib views/make_verilog.py
 	$(PYTHON) views/make_verilog.py --lib build/lib/mt_$(TYPICAL).lib --out build/verilog
 
+# Every schematic in one file, as the kit ships its own
+cdl: $(CDL)
+
+$(CDL): $(CELLS:%=cells/%.cdl) cells/cells.toml views/make_cdl.py
+	$(PYTHON) views/make_cdl.py --out build/cdl
+
 # Copy freshly built views over the committed ones
-views: lef lib verilog
+views: lef lib verilog cdl
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/cdl/meter_taps.cdl cdl/
 
 # Datasheets from the committed views, with pictures of the layouts just drawn
 datasheets: gds
@@ -171,7 +179,7 @@ test:
 	$(STAGE) central.characterisation -- $(MAKE) lib-central verilog-central
 	$(STAGE) central.block -- $(MAKE) block-central tap-qa-central
 	$(STAGE) central.signoff-run -- $(MAKE) signoff-central
-	$(STAGE) library.build -- $(MAKE) gds lef extract
+	$(STAGE) library.build -- $(MAKE) gds lef extract cdl
 	$(STAGE) library.characterisation -- $(MAKE) lib verilog CHARACTERISATION_RUNS=$(RUNS)/library.characterisation
 	$(STAGE) library.block -- $(MAKE) block BLOCK_RUNS=$(RUNS)/library.block
 	$(STAGE) library.pytest -- $(MAKE) pytest

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["build/gds/*.gds", "build/extracted/*.spice", "build/lef/*.lef", "build/lib/*.lib", "build/verilog/*.v",
+BUILT = ["build/gds/*.gds", "build/extracted/*.spice", "build/lef/*.lef", "build/lib/*.lib", "build/verilog/*.v", "build/cdl/*.cdl",
          "build/char/*/*/result.json"]
 RUNS = "build/runs/characterisation/ngspice.tsv"
 CHANGED = "mt_tiehi"
