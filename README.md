@@ -28,7 +28,16 @@ The die's four latch-up arrays, at tap pitches Xp of 9.6, 19.2, 38.4 and 76.8 um
 
 ## Setting up
 
-The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME, and the `signoff` command, with the Python packages of requirements.txt (matplotlib draws the datasheets' plots). `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
+The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Python module, Magic, Netgen, OpenSTA, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts, and the `signoff` command. `signoff` is a tool that the project needs: it judges the library and builds nothing. Only a run whose last line is SIGNOFF PASS is signed off.
+
+$FLOW_HOME points at the `flow` folder of OpenROAD-flow-scripts, because the routed block's platform is copied from its platforms/ihp-sg13g2. Our LEF in lef/ holds only the site and the cells, so tools read the kit's technology LEF, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, before it.
+
+The rest is installed the way .ci/run installs it, with make and rsync from Debian's packages and the Python packages of requirements.txt (matplotlib draws the datasheets' plots):
+
+    apt-get install make rsync                    # as root
+    python3 -m pip install -r requirements.txt
+
+The Makefile's main targets are:
 
     make          # builds the library: GDS, LEF, extracted netlists, Liberty and Verilog, in build/
     make test     # signs off the central cells with their own block, then builds and signs off the whole library
@@ -69,6 +78,31 @@ report_checks -corner fast -path_delay max
 
 The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as corners.tcl, the script is run with `sta -no_init -exit corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line. The slow corner gives the longest data arrival time and the fast corner the shortest.
 
+`report_power` takes `-corner` as well, but with three corners defined only the corner that the first `report_power` of a run names gets figures, and a report for any other corner prints zeros (OpenSTA 3.1.0). Appended to corners.tcl, these lines print the typical corner's power and then two tables of zeros:
+
+```tcl
+report_power -corner typ
+report_power -corner slow
+report_power -corner fast
+```
+
+Each corner's power therefore takes a run of its own, with only that corner's Liberty file read. This script gives the slow corner's power, and the same script with each of the other two files gives theirs:
+
+```tcl
+read_liberty lib/mt_slow_3p00V_125C.lib
+read_verilog tests/cases/readme/chain.v
+link_design chain
+
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [get_ports a]
+set_output_delay 0 -clock virtual [get_ports y]
+set_load 0.01 [get_ports y]
+
+report_power
+```
+
+No activity is set, so OpenSTA toggles every input 0.1 times per clock period. The switching power of each net that a cell drives is then 0.5 C V² times 0.1 per 10 ns.
+
 ### Yosys
 
 Yosys can read the library as black boxes with `read_liberty -lib`. A structural netlist of our cells can then be read and checked, and `stat -liberty` gives its area as the sum of the cells' Liberty areas:
@@ -90,6 +124,24 @@ ABC: Warnings: genlib library reader cannot detect the AND2, NAND2, OR2, and NOR
 ABC RESULTS:          mt_inv_1 cells:        1
 ```
 
+ABC places no tie cells or buffers, so a constant output is left tied to a constant and an output that copies an input is left as a plain connection. `hilomap` puts an mt_tiehi or mt_tielo behind each constant, and `insbuf` puts an mt_buf_2 in each connection that is left. tests/cases/readme/ties.v has a constant of each level, a copy of its input and an inversion:
+
+```sh
+yosys -p "read_verilog tests/cases/readme/ties.v; synth -top ties; abc -liberty lib/mt_typ_3p30V_25C.lib; hilomap -hicell mt_tiehi HI -locell mt_tielo LO; opt_clean; insbuf -buf mt_buf_2 A X; stat; write_verilog -noattr ties_mapped.v"
+```
+
+The last statistics that it prints count one cell of each kind:
+
+```text
+        4 cells
+        1   mt_buf_2
+        1   mt_inv_1
+        1   mt_tiehi
+        1   mt_tielo
+```
+
+ties_mapped.v holds these four instances and no `assign`. The `opt_clean` must come after hilomap. The abc and hilomap passes leave plain wires between their cells and the ports, and insbuf would put an mt_buf_2 in each of them, five in all here without opt_clean and three with opt_clean before hilomap.
+
 ABC groups the cells of a Liberty file into classes by function. Ours has four (the inverters, the buffers and clock buffers, mt_tiehi and mt_tielo), and mt_tap and mt_fill_1 are marked dont_use and do not count. The warning says that no class is a two-input gate, and without one ABC cannot build any other logic. The AND of tests/cases/readme/both.v stops ABC on an internal assertion:
 
 ```sh
@@ -101,6 +153,52 @@ ERROR: ABC failed with status 6
 ```
 
 The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
+
+### Gate-level simulation in Icarus
+
+The models in verilog/ give each cell's function as a continuous assignment and each timing arc as a specify path with a fixed rise and fall delay. views/make_verilog.py takes these from the typical Liberty, as the arc's cell_rise and cell_fall at 0.1 ns input slew and at the table's load nearest four times the cell's own input capacitance. mt_inv_1, for example, has `(A => Y) = (0.1880, 0.1599)` in ns. Icarus uses the specify paths only when it is given `-gspecify`, and `-y verilog` lets it find each cell's model by its name. tests/cases/readme/chain_tb.v gives the chain a rising and then a falling input and prints every change:
+
+```sh
+iverilog -gspecify -y verilog -o chain_tb.vvp tests/cases/readme/chain_tb.v tests/cases/readme/chain.v
+vvp -n chain_tb.vvp
+```
+
+```text
+0.000 ns a = 0 y = x
+0.417 ns a = 0 y = 1
+10.000 ns a = 1 y = 1
+10.406 ns a = 1 y = 0
+20.000 ns a = 0 y = 0
+20.417 ns a = 0 y = 1
+```
+
+When a rises, the inverter's output falls and then the buffer's, so y follows after the two fall delays, 0.160 + 0.246 = 0.406 ns. A falling a takes the two rise delays, 0.188 + 0.229 = 0.417 ns. Icarus rounds each delay to the models' precision of 1 ps before it adds them. Without `-gspecify`, y changes at the same time as a.
+
+The fixed delays do not depend on what a cell drives in the design. For delays at the design's own loads and slews, OpenSTA writes an SDF file that the testbench reads with `$sdf_annotate`. This script, saved as sdf.tcl and run with `sta -no_init -exit sdf.tcl`, reports the path from each edge of a and writes chain.sdf:
+
+```tcl
+read_liberty lib/mt_typ_3p30V_25C.lib
+read_verilog tests/cases/readme/chain.v
+link_design chain
+
+create_clock -name virtual -period 10
+set_input_delay 0 -clock virtual [get_ports a]
+set_output_delay 0 -clock virtual [get_ports y]
+set_load 0.01 [get_ports y]
+
+report_checks -rise_from [get_ports a] -digits 4
+report_checks -fall_from [get_ports a] -digits 4
+write_sdf chain.sdf
+```
+
+tests/cases/readme/chain_sdf_tb.v is chain_tb.v with `$sdf_annotate("chain.sdf", dut)` added:
+
+```sh
+iverilog -Tmax -gspecify -ginterconnect -y verilog -o chain_sdf.vvp tests/cases/readme/chain_sdf_tb.v tests/cases/readme/chain.v
+vvp -n chain_sdf.vvp
+```
+
+y now follows a rising a by 0.270 ns and a falling a by 0.266 ns. These are OpenSTA's data arrival times of the two paths (0.2697 and 0.2664 ns), each cell's delay rounded to the three decimals that write_sdf keeps. `-Tmax` is needed because OpenSTA writes every delay as a min::max pair with the typical field empty (unless write_sdf is given `-include_typ`). Icarus reads the typical field by default, and where that field is empty it keeps the delay from verilog/ without a warning. Without `-Tmax` the run therefore shows the fixed delays above, and the only sign of trouble is a "Chosen value not defined" error on the SDF's VOLTAGE and TEMPERATURE lines. `-ginterconnect` lets Icarus take the SDF's INTERCONNECT delays, which are zero here because no parasitics were read, and without it each of them is reported as an error.
 
 ### KLayout
 
