@@ -95,7 +95,8 @@ BLOCK := build/block
 BLOCK_CELLS := $(CELLS)
 BLOCK_LIB := lib/mt_$(TYPICAL).lib
 BLOCK_RUNS := $(RUNS)/block
-BLOCK_CORES ?= $(JOBS)
+# Global placement's threads spin when other jobs hold the cores, so the flow runs on one (README, Routed block)
+BLOCK_CORES ?= 1
 PLATFORM := $(BLOCK)/platform
 RESULTS := $(BLOCK)/flow/results/ihp-sg13g2/mt_block/base
 LOGS := $(BLOCK)/flow/logs/ihp-sg13g2/mt_block/base

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -78,3 +79,14 @@ def test_a_changed_netlist_recharacterises_that_cell_only(project):
     assert len(ran) == 3 and all(f"/{CHANGED}/" in folder for folder in ran), ran
     assert all(path.stat().st_mtime_ns > before[path] for path in libraries)
     assert "Nothing to be done for 'all'" in make(project, "all")
+
+
+def test_the_makefile_names_the_corners_of_the_configuration():
+    sys.path.insert(0, str(ROOT))
+    from char import spice
+
+    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CORNERS)\n\t@echo $(TYPICAL)", "show"], cwd=ROOT,
+                            capture_output=True, text=True, env=ALONE)
+    corners, typical = (line.split() for line in result.stdout.split("\n")[:2])
+    assert corners == [corner.name for corner in spice.corners()], result.stderr
+    assert typical == [corner.name for corner in spice.corners() if corner.process == "tt"]

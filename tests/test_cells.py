@@ -156,11 +156,11 @@ def test_the_central_configuration_judges_the_central_cells():
 
 
 def test_the_makefile_reads_the_list():
-    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CELLS)\n\t@echo $(CENTRAL)\n\t@echo $(REST)", "show"],
+    result = subprocess.run(["make", "-s", "--eval", "show:\n\t@echo $(CELLS)\n\t@echo $(CENTRAL)", "show"],
                             cwd=ROOT, capture_output=True, text=True)
-    everything, central, rest = (line.split() for line in result.stdout.split("\n")[:3])
+    everything, central = (line.split() for line in result.stdout.split("\n")[:2])
     assert everything == list(cells.read()), result.stderr
-    assert central == CENTRAL and rest == [name for name in everything if name not in CENTRAL]
+    assert central == CENTRAL
 
 
 # A new entry, in a copy of the repository

@@ -261,7 +261,7 @@ pcells/library.py also registers a second library, meter_taps_structures, with t
 | SIGNOFF OPEN | every check that failed has a row in signoff/pending | 0 |
 | SIGNOFF FAIL | a check failed that has no row | 1 |
 
-`make test` therefore passes on an OPEN run of the library as well, although the run on the central cells before it must end SIGNOFF PASS (see Testing order). Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
+`make test` therefore passes on an OPEN run of the library as well, although the run on the central cells before it must end SIGNOFF PASS (see Testing order). Its output ends with the three runs' verdicts, after the stage table. Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
 
     make pending
 
@@ -298,7 +298,18 @@ The block as `make block` builds it, with figures read from the routed DEF and t
     make block-route  # the same without the row check
     make block-gds    # streams the GDS again from the routed DEF with the cells' current layouts
 
-`make block` fails unless block/check_rows.py finds, on the routed DEF, that every row starts on a Metal1 and a Metal2 track, has taps no more than 38.4 um apart and has one within 19.2 um of each end. It then prints the wall and CPU time of each ORFS step. The flow uses every core that `nproc` gives (BLOCK_CORES). signoff's check routed judges the block's GDS with the kit's DRC and LVS.
+`make block` fails unless block/check_rows.py finds, on the routed DEF, that every row starts on a Metal1 and a Metal2 track, has taps no more than 38.4 um apart and has one within 19.2 um of each end. It then prints the wall and CPU time of each ORFS step. The flow runs one thread (BLOCK_CORES, default 1). signoff's check routed judges the block's GDS with the kit's DRC and LVS.
+
+The default comes from these runs of `make block-route BLOCK_CORES=N` on commit 74076e7, timed by block/flow_times.py. Global placement is the sum of the steps 3_1_place_gp_skip_io and 3_3_place_gp. The machine was lightly loaded by other work (load average about 2), and "busy" means that as many `yes > /dev/null` processes as cores ran beside the flow. Each cell gives global placement and then the whole flow, in seconds of wall time.
+
+| threads | 8 cores | 8 cores, busy | 2 cores (`taskset -c 0,1`) | 2 cores, busy |
+|---|---|---|---|---|
+| 1 | 0.6 / 13.3 | 0.7 / 19.0 | 0.7 / 13.8 | 1.3 / 27.8 |
+| 2 | 0.7 / 11.4 | 1.2 / 16.0 | 0.6 / 10.8 | 23.4 / 46.1 |
+| 4 | 1.0 / 12.6 | 3.2 / 20.2 | | |
+| 8 | 1.1 / 16.0 | 68.3 / 84.5 | 0.9 / 11.3 | 2.9 / 24.2 |
+
+Threads gain at most 3 s on a quiet machine. Where other jobs hold the cores, global placement's threads wait on each other: with 8 threads its two steps took 38.8 s and 29.5 s, as in the second review (46 s and 32 s), and with 2 threads on 2 busy cores 15.7 s and 7.7 s. One thread never took more than 0.7 s a step, and it spends the least CPU time (13.3 s against 26.6 s with 8 threads, quiet), so it is the default.
 
 `make tap-qa` runs qa/tap_distance.py on the routed DEF with the cells' GDS. It measures, from any point of each NMOS and PMOS diffusion, the straight-line distance to the nearest ptap1 or ntap1 of an mt_tap, and fails when one is farther than 19.024 um, the farthest that a row tapped every 38.4 um leaves. In the block that `make block` builds at this commit, `make tap-qa` finds the worst NMOS 9.453 um and the worst PMOS 9.590 um from a tie, because the neighbouring rows' columns stand between each row's own. doc/tap_qa.md derives the limit and records its cases against the kit's LU.a and LU.b.
 
@@ -319,8 +330,8 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 | central.characterisation | their Liberty, holding only them, in build/lib/central, and their Verilog |
 | central.block | the central block in build/block-central, and the tap-distance check on it |
 | central.signoff-run | `signoff run signoff/central.toml`, which must end SIGNOFF PASS |
-| library.build | GDS, LEF and extracted netlists of every cell |
-| library.characterisation | Liberty of every cell in build/lib, simulating only the cells that are not central |
+| library.build | GDS, LEF and extracted netlists of every cell, and the library's CDL |
+| library.characterisation | Liberty of every cell in build/lib, simulating only the cells that are not central, whose stored results are current |
 | library.block | the whole library's block in build/block |
 | library.pytest | `python3 -m pytest -q -rx tests` |
 | library.qa | the thick-oxide check, pin access against OpenROAD and the tap-distance check on the routed block |
@@ -329,6 +340,8 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 | structures.signoff-run | `signoff run signoff/structures.toml` on the four arrays, whose ring rows stand in signoff/pending until the rings are built |
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
+
+`make test` ends with the stage table and then the verdict of each sign-off run, read from its build/signoff/NAME/report.json by tools/verdicts.py, so the last lines of its output are the verdicts of mt-central, mt and structures in the order they ran.
 
 signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too. Only a run over every cell of the list writes meter_taps.lef and meter_taps.v, so the central stage removes any left in build/lef and build/verilog, and the library's stage writes them again.
 
