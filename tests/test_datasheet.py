@@ -12,12 +12,16 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "views"))
 
 import make_datasheet as sheets  # noqa: E402
-from char import liberty  # noqa: E402
+from char import fo4, liberty, spice  # noqa: E402
+from mt import cells  # noqa: E402
 
 TYPICAL = ROOT / "lib" / "mt_typ_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "mt_slow_3p00V_125C.lib"
-# The simulated rise and fall of mt_inv_1 differ by 16 %, so a tolerance of 5 % catches a swapped edge.
-TOLERANCE = 0.05
+CHAIN_CORNER = "typ_3p30V_25C"
+KNOWN = sheets.read_known_errors(sheets.KNOWN_ERRORS, cells.read(), [corner.name for corner in spice.corners()])
+# The simulated rise and fall of mt_inv_1 differ by 16 %, so the tolerance of 5 % catches a swapped edge.
+TOLERANCE = KNOWN.tolerance
+SHEET_FO4 = sheets.cell_fo4(liberty.read(TYPICAL).one("cell", fo4.CELL), TYPICAL)[("A", "Y")]
 
 
 def generate(tmp_path, *extra):
@@ -238,21 +242,44 @@ def chain(chain_run):
 
 @pytest.fixture(scope="module")
 def sheet_fo4():
-    return sheets.cell_fo4(liberty.read(TYPICAL).one("cell", "mt_inv_1"), TYPICAL)[("A", "Y")]
+    return SHEET_FO4
+
+
+def chain_figures(chain_run):
+    """{figure: {edge: ns}} of the chain's third stage. Its input falls on the output's rising edge, so the slew that it
+    receives on a rising edge is printed in the row of the falling output."""
+    return {"delay": {edge: delay for edge, (_, delay) in chain_run.items()},
+            "transition": {"rise": chain_run["fall"][0], "fall": chain_run["rise"][0]}}
+
+
+def listed(figure, edge):
+    found = [miss for miss in KNOWN.misses if (miss.cell, miss.corner, miss.figure, miss.edge) == (fo4.CELL, CHAIN_CORNER, figure, edge)]
+    return found[0] if found else None
+
+
+def against_the_chain():
+    """Every figure and edge, each listed in doc/cells/known_errors.toml a strict miss with its figures."""
+    cases = []
+    for figure in sheets.FIGURES:
+        for edge in sheets.EDGES:
+            miss, marks = listed(figure, edge), []
+            if miss:
+                ours = getattr(SHEET_FO4[edge], figure)
+                marks.append(pytest.mark.xfail(strict=True, reason=(
+                    f"miss: the datasheet's FO4 {edge} {figure} of {fo4.CELL} at {CHAIN_CORNER} is {ours * 1000:.1f} ps, "
+                    f"{100 * (ours / miss.chain - 1):+.1f} % against the chain's {miss.chain * 1000:.1f} ps, past {TOLERANCE * 100:g} % "
+                    "(doc/cells/known_errors.toml)")))
+            cases.append(pytest.param(figure, edge, marks=marks, id=f"{edge}-{figure}"))
+    return cases
 
 
 def test_the_tolerance_is_below_the_edges_difference(chain):
     assert abs(chain["rise"] / chain["fall"] - 1) > 2 * TOLERANCE
 
 
-def test_fo4_fall_against_the_chain(chain, sheet_fo4):
-    assert sheet_fo4["fall"].delay == pytest.approx(chain["fall"], rel=TOLERANCE)
-
-
-@pytest.mark.xfail(strict=True, reason="miss: at the FO4 load the tables give a falling transition of 172 ps where the chain's stage "
-                   "receives 212 ps, so the datasheet's FO4 rise of 214.8 ps is 6.2 % short of the chain's 229.1 ps")
-def test_fo4_rise_against_the_chain(chain, sheet_fo4):
-    assert sheet_fo4["rise"].delay == pytest.approx(chain["rise"], rel=TOLERANCE)
+@pytest.mark.parametrize("figure, edge", against_the_chain())
+def test_fo4_against_the_chain(chain_run, sheet_fo4, figure, edge):
+    assert getattr(sheet_fo4[edge], figure) == pytest.approx(chain_figures(chain_run)[figure][edge], rel=TOLERANCE)
 
 
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
@@ -260,13 +287,70 @@ def test_a_swapped_edge_would_be_caught(chain, sheet_fo4, edge, other):
     assert sheet_fo4[edge].delay != pytest.approx(chain[other], rel=TOLERANCE)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: the tables give FO4 transitions of 205.9 ps rising and 171.9 ps falling where the "
-                   "chain's third stage receives 243.0 ps and 212.2 ps, 15 % and 19 % short")
-@pytest.mark.parametrize("edge", sheets.EDGES)
-def test_fo4_transition_against_the_chain(chain_run, sheet_fo4, edge):
-    # The chain's stage input falls on the output's rising edge, so its slew there is a falling transition.
-    received = {"fall": chain_run["rise"][0], "rise": chain_run["fall"][0]}
-    assert sheet_fo4[edge].transition == pytest.approx(received[edge], rel=TOLERANCE)
+# Known errors: the sheets, the listed misses and signoff/pending agree
+
+def test_the_known_errors_are_a_fresh_run(chain_run):
+    # The file keeps the figures as char/fo4.py prints them, to 0.1 ps
+    found = chain_figures(chain_run)
+    assert KNOWN.run == "python3 char/fo4.py"
+    for miss in KNOWN.misses:
+        assert (miss.cell, miss.corner) == (fo4.CELL, CHAIN_CORNER), "char/fo4.py simulates only mt_inv_1 at the typical corner"
+        assert miss.chain == pytest.approx(found[miss.figure][miss.edge], abs=0.051e-3), miss
+
+
+def known_error_rows(text):
+    """[(corner, figure)] of a sheet's Known error section, None where it has none."""
+    if "## Known error of the Liberty" not in text:
+        return None
+    section = text.split("## Known error of the Liberty", 1)[1].split("\n## ", 1)[0]
+    return [tuple(row.split(" | ")[:2]) for row in re.findall(r"^\| (typ\S+ \| .*?) \|$", section, re.M)
+            if not row.startswith("corner")]
+
+
+def test_each_sheet_states_exactly_its_listed_misses():
+    for path in sorted((ROOT / "doc" / "cells").glob("mt_*.md")):
+        rows = known_error_rows(path.read_text())
+        wanted = [(miss.corner, f"Y {miss.edge} {miss.figure}") for miss in KNOWN.misses if miss.cell == path.stem]
+        if wanted:
+            assert rows == wanted, f"{path.name} states {rows}, doc/cells/known_errors.toml lists {wanted}; run make datasheets"
+        else:
+            assert rows is None, f"{path.name} states a known error that doc/cells/known_errors.toml does not list"
+
+
+def test_the_pending_row_stands_while_a_miss_is_listed():
+    pending = (ROOT / "signoff" / "pending").read_text()
+    assert ("plan:figure:datasheet_fo4_chain" in pending) == bool(KNOWN.misses)
+
+
+def test_known_error_rows_are_read():
+    text = ("## Known error of the Liberty\n\n| corner | figure | this sheet (ps) |\n|---|---|---|\n"
+            "| typ_3p30V_25C | Y rise delay | 214.8 |\n\n## Switching energy\n| typ_3p30V_25C | Y rise | 3.3 |\n")
+    assert known_error_rows(text) == [("typ_3p30V_25C", "Y rise delay")]
+    assert known_error_rows("## Switching energy\n") is None
+
+
+# A listed miss that the sheet's figure has come within the tolerance of stops the generator, on either side
+
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
+def test_a_listed_miss_within_the_tolerance_fails(tmp_path, capsys, side, factor, passes):
+    # The chain's figure that puts the sheet's rise delay a thousandth of the tolerance past it or short of it
+    ours = SHEET_FO4["rise"].delay
+    chain_ps = 1000 * ours / (1 - side * TOLERANCE * factor)
+    assert (abs(ours / (chain_ps / 1000) - 1) > TOLERANCE) == passes
+    path = tmp_path / "known_errors.toml"
+    path.write_text(re.sub(r"chain_ps = 229\.1", f"chain_ps = {chain_ps:.4f}", sheets.KNOWN_ERRORS.read_text()))
+    code, out = generate(tmp_path, "--known-errors", str(path))
+    if passes:
+        assert code == 0
+        assert f"| {ps_text(ours)} | {ps_text(chain_ps / 1000)} |" in (out / "mt_inv_1.md").read_text()
+    else:
+        assert code == 1
+        assert "so it is no longer a known error" in capsys.readouterr().err
+
+
+def ps_text(ns):
+    return f"{ns * 1000:.1f}"
 
 
 # Area by hand

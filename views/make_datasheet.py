@@ -2,34 +2,57 @@
 """Write a one-page datasheet doc/cells/CELL.md for each cell of cells/cells.toml, and doc/cells/index.md."""
 
 import argparse
+import dataclasses
+import io
+import json
 import math
 import re
 import sys
-from dataclasses import dataclass
+import tomllib
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "pcells"))
 
 from char import liberty, spice  # noqa: E402
 from char.cells import lef_size as macro_size  # noqa: E402
 from char.spice import CharError  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
 from mt import kit, shown  # noqa: E402
+import template  # noqa: E402
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
 KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
+KIT_RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
+CONFIG = ROOT / "signoff" / "mt.toml"
+TAPCELL = ROOT / "block" / "platform" / "tapcell.tcl"
+KNOWN_ERRORS = ROOT / "doc" / "cells" / "known_errors.toml"
 GENERATOR = "views/make_datasheet.py"
 FANOUT = 4
 SETTLED_NS = 1e-6
 ROUNDS = 200
-PIXELS_PER_UM = 80
-MARGIN_UM = 0.3
 EDGES = ("rise", "fall")
-UNITS = {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"], "leakage_power_unit": "1pW"}
+FIGURES = ("delay", "transition")
+PICTURE_DPI = 100
+INCHES_PER_UM = 0.6
+PICTURE_MARGIN_UM = 0.3
+PICTURE_COLOURS = 128
+FILL_ALPHA, WIDE_ALPHA = 0.45, 0.12
+# Wells and implants cover much of a cell, so they get a light fill that leaves the devices readable
+WIDE_LAYERS = ("NWell", "PWell", "nBuLay", "pSD", "nSD", "ThickGateOx")
+# Energy is capacitance times voltage squared, so these units give pJ
+UNITS = {"time_unit": "1ns", "capacitive_load_unit": ["1", "pf"], "leakage_power_unit": "1pW", "voltage_unit": "1V"}
+# Each well against the kit's rule for it: LU.a for PMOS to ntap1, LU.b for NMOS to ptap1
+LATCH_UP = {"NMOS": ("LU_b", "ptap1"), "PMOS": ("LU_a", "ntap1")}
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
+LIBERTY_FIGURES = {"logic": "Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition",
+                   "tie": "Leakage and max_transition", "tap": "Leakage and marks such as dont_use",
+                   "fill": "Leakage and marks such as dont_use"}
 USES = {"VDD": "power", "VSS": "ground"}
 
 
@@ -43,6 +66,7 @@ class Corner:
     path: Path
     library: object
     source: str  # the Liberty's first line, which names what wrote it
+    vdd: float
 
 
 @dataclass
@@ -52,6 +76,7 @@ class Point:
     slew: float
     delay: float
     transition: float
+    energy: float = None  # internal energy in pJ, for our own cells
 
 
 # Numbers
@@ -70,6 +95,10 @@ def ps(ns):
 
 def ff(pf):
     return f"{pf * 1000:.2f}"
+
+
+def fj(pj):
+    return f"{pj * 1000:.1f}"
 
 
 # Liberty
@@ -101,7 +130,13 @@ def read_corner(path):
     name = library.attributes.get("default_operating_conditions")
     if not isinstance(name, str) or not name:
         raise SheetError(f"{shown(path)} names no default_operating_conditions")
-    return Corner(name, path, library, match[1])
+    conditions = [group for group in library.all("operating_conditions") if group.name == name]
+    if len(conditions) != 1:
+        raise SheetError(f"{shown(path)} has {len(conditions)} operating_conditions {name}, not one")
+    vdd = number(conditions[0], "voltage", shown(path))
+    if vdd <= 0:
+        raise SheetError(f"{shown(path)}: operating_conditions {name} gives a voltage of {vdd:g} V")
+    return Corner(name, path, library, match[1], vdd)
 
 
 def read_corners(paths):
@@ -138,10 +173,10 @@ def number(group, key, where):
         raise SheetError(f"{where}: {group.kind} {group.name} has no number {key}") from None
 
 
-def tables(timing, where):
-    """The four tables of one arc, with indexes that rise and values that are numbers."""
+def tables(timing, where, kinds=("cell_rise", "cell_fall", "rise_transition", "fall_transition")):
+    """The tables of one arc, with indexes that rise and values that are numbers."""
     found = {}
-    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+    for kind in kinds:
         try:
             first, second, values = timing.one(kind).table()
         except CharError as error:
@@ -202,15 +237,53 @@ def arcs(cell, path):
     return found
 
 
-def cell_fo4(cell, path):
-    """{(input, output): {edge: Point}} of every arc."""
+def cell_fo4(cell, path, energy=False):
+    """{(input, output): {edge: Point}} of every arc, with the internal energy at each point where asked."""
     pins = {pin.name: pin for pin in cell.all("pin")}
     found = {}
     for related, output, timing in arcs(cell, path):
         where = f"{shown(path)}, cell {cell.name}, arc {related} to {output}"
         load = FANOUT * number(pins[related], "capacitance", where)
-        found[(related, output)] = fo4(timing, load, where)
+        found[(related, output)] = points = fo4(timing, load, where)
+        if energy:
+            for edge, value in internal_energy(pins[output], related, points, where).items():
+                points[edge].energy = value
     return found
+
+
+def internal_energy(output, related, points, where):
+    """{edge: pJ} of the output's internal_power tables for this arc, at each edge's FO4 point."""
+    groups = [group for group in output.all("internal_power") if group.attributes.get("related_pin") == related]
+    if len(groups) != 1:
+        raise SheetError(f"{where}: {len(groups)} internal_power groups, not one")
+    found = tables(groups[0], where, ("rise_power", "fall_power"))
+    energies = {}
+    for edge in EDGES:
+        first, second, values = found[f"{edge}_power"]
+        point = points[edge]
+        if not (first[0] <= point.slew <= first[-1] and second[0] <= point.load <= second[-1]):
+            raise SheetError(f"{where}: the FO4 point ({ps(point.slew)} ps, {ff(point.load)} fF) lies outside {edge}_power")
+        energies[edge] = liberty.interpolate(first, second, values, point.slew, point.load)
+    return energies
+
+
+def switching_energy(point, vdd):
+    """pJ of one output edge: the internal energy and half of C V2 of the load."""
+    return point.energy + point.load * vdd ** 2 / 2
+
+
+def balance(points):
+    """|rise - fall| as a percentage of their mean."""
+    return 200 * abs(points["rise"].delay - points["fall"].delay) / (points["rise"].delay + points["fall"].delay)
+
+
+def max_transition(library, pin, where):
+    """(ns, where the Liberty gives it): the pin's own max_transition, else the library's default_max_transition."""
+    if "max_transition" in pin.attributes:
+        return number(pin, "max_transition", where), f"pin {pin.name}"
+    if "default_max_transition" in library.attributes:
+        return number(library, "default_max_transition", where), "library default_max_transition"
+    raise SheetError(f"{where}: pin {pin.name} has no max_transition and the library no default_max_transition")
 
 
 # The other views
@@ -241,6 +314,208 @@ def directions(path, cell):
         raise SheetError(str(error)) from None
 
 
+# Known errors, specification rows and the block's tap pitch
+
+@dataclass
+class Miss:
+    """A figure of a sheet that misses the simulated FO4 chain by more than the tests allow."""
+    cell: str
+    corner: str
+    figure: str
+    edge: str
+    chain: float  # ns
+
+
+@dataclass
+class KnownErrors:
+    path: Path
+    run: str
+    commit: str
+    tolerance: float
+    misses: list
+
+
+def read_toml(path, what):
+    if not Path(path).is_file():
+        raise SheetError(f"no {what} {shown(path)}")
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SheetError(f"cannot read {shown(path)}: {error}") from None
+
+
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def read_known_errors(path, cells, corner_names):
+    data = read_toml(path, "list of known errors")
+    where = shown(path)
+    if stray := sorted(set(data) - {"chain", "miss"}):
+        raise SheetError(f"{where}: unknown keys {', '.join(stray)}")
+    chain = data.get("chain")
+    if not isinstance(chain, dict) or set(chain) != {"run", "commit", "tolerance"}:
+        raise SheetError(f"{where}: [chain] must give run, commit and tolerance")
+    if not isinstance(chain["run"], str) or not chain["run"].strip():
+        raise SheetError(f"{where}: [chain] run must be the command that printed the chain's figures")
+    if not isinstance(chain["commit"], str) or not re.fullmatch(r"[0-9a-f]{7,40}", chain["commit"]):
+        raise SheetError(f"{where}: [chain] commit {chain['commit']!r} is no commit hash")
+    if not positive(chain["tolerance"]) or chain["tolerance"] >= 1:
+        raise SheetError(f"{where}: [chain] tolerance {chain['tolerance']!r} is not a fraction between 0 and 1")
+    entries = data.get("miss", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SheetError(f"{where}: each miss must be a [[miss]] table")
+    misses = []
+    for entry in entries:
+        if set(entry) != {"cell", "corner", "figure", "edge", "chain_ps"}:
+            raise SheetError(f"{where}: a [[miss]] must give cell, corner, figure, edge and chain_ps, not {', '.join(sorted(entry))}")
+        if entry["cell"] not in cells:
+            raise SheetError(f"{where}: a [[miss]] names {entry['cell']!r}, which is not in the cell list")
+        if entry["corner"] not in corner_names:
+            raise SheetError(f"{where}: a [[miss]] names the corner {entry['corner']!r}, of which no Liberty is read")
+        if entry["figure"] not in FIGURES or entry["edge"] not in EDGES:
+            raise SheetError(f"{where}: a [[miss]] gives figure {entry['figure']!r} and edge {entry['edge']!r}, "
+                             f"not one of {', '.join(FIGURES)} and {', '.join(EDGES)}")
+        if not positive(entry["chain_ps"]):
+            raise SheetError(f"{where}: a [[miss]] gives chain_ps {entry['chain_ps']!r}, which is no time")
+        miss = Miss(entry["cell"], entry["corner"], entry["figure"], entry["edge"], entry["chain_ps"] / 1000)
+        if any(dataclasses.replace(other, chain=miss.chain) == miss for other in misses):
+            raise SheetError(f"{where}: the {miss.edge} {miss.figure} of {miss.cell} at {miss.corner} is listed twice")
+        misses.append(miss)
+    return KnownErrors(Path(path), chain["run"], chain["commit"], chain["tolerance"], misses)
+
+
+def sheet_figure(points, miss):
+    return getattr(points[miss.edge], miss.figure)
+
+
+def checked_misses(sheet, errors):
+    """[(Miss, the sheet's figure)] of one cell; each must still miss, so that its sheet never states an error that has gone."""
+    found = []
+    for miss in (miss for miss in errors.misses if miss.cell == sheet.cell.name):
+        arcs_found = sheet.fo4[miss.corner]
+        if len(arcs_found) != 1:
+            raise SheetError(f"a known error of {miss.cell} needs one timing arc, and the cell has {len(arcs_found)}")
+        value = sheet_figure(next(iter(arcs_found.values())), miss)
+        if abs(value / miss.chain - 1) <= errors.tolerance:
+            raise SheetError(f"the {miss.edge} {miss.figure} of {miss.cell} at {miss.corner} is {ps(value)} ps against the chain's "
+                             f"{ps(miss.chain)} ps, within {errors.tolerance * 100:g} %, so it is no longer a known error")
+        found.append((miss, value))
+    return found
+
+
+@dataclass
+class Spec:
+    name: str
+    bench: str
+    deck: str
+    bound: str  # max or min
+    limit: float
+    unit: str
+    about: str
+    corners: list = field(default_factory=list)  # empty for every corner
+    config: Path = None
+
+
+def config_tables(path, parents=()):
+    """{'spec': [...], 'bench': [...]} of a signoff configuration and the files it includes."""
+    where = shown(path)
+    if Path(path).resolve() in parents:
+        raise SheetError(f"{where} includes itself")
+    data = read_toml(path, "signoff configuration")
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
+        raise SheetError(f"{where}: include must be a path or a list of paths")
+    found = {"spec": [], "bench": []}
+    for other in included:
+        for key, rows in config_tables(ROOT / other, (*parents, Path(path).resolve())).items():
+            found[key] += rows
+    for key in found:
+        rows = data.get(key, [])
+        if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+            raise SheetError(f"{where}: {key} must be written as [[{key}]] tables")
+        found[key] += rows
+    return found
+
+
+def read_specs(path, cells, corner_names):
+    """{cell name: Spec} of the rows that our sheets state: NAME_level of a tie cell and NAME_skew of a clock buffer."""
+    where = shown(path)
+    found = config_tables(path)
+    decks = {row.get("name"): row.get("deck") for row in found["bench"]}
+    specs = {}
+    for row in found["spec"]:
+        name = row.get("name")
+        match = re.fullmatch(r"(\w+)_(level|skew)", name) if isinstance(name, str) else None
+        if not match:
+            continue
+        cell = cells.get(f"mt_{match[1]}")
+        wanted = "tie" if match[2] == "level" else "logic"
+        if cell is None or cell.kind != wanted or wanted == "logic" and (len(cell.inputs) != 1 or len(cell.outputs) != 1):
+            raise SheetError(f"{where}: the spec row {name} names no {wanted} cell mt_{match[1]} of the cell list"
+                             + (" with one input and one output" if wanted == "logic" else ""))
+        bench, _, _ = str(row.get("figure", "")).partition(".")
+        if not isinstance(decks.get(bench), str):
+            raise SheetError(f"{where}: the spec row {name} takes its figure {row.get('figure')!r} from no [[bench]] with a deck")
+        bounds = [key for key in ("max", "min") if key in row]
+        if len(bounds) != 1 or not isinstance(row[bounds[0]], (int, float)) or isinstance(row[bounds[0]], bool):
+            raise SheetError(f"{where}: the spec row {name} needs one number, max or min")
+        about, unit = row.get("about"), row.get("unit", "")
+        if not isinstance(about, str) or not about.strip() or not isinstance(unit, str):
+            raise SheetError(f"{where}: the spec row {name} needs an about text and a unit in words")
+        corners = row.get("corners", [])
+        if not isinstance(corners, list) or any(corner not in corner_names for corner in corners):
+            raise SheetError(f"{where}: the spec row {name} names corners {corners!r}, not those of the Liberty files read")
+        if cell.name in specs:
+            raise SheetError(f"{where}: {cell.name} has two spec rows, {specs[cell.name].name} and {name}")
+        specs[cell.name] = Spec(name, bench, decks[bench], bounds[0], float(row[bounds[0]]), unit, about.strip(), corners, Path(path))
+    for cell in cells.values():
+        if cell.name not in specs and (cell.kind == "tie" or cell.name.startswith("mt_clkbuf_")):
+            kind = "level" if cell.kind == "tie" else "skew"
+            raise SheetError(f"{where} has no spec row {cell.name.removeprefix('mt_')}_{kind} for {cell.name}")
+    return specs
+
+
+@dataclass
+class TapPitch:
+    distance: float  # tapcell's -distance
+    pitch: float  # each row's, twice the distance for staggered rows
+    worst: dict  # {well: um from its tie}
+    rules: dict  # {well: (rule, um)}
+    tapcell: Path
+    rules_path: Path
+
+
+def read_tap_pitch(tapcell, rules_path):
+    """The block's tap pitch from tapcell's -distance, the distance it leaves, and the kit's LU.a and LU.b."""
+    if not Path(tapcell).is_file():
+        raise SheetError(f"no tapcell script {shown(tapcell)}")
+    distances = re.findall(r"^[^#\n]*?-distance\s+(\S+)", Path(tapcell).read_text(), re.M)
+    if len(distances) != 1:
+        raise SheetError(f"{shown(tapcell)} gives -distance {len(distances)} times, not once")
+    try:
+        distance = float(distances[0])
+    except ValueError:
+        raise SheetError(f"{shown(tapcell)} gives -distance {distances[0]!r}, which is no number") from None
+    if not positive(distance):
+        raise SheetError(f"{shown(tapcell)} gives -distance {distance:g}")
+    if not Path(rules_path).is_file():
+        raise SheetError(f"no rule table {shown(rules_path)}")
+    try:
+        table = json.loads(Path(rules_path).read_text())["drc_rules"]
+        rules = {well: (name, float(table[name])) for well, (name, _) in LATCH_UP.items()}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError):
+        raise SheetError(f"{shown(rules_path)} gives no drc_rules with LU_a and LU_b as numbers") from None
+    pitch = 2 * distance
+    worst = template.row_worst(pitch)
+    for well, (name, limit) in rules.items():
+        if worst[well] > limit:
+            raise SheetError(f"{shown(tapcell)}: a row tapped every {pitch:g} um leaves {well} diffusion {worst[well]:.3f} um "
+                             f"from its {LATCH_UP[well][1]}, past {name.replace('_', '.')} ({limit:g} um)")
+    return TapPitch(distance, pitch, worst, rules, Path(tapcell), Path(rules_path))
+
+
 # Gathering
 
 @dataclass
@@ -253,8 +528,12 @@ class Sheet:
     pininfo: dict
     per_corner: dict  # {corner: Liberty cell}
     fo4: dict  # {corner: {(input, output): {edge: Point}}}
+    transitions: dict  # {pin: {corner: (ns, where the Liberty gives it)}}
     kit_area: float = None
     kit_fo4: dict = None
+    misses: list = field(default_factory=list)  # [(Miss, the sheet's figure)]
+    spec: Spec = None
+    tap: TapPitch = None
 
 
 def gather(cell, corners, kit_library, kit_path, folders):
@@ -262,7 +541,7 @@ def gather(cell, corners, kit_library, kit_path, folders):
     width, height = lef_size(lef / f"{cell.name}.lef", cell.name)
     pininfo = directions(schematics / f"{cell.name}.cdl", cell)
 
-    per_corner, timing = {}, {}
+    per_corner, timing, transitions = {}, {}, {}
     for corner in corners:
         found = liberty_cell(corner.library, corner.path, cell.name)
         area = number(found, "area", shown(corner.path))
@@ -273,11 +552,14 @@ def gather(cell, corners, kit_library, kit_path, folders):
             raise SheetError(f"{shown(corner.path)} gives {cell.name} the pins {' '.join(pins) or 'none'}, "
                              f"the cell list {' '.join(cell.signals) or 'none'}")
         per_corner[corner.name] = found
-        timing[corner.name] = cell_fo4(found, corner.path)
+        timing[corner.name] = cell_fo4(found, corner.path, energy=True)
+        for pin in cell.signals:
+            where = f"{shown(corner.path)}, cell {cell.name}"
+            transitions.setdefault(pin, {})[corner.name] = max_transition(corner.library, found.one("pin", pin), where)
     if cell.kind == "logic" and not all(timing.values()):
         raise SheetError(f"{cell.name} is a logic cell with no timing arc in {' '.join(shown(corner.path) for corner in corners)}")
 
-    sheet = Sheet(cell, width, height, round(width / site_width(site)), width * height, pininfo, per_corner, timing)
+    sheet = Sheet(cell, width, height, round(width / site_width(site)), width * height, pininfo, per_corner, timing, transitions)
     if cell.kit:
         other = liberty_cell(kit_library, kit_path, cell.kit)
         sheet.kit_area = number(other, "area", shown(kit_path))
@@ -302,15 +584,102 @@ def describe(cell):
 
 
 def table(head, rows):
+    def cell(item):
+        return str(item).replace("|", "\\|")
+
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
-    return lines + ["| " + " | ".join(str(item) for item in row) + " |" for row in rows]
+    return lines + ["| " + " | ".join(cell(item) for item in row) + " |" for row in rows]
 
 
 def mean_delay(points):
     return sum(point.delay for point in points.values()) / len(points)
 
 
-def sheet_text(sheet, corners, typical):
+def limit_words(spec):
+    bound = "at most" if spec.bound == "max" else "at least"
+    return f"{bound} {spec.limit:g} {spec.unit}".rstrip()
+
+
+def spec_table(spec):
+    corners = ", ".join(spec.corners) if spec.corners else "every corner"
+    return table(["specification row", "what it holds", "limit", "corners", "bench"],
+                 [[spec.name, spec.about, limit_words(spec), corners, spec.deck]])
+
+
+def known_error_lines(sheet, errors):
+    cell = sheet.cell.name
+    rows = []
+    for miss, value in sheet.misses:
+        (_, output), = sheet.fo4[miss.corner]
+        difference = f"{100 * (value / miss.chain - 1):+.1f} %"
+        rows.append([miss.corner, f"{output} {miss.edge} {miss.figure}", ps(value), ps(miss.chain), difference])
+    return ["## Known error of the Liberty", "",
+            f"char/fo4.py simulates a chain of five {cell}, each loaded by four of its own kind, on the extracted netlist "
+            "(Characterisation, section FO4 bench). Against the chain's third stage, these figures of this sheet miss by more than "
+            f"the {errors.tolerance * 100:g} % that tests/test_datasheet.py allows, and the test keeps each of them as a listed miss.", "",
+            *table(["corner", "figure", "this sheet (ps)", "chain (ps)", "difference"], rows), "",
+            "For a transition, the chain's figure is the slew that its third stage receives on that edge. "
+            f"The chain's figures were printed by `{errors.run}` at commit {errors.commit}. "
+            "Datasheets, section FO4 against a simulated chain, discusses the cause.", ""]
+
+
+def balance_lines(sheet, names):
+    spec = sheet.spec
+    rows = []
+    for name in names:
+        (points,) = sheet.fo4[name].values()
+        rows.append([name, ps(points["rise"].delay), ps(points["fall"].delay), f"{balance(points):.2f}"])
+    return ["## Clock balance", "",
+            "The balance of a clock buffer is |rise - fall| as a percentage of the mean of the two, here of the FO4 delays above.", "",
+            *table(["corner", "FO4 rise (ps)", "FO4 fall (ps)", "balance (%)"], rows), "",
+            *spec_table(spec), "",
+            f"signoff judges the specification row on its own bench, where the driving {sheet.cell.name} carries only the stage under "
+            "test, so the stage's input slew is shorter there than at the FO4 point of this sheet.", ""]
+
+
+def energy_lines(sheet, corners):
+    rows = []
+    for corner in corners:
+        for (related, output), points in sheet.fo4[corner.name].items():
+            arc = f"{related} to {output}, " if len(sheet.fo4[corner.name]) > 1 else ""
+            for edge in EDGES:
+                point = points[edge]
+                rows.append([corner.name, f"{arc}{output} {edge}", f"{corner.vdd:.1f}", ff(point.load), fj(point.energy),
+                             fj(point.load * corner.vdd ** 2 / 2), fj(switching_energy(point, corner.vdd))])
+    return ["## Switching energy", "",
+            "The switching energy of an output edge is the energy that power analysis counts for one transition, which is the "
+            "Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V "
+            "the corner's VDD. "
+            "A rising and a falling edge together add up to what VDD delivers over a whole cycle. "
+            "Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising "
+            "edge only. Only the sum of the two edges is the same.", "",
+            *table(["corner", "output edge", "VDD (V)", "load (fF)", "internal energy (fJ)", "half C V2 (fJ)",
+                    "switching energy (fJ)"], rows), ""]
+
+
+def tested_load_lines(sheet):
+    (output,) = sheet.cell.outputs
+    return ["## Tested load", "",
+            f"signoff holds {output} near its rail under the load that the specification row states, on the extracted netlists.", "",
+            *spec_table(sheet.spec), ""]
+
+
+def tap_lines(tap):
+    rows = []
+    for well, (_, tie) in LATCH_UP.items():
+        rule, limit = tap.rules[well]
+        rows.append([well, tie, f"{tap.worst[well]:.3f}", rule.replace("_", "."), f"{limit:g}"])
+    return ["## Tap pitch", "",
+            f"In the routed block, tapcell places a column of mt_tap every {tap.distance:g} um (its -distance in "
+            f"{shown(tap.tapcell)}) and staggers alternate rows by that distance, so each row is tapped every {tap.pitch:g} um. "
+            "A row tapped at that pitch leaves no diffusion farther from a tie of its own well than the distances below, "
+            "which the kit's latch-up rules must allow.", "",
+            *table(["diffusion", "tie", "farthest (um)", "rule", "limit (um)"], rows), "",
+            "The farthest point lies midway between two tap columns (Tap-distance QA, section The limit). "
+            "A neighbouring row's column, staggered by half the pitch, brings most diffusions of a block much closer.", ""]
+
+
+def sheet_text(sheet, corners, typical, errors):
     cell, names = sheet.cell, [corner.name for corner in corners]
     lines = [f"<!-- Generated by {GENERATOR} (make datasheets); do not edit. -->", f"# {cell.name}", ""]
     drawn = ", ".join(f"{key} = {value}" for key, value in cell.parameters.items())
@@ -368,9 +737,25 @@ def sheet_text(sheet, corners, typical):
                   "The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, "
                   "and marks the FO4 load.", ""]
 
-    # Leakage
+    # Known error
+    if sheet.misses:
+        lines += known_error_lines(sheet, errors)
+
+    # Clock balance
+    if sheet.spec and sheet.cell.kind == "logic":
+        lines += balance_lines(sheet, names)
+
+    # Energy
+    if any(sheet.fo4.values()):
+        lines += energy_lines(sheet, corners)
+
+    # Tap pitch
+    if sheet.tap:
+        lines += tap_lines(sheet.tap)
+
+    # Leakage and limits
     if cell.kind in ("logic", "tie"):
-        lines += ["## Leakage and load limit", ""]
+        lines += ["## Leakage and load limits", ""]
         states = {}
         for name in names:
             for group in sheet.per_corner[name].all("leakage_power"):
@@ -387,11 +772,19 @@ def sheet_text(sheet, corners, typical):
                 rows.append([output, *(ff(number(pin, "max_capacitance", cell.name)) for pin in pins)])
         if rows:
             lines += table(["output", *(f"max_capacitance at {name} (fF)" for name in names)], rows) + [""]
+        limits = []
+        for pin, found in sheet.transitions.items():
+            givers = list(dict.fromkeys(found[name][1] for name in names))
+            limits.append([pin, *(significant(found[name][0]) for name in names), ", ".join(givers)])
+        lines += table(["pin", *(f"max_transition at {name} (ns)" for name in names), "given by"], limits) + [""]
         notes = ["cell_leakage_power is the mean over the input states."]
         if rows:
             notes.append("max_capacitance is the load at which the slower output transition, with the input at the largest table slew, "
                          "reaches that slew, or the largest table load where it stays quicker.")
+        notes.append("max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.")
         lines += [" ".join(notes), ""]
+        if cell.kind == "tie" and sheet.spec:
+            lines += tested_load_lines(sheet)
     else:
         marks = [key for key in ("dont_touch", "dont_use", "is_filler_cell") if sheet.per_corner[names[0]].attributes.get(key) == "true"]
         leakage = significant(number(sheet.per_corner[names[0]], "cell_leakage_power", cell.name))
@@ -399,11 +792,19 @@ def sheet_text(sheet, corners, typical):
                   + (f" and marks it {' and '.join(marks)}." if marks else "."), ""]
 
     # Source
-    lines += ["## Source of the figures", "",
-              f"This sheet was written by {GENERATOR} (`make datasheets`), which simulates nothing itself. "
-              f"Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from "
-              f"lef/{cell.name}.lef and the pin directions from the `*.PININFO` line of cells/{cell.name}.cdl."
-              + (f" The kit cell's figures are read from the kit's {Path(KIT_LIBERTY).name}." if cell.kit else ""), ""]
+    sources = [f"This sheet was written by {GENERATOR} (`make datasheets`), which simulates nothing itself. "
+               f"{LIBERTY_FIGURES[cell.kind]} are read from the Liberty files below, the size from lef/{cell.name}.lef and the pin "
+               f"directions from the `*.PININFO` line of cells/{cell.name}.cdl."]
+    if cell.kit:
+        sources.append(f"The kit cell's figures are read from the kit's {Path(KIT_LIBERTY).name}.")
+    if sheet.misses:
+        sources.append(f"The chain's figures and the tolerance are read from {shown(errors.path)}.")
+    if sheet.spec:
+        sources.append(f"The specification row is read from {shown(sheet.spec.config)}.")
+    if sheet.tap:
+        sources.append(f"The tap pitch is twice the -distance of {shown(sheet.tap.tapcell)}, the farthest distances come from "
+                       f"`row_worst` in pcells/template.py and the rule values from the kit's {Path(sheet.tap.rules_path).name}.")
+    lines += ["## Source of the figures", "", " ".join(sources), ""]
     lines += table(["Liberty file", "its first line"], [[shown(corner.path), corner.source] for corner in corners])
     return "\n".join(lines) + "\n"
 
@@ -439,24 +840,122 @@ def index_text(sheets, corners, typical):
 
 # Pictures
 
-def layout_picture(gds, name, path):
-    import klayout.lay as lay
+@dataclass
+class Style:
+    name: str
+    fill: str
+    frame: str
+
+
+def layer_styles(path):
+    """{(layer, datatype): Style} of the kit's layer properties."""
+    if not Path(path).is_file():
+        raise SheetError(f"no layer properties {shown(path)}")
+    try:
+        entries = ElementTree.parse(path).getroot().iter("properties")
+        found = {}
+        for entry in entries:
+            match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", entry.findtext("source") or "")
+            colours = [entry.findtext(key) or "" for key in ("fill-color", "frame-color")]
+            if match and entry.findtext("name") and all(re.fullmatch(r"#[0-9a-fA-F]{6}", colour) for colour in colours):
+                found[(int(match[1]), int(match[2]))] = Style(entry.findtext("name").strip(), *colours)
+    except ElementTree.ParseError as error:
+        raise SheetError(f"cannot read {shown(path)}: {error}") from None
+    if not found:
+        raise SheetError(f"{shown(path)} gives no layer with a name and colours")
+    return found
+
+
+@dataclass
+class Drawn:
+    style: Style
+    key: tuple  # (layer, datatype)
+    area: float  # um2
+    polygons: list  # [[ring of (x, y) in um, hull first]]
+
+
+def layout_shapes(gds, name, styles):
+    """([Drawn] largest first, [(text, x, y)] in um, the cell's box) of one cell."""
+    import klayout.db as db
 
     if not gds.is_file():
         raise SheetError(f"no layout {shown(gds)}; make gds draws it")
-    view = lay.LayoutView()
-    view.load_layout(str(gds), 0)
-    layout = view.cellview(0).layout()
-    top = layout.cell(name)
-    if top is None:
+    layout = db.Layout()
+    layout.read(str(gds))
+    if not layout.has_cell(name):
         raise SheetError(f"{shown(gds)} has no cell {name}")
-    view.select_cell(top.cell_index(), 0)
-    view.load_layer_props(str(kit.path(KIT_LAYERS)))
-    view.max_hier()
-    box = top.dbbox().enlarged(MARGIN_UM, MARGIN_UM)
-    view.zoom_box(box)
-    pixels = view.get_pixels_with_options(round(box.width() * PIXELS_PER_UM), round(box.height() * PIXELS_PER_UM), 0, 0, 0.0)
-    path.write_bytes(pixels.to_png_data())
+    top, scale = layout.cell(name), layout.dbu
+    drawn, labels = [], []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        key = (info.layer, info.datatype)
+        region = db.Region(top.begin_shapes_rec(index)).merged()
+        texts = [shape.shape().text.transformed(shape.trans()) for shape in top.begin_shapes_rec(index) if shape.shape().is_text()]
+        if region.is_empty() and not texts:
+            continue
+        if key not in styles:
+            raise SheetError(f"{shown(gds)} draws on {key[0]}/{key[1]}, which the kit's layer properties do not name")
+        if not region.is_empty():
+            polygons = []
+            for polygon in region.each():
+                rings = [list(polygon.each_point_hull())] + [list(polygon.each_point_hole(hole)) for hole in range(polygon.holes())]
+                polygons.append([[(point.x * scale, point.y * scale) for point in ring] for ring in rings])
+            drawn.append(Drawn(styles[key], key, region.area() * scale ** 2, polygons))
+        labels += [(text.string, text.x * scale, text.y * scale) for text in texts]
+    drawn.sort(key=lambda item: (-item.area, item.key))
+    return drawn, sorted(labels), top.dbbox()
+
+
+def legend_name(item):
+    return f"{item.style.name.removesuffix('.drawing')} ({item.key[0]}/{item.key[1]})"
+
+
+def layout_picture(gds, name, styles, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import colors, patches, patheffects, pyplot
+    from matplotlib.path import Path as Outline
+    from PIL import Image
+
+    drawn, labels, box = layout_shapes(gds, name, styles)
+    across, up = ((size + 2 * PICTURE_MARGIN_UM) * INCHES_PER_UM for size in (box.width(), box.height()))
+    left, bottom, legend = 0.45, 0.4, 2.2
+    width, height = left + across + legend, bottom + up + 0.1
+    figure = pyplot.figure(figsize=(width, height), dpi=PICTURE_DPI)
+    axes = figure.add_axes([left / width, bottom / height, across / width, up / height])
+    axes.set_facecolor("black")
+
+    handles = []
+    for item in drawn:
+        hollow = item.style.name.endswith((".boundary", ".pin"))
+        hatch = "////" if item.style.name.endswith(".pin") else None
+        alpha = WIDE_ALPHA if item.style.name.split(".")[0] in WIDE_LAYERS else FILL_ALPHA
+        face = "none" if hollow else colors.to_rgba(item.style.fill, alpha)
+        for rings in item.polygons:
+            points = [point for ring in rings for point in (*ring, ring[0])]
+            codes = [code for ring in rings for code in (Outline.MOVETO, *[Outline.LINETO] * (len(ring) - 1), Outline.CLOSEPOLY)]
+            axes.add_patch(patches.PathPatch(Outline(points, codes), facecolor=face, edgecolor=item.style.frame,
+                                             linewidth=1.2 if hatch else 0.8, hatch=hatch))
+        handles.append(patches.Patch(facecolor=face, edgecolor=item.style.frame, hatch=hatch, label=legend_name(item)))
+    for text, x, y in labels:
+        axes.text(x, y, text, color="white", fontsize=12, fontweight="bold", ha="center", va="center",
+                  path_effects=[patheffects.withStroke(linewidth=3, foreground="black")])
+
+    axes.set_xlim(box.left - PICTURE_MARGIN_UM, box.right + PICTURE_MARGIN_UM)
+    axes.set_ylim(box.bottom - PICTURE_MARGIN_UM, box.top + PICTURE_MARGIN_UM)
+    axes.set_aspect("equal")
+    axes.tick_params(labelsize=7)
+    axes.set_xlabel("um", fontsize=7)
+    figure.legend(handles=handles, loc="center left", bbox_to_anchor=((left + across + 0.1) / width, 0.5), fontsize=7,
+                  frameon=False, title="layer (GDS number)", title_fontsize=7)
+
+    # A palette of PICTURE_COLOURS keeps the file at a third of its size. Pillow writes no text chunk, so reruns are identical.
+    rendered = io.BytesIO()
+    figure.savefig(rendered, format="png")
+    pyplot.close(figure)
+    rendered.seek(0)
+    with Image.open(rendered) as image:
+        image.convert("RGB").quantize(PICTURE_COLOURS, Image.Quantize.MEDIANCUT, dither=Image.Dither.NONE).save(path, optimize=True)
 
 
 def delay_plot(sheet, corners, path):
@@ -509,24 +1008,38 @@ def main(argv=None):
     parser.add_argument("--schematics", type=Path, default=ROOT / "cells", help="folder of CELL.cdl")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds", help="folder of CELL.gds")
     parser.add_argument("--kit-lib", type=Path, help="the kit's typical Liberty (default: the kit's own)")
+    parser.add_argument("--kit-rules", type=Path, help="the kit's rule table with LU.a and LU.b (default: the kit's own)")
+    parser.add_argument("--kit-layers", type=Path, help="the kit's layer properties for the pictures (default: the kit's own)")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="the signoff configuration whose spec rows the sheets state")
+    parser.add_argument("--tapcell", type=Path, default=TAPCELL, help="the block's tapcell script, whose -distance sets the tap pitch")
+    parser.add_argument("--known-errors", type=Path, default=KNOWN_ERRORS, help="the Liberty's known errors against the FO4 chain")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "cells")
     parser.add_argument("--text-only", action="store_true", help="write the Markdown and no pictures")
     args = parser.parse_args(argv)
 
     try:
-        cells = list(cell_list.read(args.list).values())
+        listed = cell_list.read(args.list)
         corners, typical = read_corners(args.lib)
+        names = [corner.name for corner in corners]
         kit_path = args.kit_lib or kit.path(KIT_LIBERTY)
         kit_library = read_liberty(kit_path)
+        errors = read_known_errors(args.known_errors, listed, names)
+        specs = read_specs(args.config, listed, names)
+        tap = read_tap_pitch(args.tapcell, args.kit_rules or kit.path(KIT_RULES))
         folders = {"lef": args.lef, "schematics": args.schematics, "site": args.lef / "mt_site.lef"}
-        sheets = [gather(cell, corners, kit_library, kit_path, folders) for cell in cells]
+        sheets = [gather(cell, corners, kit_library, kit_path, folders) for cell in listed.values()]
+        for sheet in sheets:
+            sheet.misses = checked_misses(sheet, errors)
+            sheet.spec = specs.get(sheet.cell.name)
+            sheet.tap = tap if sheet.cell.kind == "tap" else None
+        layers = layer_styles(args.kit_layers or kit.path(KIT_LAYERS)) if not args.text_only else None
 
         args.out.mkdir(parents=True, exist_ok=True)
         for sheet in sheets:
             name = sheet.cell.name
-            (args.out / f"{name}.md").write_text(sheet_text(sheet, corners, typical))
+            (args.out / f"{name}.md").write_text(sheet_text(sheet, corners, typical, errors))
             if not args.text_only:
-                layout_picture(args.gds / f"{name}.gds", name, args.out / f"{name}_layout.png")
+                layout_picture(args.gds / f"{name}.gds", name, layers, args.out / f"{name}_layout.png")
                 if any(sheet.fo4.values()):
                     delay_plot(sheet, corners, args.out / f"{name}_delay.png")
             print(f"wrote {shown(args.out / f'{name}.md')}")

@@ -1,19 +1,24 @@
 # Datasheets
 
-Every cell of the list has a one-page datasheet in doc/cells, and doc/cells/index.md puts all of them in one table beside the kit's nearest cells. views/make_datasheet.py writes them, and it simulates nothing. It reads the committed views and the kit's typical Liberty:
+Every cell of the list has a one-page datasheet in doc/cells, and doc/cells/index.md puts all of them in one table beside the kit's nearest cells. views/make_datasheet.py writes them, and it simulates nothing. Every figure on a sheet is either read from a committed file or worked out from such readings, and a figure that came from a simulation was written into a file by a named run:
 
 | figure | read from |
 |---|---|
 | function, drive, PCell and its parameters | the cell list, cells/cells.toml |
 | pin directions | the `*.PININFO` line of cells/CELL.cdl |
 | size, area and sites | lef/CELL.lef and lef/mt_site.lef |
-| pin capacitance, FO4, leakage, max_capacitance | every lib/mt_*.lib, one column or row per corner |
+| pin capacitance, FO4, internal energy, leakage, max_capacitance, max_transition and VDD | every lib/mt_*.lib, one column or row per corner |
 | kit cell's area and FO4 | sg13g2_stdcell_typ_1p20V_25C.lib of the kit |
-| layout picture | build/gds/CELL.gds, drawn with the kit's layer properties |
+| known errors of the Liberty | doc/cells/known_errors.toml, with the figures that `python3 char/fo4.py` printed |
+| clock buffer's balance limit, tie cell's tested load and limit | the `[[spec]]` rows NAME_skew and NAME_level of signoff/mt.toml |
+| tap pitch | twice the `-distance` of block/platform/tapcell.tcl |
+| farthest diffusion from a tie at that pitch | `row_worst` in pcells/template.py |
+| LU.a and LU.b | sg13g2_tech_default.json of the kit's DRC rule decks |
+| layout picture | build/gds/CELL.gds, drawn with matplotlib in the colours of the kit's sg13g2.lyp |
 
     make datasheets    # draws the GDS if needed, then writes doc/cells/*.md and the PNGs
 
-The corners are whatever Liberty files lib/ holds, ordered as signoff/mt.toml lists its corners, so a new corner appears in every sheet on the next run. The generator stops with a message on a missing or cut Liberty, a cell that a Liberty lacks, a garbled table, units other than ns, pF and pW, a Liberty whose first line does not say what generated it, and a Liberty area that differs from the LEF size. The PNGs carry no metadata, so a rerun on the same inputs writes the same bytes.
+The corners are whatever Liberty files lib/ holds, ordered as signoff/mt.toml lists its corners, so a new corner appears in every sheet on the next run. The generator stops with a message on a missing or cut Liberty, a cell that a Liberty lacks, a garbled table, units other than ns, pF, V and pW, a Liberty whose first line does not say what generated it, and a Liberty area that differs from the LEF size. It stops as well on a missing or garbled file among the other sources above, on a tie cell or clock buffer without its specification row, and on a tap pitch that leaves a diffusion beyond LU.a or LU.b. The PNGs carry no metadata, so a rerun on the same inputs writes the same bytes.
 
 ## The kit's nearest cell
 
@@ -23,15 +28,37 @@ Note that the kit's cells are 1.2 V thin-oxide cells. The ratios in the index sh
 
 ## FO4 against a simulated chain
 
-Each sheet defines its FO4 figures. They are read from the tables alone, while char/fo4.py simulates a chain of five mt_inv_1, each loaded by four of its own kind, on the extracted netlist and measures its third stage (Characterisation, FO4 bench). tests/test_datasheet.py runs char/fo4.py and holds mt_inv_1's typical FO4 delays within 5 % of the chain's. That is tight enough to catch a factor of 2 or a swapped edge, because the chain's rise and fall differ by 16 %.
+Each sheet defines its FO4 figures. They are read from the tables alone, while char/fo4.py simulates a chain of five mt_inv_1, each loaded by four of its own kind, on the extracted netlist and measures its third stage (Characterisation, section FO4 bench). tests/test_datasheet.py runs char/fo4.py and holds mt_inv_1's typical FO4 delays and transitions within 5 % of the chain's. That is tight enough to catch a factor of 2 or a swapped edge, because the chain's rise and fall delays differ by 16 %.
 
-On the committed netlists and Liberty, `python3 char/fo4.py` and `make datasheets` gave these figures.
+The rise delay and both transitions miss. Each miss is an entry of doc/cells/known_errors.toml, which keeps the chain's figure, the tolerance and the run that printed them. The test turns every entry into a strict listed miss, and the generator states the entries on the cell's sheet in a section Known error of the Liberty, so the mt_inv_1 datasheet is where the figures are. The test also holds the entries equal to a fresh run of char/fo4.py, and the generator refuses an entry that the sheet's figure has come within the tolerance of. A fixed miss therefore fails the test as an unexpected pass, and its entry, the note on the sheet and the row plan:figure:datasheet_fo4_chain of signoff/pending go together.
 
-| edge | datasheet delay (ps) | chain delay (ps) | difference | datasheet transition (ps) | slew in the chain (ps) | difference |
-|---|---|---|---|---|---|---|
-| rise | 214.8 | 229.1 | -6.2 % | 205.9 | 243.0 | -15 % |
-| fall | 191.5 | 197.7 | -3.1 % | 171.9 | 212.2 | -19 % |
-
-The fall delay passes. The rise delay and both transitions miss, and the test keeps them as listed misses, with the row plan:figure:datasheet_fo4_chain in signoff/pending. The tables predict the chain's delays well at the slews that the chain really has (char/fo4.py prints -0.2 % and +1.4 %), so the error lies in the transitions. At four times the pin capacitance the tables give output transitions 15 to 19 % shorter than the slews that the chain's stage receives, and the shorter input slew then makes the FO4 rise short too. We have not yet found whether the whole-edge pin capacitance or the straight input ramp of the characteriser causes most of it. The ring work is planned to measure both.
+The tables predict the chain's delays well at the slews that the chain really has (char/fo4.py prints both), so the error lies in the transitions. At four times the pin capacitance the tables give output transitions shorter than the slews that the chain's stage receives, and the shorter input slew then makes the FO4 rise short too. We have not yet found whether the whole-edge pin capacitance or the straight input ramp of the characteriser causes most of it. The ring work is planned to measure both.
 
 The FO4 iteration itself is checked by hand on a Liberty cell whose tables are planes, for an inverting and a non-inverting arc, where the fixed point has a closed form.
+
+## Switching energy
+
+A sheet gives, for each output edge and corner, the energy that power analysis counts for one transition at the FO4 point. This is the Liberty's internal energy there plus half of C V2 of the FO4 load, the usual split of dynamic energy into internal and switching parts. Our characteriser measures the internal energy from the mean of the charge that VDD delivers and the charge that VSS takes in (Characterisation, section Measurements), so the switching energy of one edge equals VDD times that mean charge, and a rise and a fall add up to what VDD delivers over a cycle.
+
+Note that an edge's figure is not what VDD delivers during that edge. VDD charges the load on the rising edge only, and the input's gate charge flows partly through the stage's own supplies, so a per-edge VDD energy would need the input's share as well, which a Liberty does not give.
+
+tests/test_datasheet_simulated.py checks the figure against a second simulation. It runs char/fo4.py's chain with the third stage on supplies of its own and its load behind a zero-volt source, and takes VDD times the mean of the stage's supply charges over each edge. `python3 tests/test_datasheet_simulated.py` printed this at commit 74076e7 on the committed netlists and Liberty:
+
+| edge | datasheet (fJ) | chain (fJ) | difference | load in the chain (fF) |
+|---|---|---|---|---|
+| rise | 157.8 | 158.9 | -0.7 % | 25.39 |
+| fall | 161.3 | 163.6 | -1.4 % | 25.39 |
+
+The test holds both edges within 2 %. The chain's two edges differ by 2.9 %, so a swapped edge puts one of them 3.5 % out, and half of C V2 left out or counted twice misses by far more. The load that the chain's stage charges matches four pin capacitances of the Liberty within 0.1 %. The same test file checks the energy lookup by hand on a cell whose power tables are planes.
+
+## Clock balance, tie load and tap pitch
+
+The clock buffers' sheets give |rise - fall| as a percentage of the mean FO4 delay at each corner, beside the specification rows clkbuf_4_skew and clkbuf_8_skew. signoff judges those rows on benches/clkbuf_fo4.sp, where the driving buffer carries only the stage under test, so the stage there sees a shorter input slew than at the sheet's FO4 point. At the typical corner the sheets give 2.32 % for mt_clkbuf_4 and 2.49 % for mt_clkbuf_8, and `signoff sim signoff/mt.toml clkbuf --corner typ_3p30V_25C` gave 0.03 % and 0.19 % at commit 74076e7. tests/test_datasheet_simulated.py holds each sheet within 2.5 points of the bench, as tests/test_benches.py holds the tables, because the tables come from a straight input ramp, which makes a buffer's fall some 2 % slower than behind a real buffer. Note that a swapped edge cannot show in this figure, because it takes the magnitude of the difference and the buffers are balanced. The formula is checked by hand with each edge the slower in turn.
+
+The tie cells' sheets give the load under which signoff holds their output, with its limit, as the `about` text and the bound of the rows tiehi_level and tielo_level, so the load is stated once, in signoff/mt.toml.
+
+The mt_tap sheet gives the block's tap pitch, twice the `-distance` of tapcell, and the distance from a tie that a row tapped at that pitch leaves, for NMOS against LU.b and for PMOS against LU.a. The generator fails if either passes its rule. For example, a `-distance` of 20.16 um (84 sites of pitch) leaves 19.983 um and passes, while 20.19 um leaves the PMOS 20.012 um from its ntap1 and fails on LU.a. Tap-distance QA derives the distance.
+
+## Layout picture
+
+The picture is drawn from the cell's GDS with matplotlib on a black ground. Each layer takes the fill and frame colours that the kit's sg13g2.lyp gives it, wells and implants with a light fill so that the devices stay readable, pin shapes hatched and the prBoundary as an outline. The legend names every layer drawn in the cell with its GDS number, and the pin labels are written in 12 pt. The image is reduced to a palette of 128 colours, which keeps a sheet's picture between 6 and 16 kB.

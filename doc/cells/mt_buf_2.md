@@ -42,7 +42,20 @@ sg13g2_buf_2, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
-## Leakage and load limit
+## Switching energy
+
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | X rise | 3.3 | 26.86 | 113.7 | 146.3 | 259.9 |
+| typ_3p30V_25C | X fall | 3.3 | 26.86 | 113.6 | 146.3 | 259.8 |
+| slow_3p00V_125C | X rise | 3.0 | 25.86 | 90.9 | 116.4 | 207.2 |
+| slow_3p00V_125C | X fall | 3.0 | 25.86 | 90.8 | 116.4 | 207.2 |
+| fast_3p60V_m40C | X rise | 3.6 | 28.06 | 142.9 | 181.8 | 324.7 |
+| fast_3p60V_m40C | X fall | 3.6 | 28.06 | 143.9 | 181.8 | 325.7 |
+
+## Leakage and load limits
 
 | leakage | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
 |---|---|---|---|
@@ -54,11 +67,16 @@ The plot gives cell_rise and cell_fall against load at each corner, each at its 
 |---|---|---|---|
 | X | 429.89 | 272.55 | 500.00 |
 
-cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker.
+| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+|---|---|---|---|---|
+| A | 1.60 | 1.60 | 1.60 | pin A |
+| X | 1.60 | 1.60 | 1.60 | library default_max_transition |
+
+cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_buf_2.lef and the pin directions from the `*.PININFO` line of cells/mt_buf_2.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_buf_2.lef and the pin directions from the `*.PININFO` line of cells/mt_buf_2.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Liberty file | its first line |
 |---|---|

@@ -27,7 +27,7 @@ A fill cell is not simulated. Its Liberty entry gives a cell_leakage_power of 0 
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_fill_1.lef and the pin directions from the `*.PININFO` line of cells/mt_fill_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Leakage and marks such as dont_use are read from the Liberty files below, the size from lef/mt_fill_1.lef and the pin directions from the `*.PININFO` line of cells/mt_fill_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Liberty file | its first line |
 |---|---|

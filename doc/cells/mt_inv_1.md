@@ -42,7 +42,32 @@ sg13g2_inv_1, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
-## Leakage and load limit
+## Known error of the Liberty
+
+char/fo4.py simulates a chain of five mt_inv_1, each loaded by four of its own kind, on the extracted netlist (Characterisation, section FO4 bench). Against the chain's third stage, these figures of this sheet miss by more than the 5 % that tests/test_datasheet.py allows, and the test keeps each of them as a listed miss.
+
+| corner | figure | this sheet (ps) | chain (ps) | difference |
+|---|---|---|---|---|
+| typ_3p30V_25C | Y rise delay | 214.8 | 229.1 | -6.3 % |
+| typ_3p30V_25C | Y rise transition | 205.9 | 243.0 | -15.3 % |
+| typ_3p30V_25C | Y fall transition | 171.9 | 212.2 | -19.0 % |
+
+For a transition, the chain's figure is the slew that its third stage receives on that edge. The chain's figures were printed by `python3 char/fo4.py` at commit 74076e7. Datasheets, section FO4 against a simulated chain, discusses the cause.
+
+## Switching energy
+
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | Y rise | 3.3 | 25.39 | 19.5 | 138.3 | 157.8 |
+| typ_3p30V_25C | Y fall | 3.3 | 25.39 | 23.0 | 138.3 | 161.3 |
+| slow_3p00V_125C | Y rise | 3.0 | 24.40 | 15.9 | 109.8 | 125.7 |
+| slow_3p00V_125C | Y fall | 3.0 | 24.40 | 18.5 | 109.8 | 128.3 |
+| fast_3p60V_m40C | Y rise | 3.6 | 26.60 | 25.9 | 172.3 | 198.2 |
+| fast_3p60V_m40C | Y fall | 3.6 | 26.60 | 30.6 | 172.3 | 203.0 |
+
+## Leakage and load limits
 
 | leakage | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
 |---|---|---|---|
@@ -54,11 +79,16 @@ The plot gives cell_rise and cell_fall against load at each corner, each at its 
 |---|---|---|---|
 | Y | 207.85 | 131.35 | 250.00 |
 
-cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker.
+| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+|---|---|---|---|---|
+| A | 1.60 | 1.60 | 1.60 | pin A |
+| Y | 1.60 | 1.60 | 1.60 | library default_max_transition |
+
+cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_inv_1.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_inv_1.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The chain's figures and the tolerance are read from doc/cells/known_errors.toml.
 
 | Liberty file | its first line |
 |---|---|

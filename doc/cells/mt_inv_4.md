@@ -42,7 +42,20 @@ sg13g2_inv_4, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
-## Leakage and load limit
+## Switching energy
+
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+|---|---|---|---|---|---|---|
+| typ_3p30V_25C | Y rise | 3.3 | 97.49 | 66.1 | 530.8 | 596.9 |
+| typ_3p30V_25C | Y fall | 3.3 | 97.49 | 77.0 | 530.8 | 607.9 |
+| slow_3p00V_125C | Y rise | 3.0 | 93.51 | 52.7 | 420.8 | 473.5 |
+| slow_3p00V_125C | Y fall | 3.0 | 93.51 | 60.7 | 420.8 | 481.5 |
+| fast_3p60V_m40C | Y rise | 3.6 | 102.30 | 88.3 | 662.9 | 751.1 |
+| fast_3p60V_m40C | Y fall | 3.6 | 102.30 | 105.0 | 662.9 | 767.9 |
+
+## Leakage and load limits
 
 | leakage | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
 |---|---|---|---|
@@ -54,11 +67,16 @@ The plot gives cell_rise and cell_fall against load at each corner, each at its 
 |---|---|---|---|
 | Y | 833.54 | 527.70 | 1000.00 |
 
-cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker.
+| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+|---|---|---|---|---|
+| A | 1.60 | 1.60 | 1.60 | pin A |
+| Y | 1.60 | 1.60 | 1.60 | library default_max_transition |
+
+cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_inv_4.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_4.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_inv_4.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_4.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
 
 | Liberty file | its first line |
 |---|---|

@@ -20,13 +20,24 @@ mt_tap is a well tap in the meter-taps 3.3 V thick-oxide library. It is 0.96 by 
 
 The kit's core library has no tap cell.
 
+## Tap pitch
+
+In the routed block, tapcell places a column of mt_tap every 19.2 um (its -distance in block/platform/tapcell.tcl) and staggers alternate rows by that distance, so each row is tapped every 38.4 um. A row tapped at that pitch leaves no diffusion farther from a tie of its own well than the distances below, which the kit's latch-up rules must allow.
+
+| diffusion | tie | farthest (um) | rule | limit (um) |
+|---|---|---|---|---|
+| NMOS | ptap1 | 18.993 | LU.b | 20 |
+| PMOS | ntap1 | 19.024 | LU.a | 20 |
+
+The farthest point lies midway between two tap columns (Tap-distance QA, section The limit). A neighbouring row's column, staggered by half the pitch, brings most diffusions of a block much closer.
+
 ## Leakage
 
 A tap cell is not simulated. Its Liberty entry gives a cell_leakage_power of 0 pW and marks it dont_touch and dont_use.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_tap.lef and the pin directions from the `*.PININFO` line of cells/mt_tap.cdl.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Leakage and marks such as dont_use are read from the Liberty files below, the size from lef/mt_tap.lef and the pin directions from the `*.PININFO` line of cells/mt_tap.cdl. The tap pitch is twice the -distance of block/platform/tapcell.tcl, the farthest distances come from `row_worst` in pcells/template.py and the rule values from the kit's sg13g2_tech_default.json.
 
 | Liberty file | its first line |
 |---|---|

@@ -22,17 +22,29 @@ mt_tiehi is a tie-high cell (HI = 1) in the meter-taps 3.3 V thick-oxide library
 
 mt_tiehi takes 1.22 times the area of sg13g2_tiehi, the nearest cell of the kit's 1.2 V core library.
 
-## Leakage and load limit
+## Leakage and load limits
 
 | leakage | typ_3p30V_25C (pW) | slow_3p00V_125C (pW) | fast_3p60V_m40C (pW) |
 |---|---|---|---|
 | cell_leakage_power | 0 | 0 | 0 |
 
-cell_leakage_power is the mean over the input states.
+| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+|---|---|---|---|---|
+| HI | 1.60 | 1.60 | 1.60 | library default_max_transition |
+
+cell_leakage_power is the mean over the input states. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
+
+## Tested load
+
+signoff holds HI near its rail under the load that the specification row states, on the extracted netlists.
+
+| specification row | what it holds | limit | corners | bench |
+|---|---|---|---|---|
+| tiehi_level | HI below VDD with eight mt_inv_8 inputs and 100 kohm to VSS on it | at most 10 % of VDD | every corner | benches/tie_load.sp |
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, leakage and max_capacitance are read from the Liberty files below, the size from lef/mt_tiehi.lef and the pin directions from the `*.PININFO` line of cells/mt_tiehi.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Leakage and max_transition are read from the Liberty files below, the size from lef/mt_tiehi.lef and the pin directions from the `*.PININFO` line of cells/mt_tiehi.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The specification row is read from signoff/mt.toml.
 
 | Liberty file | its first line |
 |---|---|
