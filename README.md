@@ -20,7 +20,7 @@ The library holds thirteen cells. Everything else in the plan is listed, a row e
 | mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 |
 | mt_fill_1 | rails and wells, one site | 0.48 by 4.62 |
 
-Each cell has a one-page datasheet with its pins, area, FO4 delay, leakage and a picture of its layout. The [Cell datasheets](doc/cells/index.md) index links them and gives every cell's area and FO4 delay beside those of the kit's nearest cell. How the sheets are made, and how their FO4 figures compare with a simulated chain, is in [Datasheets](doc/datasheets.md).
+Each cell has a one-page datasheet with its pins, area, FO4 delay, switching energy, leakage, load limits and a picture of its layout. The [Cell datasheets](doc/cells/index.md) index links them and gives every cell's area and FO4 delay beside those of the kit's nearest cell. How the sheets are made, and how their FO4 figures compare with a simulated chain, is in [Datasheets](doc/datasheets.md).
 
 The row template (site, tracks, rails, wells and implants) is in doc/template.md.
 
