@@ -42,7 +42,7 @@ A sheet gives, for each output edge and corner, the energy that power analysis c
 
 Note that an edge's figure is not what VDD delivers during that edge. VDD charges the load on the rising edge only, and the input's gate charge flows partly through the stage's own supplies, so a per-edge VDD energy would need the input's share as well, which a Liberty does not give.
 
-tests/test_datasheet_simulated.py checks the figure against a second simulation. It runs char/fo4.py's chain with the third stage on supplies of its own and its load behind a zero-volt source, and takes VDD times the mean of the stage's supply charges over each edge. `python3 tests/test_datasheet_simulated.py` printed this at commit 74076e7 on the committed netlists and Liberty:
+tests/test_datasheet_simulated.py checks the figure against a second simulation. It builds char/fo4.py's chain again with the third stage on supplies of its own and its load behind a zero-volt source, and takes VDD times the mean of the stage's supply charges over each edge. `python3 tests/test_datasheet_simulated.py` printed this at commit 12ab845 on the committed netlists and Liberty:
 
 | edge | datasheet (fJ) | chain (fJ) | difference | load in the chain (fF) |
 |---|---|---|---|---|
@@ -53,7 +53,7 @@ The test holds both edges within 2 %. The chain's two edges differ by 2.9 %, so 
 
 ## Clock balance, tie load and tap pitch
 
-The clock buffers' sheets give |rise - fall| as a percentage of the mean FO4 delay at each corner, beside the specification rows clkbuf_4_skew and clkbuf_8_skew. signoff judges those rows on benches/clkbuf_fo4.sp, where the driving buffer carries only the stage under test, so the stage there sees a shorter input slew than at the sheet's FO4 point. At the typical corner the sheets give 2.32 % for mt_clkbuf_4 and 2.49 % for mt_clkbuf_8, and `signoff sim signoff/mt.toml clkbuf --corner typ_3p30V_25C` gave 0.03 % and 0.19 % at commit 74076e7. tests/test_datasheet_simulated.py holds each sheet within 2.5 points of the bench, as tests/test_benches.py holds the tables, because the tables come from a straight input ramp, which makes a buffer's fall some 2 % slower than behind a real buffer. Note that a swapped edge cannot show in this figure, because it takes the magnitude of the difference and the buffers are balanced. The formula is checked by hand with each edge the slower in turn.
+The clock buffers' sheets give |rise - fall| as a percentage of the mean FO4 delay at each corner, beside the specification rows clkbuf_4_skew and clkbuf_8_skew. signoff judges those rows on benches/clkbuf_fo4.sp, where the driving buffer carries only the stage under test, so the stage there sees a shorter input slew than at the sheet's FO4 point. At the typical corner the sheets that `make datasheets` wrote at commit 12ab845 give 2.32 % for mt_clkbuf_4 and 2.49 % for mt_clkbuf_8, and `signoff sim signoff/mt.toml clkbuf --corner typ_3p30V_25C` gave 0.03 % and 0.19 % at commit 74076e7. tests/test_datasheet_simulated.py holds each sheet within 2.5 points of the bench, as tests/test_benches.py holds the tables, because the tables come from a straight input ramp, which makes a buffer's fall some 2 % slower than behind a real buffer. Note that a swapped edge cannot show in this figure, because it takes the magnitude of the difference and the buffers are balanced. The formula is checked by hand with each edge the slower in turn.
 
 The tie cells' sheets give the load under which signoff holds their output, with its limit, as the `about` text and the bound of the rows tiehi_level and tielo_level, so the load is stated once, in signoff/mt.toml.
 
