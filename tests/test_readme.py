@@ -242,6 +242,15 @@ def test_pcells_draw_the_macro_sizes():
     assert not wrong, "\n".join(wrong)
 
 
+def test_the_script_example_draws():
+    calls = re.findall(r"`(library\.create_cell\(layout, .*?\))`", section())
+    assert len(calls) == 1, f"'Using the library' needs one library.create_cell example, not {len(calls)}"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = eval(calls[0], {"library": library, "layout": layout})
+    assert not cell.bbox().empty() and cell.shapes(layout.error_layer()).is_empty()
+
+
 def test_gds_names_cells_after_the_pcell(tmp_path):
     name, pcells = registration()
     layout = db.Layout()
