@@ -173,10 +173,10 @@ def test_good_values_draw_the_cell_of_make_gds(entry):
 
 
 @pytest.mark.parametrize("pcell, parameters, name", [("mt_lu", ARRAY_PARAMETERS, ARRAY), ("mt_inj", {}, "mt_inj")])
-def test_good_values_draw_the_array_of_make_arrays(pcell, parameters, name):
+def test_good_values_draw_the_array_of_make_arrays(built_arrays, pcell, parameters, name):
     layout = new_layout()
     cell = library.create_cell(layout, pcell, parameters)
-    assert flat(layout, cell) == built(ROOT / "build" / "structures" / f"{ARRAY}.gds", name)
+    assert flat(layout, cell) == built(built_arrays / f"{ARRAY}.gds", name)
 
 
 def test_the_array_parameters_are_the_description():
