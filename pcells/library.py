@@ -67,7 +67,13 @@ class Inverter(Declaration):
     def refusal(self):
         if not whole(self.fingers) or self.fingers != 1 and (self.fingers < 2 or self.fingers % 2):
             return f"fingers = {self.fingers!r}: it draws one finger or an even count from two up"
-        return width("n_width", self.n_width, NMOS_BAND) or width("p_width", self.p_width, PMOS_BAND)
+        if fault := width("n_width", self.n_width, NMOS_BAND) or width("p_width", self.p_width, PMOS_BAND):
+            return fault
+        # Several fingers are drawn at the template's full widths, so a narrower one would be dropped without a word
+        for name, band in (("n_width", NMOS_BAND), ("p_width", PMOS_BAND)):
+            if self.fingers > 1 and abs(getattr(self, name) - band) > 1e-9:
+                return f"{name} = {getattr(self, name)!r} with {self.fingers} fingers: several fingers take the full {band:g} um"
+        return None
 
     def produce_impl(self):
         cells.PCELLS["mt_inv"](self.layout, "mt_inv", self.fingers, self.n_width, self.p_width, cell=self.cell)

@@ -55,6 +55,14 @@ def built(path, name):
 
 # Refused values
 
+@pytest.mark.parametrize("name, band", [("n_width", 0.9), ("p_width", 1.74)])
+def test_a_narrowed_width_with_several_fingers_is_refused(name, band):
+    layout = new_layout()
+    with pytest.raises(ValueError, match=re.escape(f"mt_inv refuses {name} = {band - 0.005!r} with 2 fingers")):
+        library.create_cell(layout, "mt_inv", {"fingers": 2, name: band - 0.005})
+    assert not library.create_cell(layout, "mt_inv", {"fingers": 2, name: band}).bbox().empty()
+
+
 @pytest.mark.parametrize("pcell, name, value", [
     ("mt_inv", "fingers", 3),
     ("mt_inv", "fingers", 0),

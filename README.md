@@ -249,7 +249,7 @@ It registers a library named meter_taps with five PCells: mt_inv (parameters fin
 | mt_tap | none | mt_tap |
 | mt_fill | sites = 1 | mt_fill_1 |
 
-pcells/library.py also registers a second library, meter_taps_structures, with the latch-up array mt_lu (parameters pitch in sites, h, rows and periods) and its injection cell mt_inj. Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up. mt_buf takes an even number of output fingers and one or two input fingers. Every PCell refuses values that it cannot draw with a ValueError that names the parameter, and the editor shows that message on the PCell's parameter page and keeps placing the last values it accepted. A script does not see the error through KLayout's `layout.create_cell`, which catches it and returns an empty cell, so scripts import pcells/library.py and draw with `library.create_cell(layout, "mt_inv", {"fingers": 4})`. It takes the same parameters and raises the ValueError, also for a drawing that fails (an mt_lu pitch too short for its cells) and for a parameter name that the PCell does not declare. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+pcells/library.py also registers a second library, meter_taps_structures, with the latch-up array mt_lu (parameters pitch in sites, h, rows and periods) and its injection cell mt_inj. Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up, and its n_width and p_width narrow the single finger only, since several fingers always take the template's full widths. mt_buf takes an even number of output fingers and one or two input fingers. Every PCell refuses values that it cannot draw with a ValueError that names the parameter, and the editor shows that message on the PCell's parameter page and keeps placing the last values it accepted. A script does not see the error through KLayout's `layout.create_cell`, which catches it and returns an empty cell, so scripts import pcells/library.py and draw with `library.create_cell(layout, "mt_inv", {"fingers": 4})`. It takes the same parameters and raises the ValueError, also for a drawing that fails (an mt_lu pitch too short for its cells) and for a parameter name that the PCell does not declare. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
