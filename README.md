@@ -48,6 +48,8 @@ The Makefile's main targets are:
     make arrays                # draws the latch-up arrays and writes their schematics, in build/structures
     make array-qa              # measures every diffusion of each array against 20 um from its nearest tie or terminal
 
+`make` rebuilds only what has changed. On a built tree with nothing changed it does nothing (0.34 s on a clone of 2c12002 after `bash .ci/run`), and after a change it simulates only the cells whose extracted netlist has changed, because every cell's results are stored with a hash of that netlist and of the characteriser ([Characterisation](doc/characterisation.md)). CI runs `make test` on a clean clone, so there it builds everything.
+
 `make views` copies freshly built LEF, Liberty, Verilog and CDL over the committed ones in lef/, lib/, verilog/ and cdl/, and `make array-views` copies the arrays' schematics into structures/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
 ## Using the library
