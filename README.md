@@ -347,27 +347,27 @@ The library's half starts only after the central half has passed. signoff exits 
 
 signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too. Only a run over every cell of the list writes meter_taps.lef and meter_taps.v, so the central stage removes any left in build/lef and build/verilog, and the library's stage writes them again.
 
-`make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit 02467fe with all thirteen cells and the four latch-up arrays, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
+`make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit d871223 with all thirteen cells and the four latch-up arrays, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
 
 | stage | 8 cores: wall s | core-min | 2 cores: wall s | core-min |
 |---|---|---|---|---|
-| central.build | 7.4 | 0.19 | 5.2 | 0.10 |
-| central.characterisation | 16.5 | 1.80 | 36.2 | 1.18 |
-| central.block | 21.8 | 0.45 | 16.7 | 0.30 |
-| central.signoff-run | 30.8 | 1.66 | 42.8 | 1.31 |
-| library.build | 10.5 | 0.28 | 10.6 | 0.19 |
-| library.characterisation | 36.6 | 4.58 | 123.9 | 4.09 |
-| library.block | 20.7 | 0.51 | 19.0 | 0.37 |
-| library.pytest | 66.5 | 1.53 | 67.3 | 1.18 |
-| library.qa | 1.8 | 0.04 | 1.8 | 0.03 |
-| library.signoff-run | 63.0 | 3.74 | 117.6 | 3.68 |
-| structures.build | 1.2 | 0.05 | 1.1 | 0.02 |
-| structures.signoff-run | 13.0 | 0.45 | 16.3 | 0.42 |
-| central.* | 76.4 | 4.10 | 101.0 | 2.88 |
-| library.* | 199.2 | 10.68 | 340.1 | 9.54 |
-| structures.* | 14.2 | 0.49 | 17.4 | 0.45 |
+| central.build | 5.5 | 0.16 | 5.0 | 0.09 |
+| central.characterisation | 10.9 | 1.29 | 36.6 | 1.20 |
+| central.block | 17.7 | 0.33 | 17.1 | 0.29 |
+| central.signoff-run | 23.6 | 1.28 | 43.6 | 1.33 |
+| library.build | 9.4 | 0.26 | 11.1 | 0.20 |
+| library.characterisation | 34.5 | 4.31 | 133.2 | 4.40 |
+| library.block | 21.5 | 0.38 | 21.2 | 0.36 |
+| library.pytest | 117.6 | 2.46 | 110.8 | 1.91 |
+| library.qa | 2.4 | 0.05 | 1.8 | 0.03 |
+| library.signoff-run | 67.4 | 4.03 | 108.5 | 3.38 |
+| structures.build | 1.0 | 0.04 | 1.0 | 0.02 |
+| structures.signoff-run | 11.7 | 0.38 | 14.2 | 0.38 |
+| central.* | 57.8 | 3.05 | 102.3 | 2.91 |
+| library.* | 252.9 | 11.49 | 386.5 | 10.28 |
+| structures.* | 12.7 | 0.42 | 15.1 | 0.40 |
 
-With the install step, the runs took 291.3 s (15.30 core-minutes) and 459.7 s (12.89 core-minutes). The central sign-off run of each ended SIGNOFF PASS with its three faults caught. The library's ended SIGNOFF OPEN, because the tap QA entry of tap_one_site_far is not caught (doc/tap_qa.md, section Faults). The structures' run ended SIGNOFF OPEN on its nine ring rows, which are pending, after drc, lvs, pex and rebuilt passed on the four arrays and its one fault was caught. The clones had no ../shared beside them, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for every configuration.
+With the install step, the runs took 324.7 s (14.98 core-minutes) and 505.1 s (13.61 core-minutes). Each ended with the three verdicts below the table. The central sign-off run of each ended SIGNOFF PASS with its three faults caught. The library's ended SIGNOFF OPEN, because the tap QA entry of tap_one_site_far is not caught (doc/tap_qa.md, section Faults). The structures' run ended SIGNOFF OPEN on its nine ring rows, which are pending, after drc, lvs, pex and rebuilt passed on the four arrays and its one fault was caught. The clones had no ../shared beside them, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for every configuration.
 
 ## Layout of the repository
 
