@@ -25,7 +25,7 @@ The cells come from the cell list, cells/cells.toml, which gives each logic cell
 | `python3 char/characterise.py --config tests/cases/char/config_three.toml` | the corners of another configuration |
 | `python3 char/characterise.py --cells mt_inv_1 mt_tap --subset --out build/lib/part` | Liberty files that hold these cells alone |
 | `python3 char/characterise.py --schematic` | on cells/CELL.cdl, into build/char/schematic, for work before a layout exists |
-| `python3 views/make_verilog.py --lib lib/mt_typ_3p30V_25C.lib` | build/verilog/CELL.v from the typical Liberty |
+| `python3 views/make_verilog.py --lib lib/mt_typ_3p30V_25C.lib` | build/verilog/CELL.v from the typical Liberty, and build/verilog/meter_taps.v when it holds every cell of the list |
 | `python3 char/fo4.py --corner fast_3p60V_m40C` | the FO4 bench below, at one corner against its own Liberty (default: the typical corner) |
 
 `--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
@@ -112,7 +112,7 @@ mt_tiehi and mt_tielo have no input, so they get their function and leakage but 
 
 ## Verilog
 
-views/make_verilog.py writes one behavioural module for each cell of the typical Liberty, with its ports in the cell list's order, with an `assign` of the Liberty function and a `specify` path for each timing arc. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
+views/make_verilog.py writes one behavioural module for each cell of the typical Liberty, with its ports in the cell list's order, with an `assign` of the Liberty function and a `specify` path for each timing arc. VDD and VSS are inout ports after the signals where USE_POWER_PINS is defined. The rise and fall path delays are the cell_rise and cell_fall entries at the index slew of 0.1 ns and at the index load nearest four times the cell's own input capacitance, that is a fan-out of four of itself. For mt_inv_1 that is the 25 fF column. Both entries lie inside their tables, as signoff requires.
 
 ## FO4 bench
 
