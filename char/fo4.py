@@ -16,20 +16,63 @@ MEASURED = 3  # Its input comes from a real stage, and the stage after it is loa
 FANOUT = 4
 INPUT_SLEW = 100e-12
 SETTLE = 3e-9
-PROBES = [f"v(n{stage})" for stage in (MEASURED - 1, MEASURED)]
+# The measured stage has supplies of its own and drives its load through a zero-volt source, so that its charges show
+PROBES = [f"v(n{MEASURED - 1})", f"v(n{MEASURED})", "i(vvdd_measured)", "i(vvss_measured)", "i(vload_measured)"]
 
 
-def chain(ports, inputs, output):
+def chain(ports, inputs, output, vdd):
     """Instance lines: each stage drives the next one and FANOUT - 1 more of its own kind, whose outputs are left open."""
-    def instance(name, driven_by, driving):
-        nodes = {inputs[0]: driven_by, output: driving, "VDD": "vdd", "VSS": "vss"}
+    def instance(name, driven_by, driving, supplies=("vdd", "vss")):
+        nodes = {inputs[0]: driven_by, output: driving, "VDD": supplies[0], "VSS": supplies[1]}
         return f"x{name} {' '.join(nodes[port] for port in ports)} {CELL}"
 
-    lines = []
+    lines = [f"vvdd_measured vdd_measured 0 {vdd:g}", "vvss_measured vss_measured 0 0",
+             f"vload_measured n{MEASURED} n{MEASURED}_load 0"]
     for stage in range(1, STAGES + 1):
-        lines.append(instance(f"s{stage}", f"n{stage - 1}", f"n{stage}"))
-        lines += [instance(f"s{stage}_{other}", f"n{stage}", f"open{stage}_{other}") for other in range(1, FANOUT)]
+        driven_by = f"n{stage - 1}_load" if stage == MEASURED + 1 else f"n{stage - 1}"
+        if stage == MEASURED:
+            lines.append(instance(f"s{stage}", driven_by, f"n{stage}", ("vdd_measured", "vss_measured")))
+            driving = f"n{stage}_load"
+        else:
+            lines.append(instance(f"s{stage}", driven_by, f"n{stage}"))
+            driving = f"n{stage}"
+        lines += [instance(f"s{stage}_{other}", driving, f"open{stage}_{other}") for other in range(1, FANOUT)]
     return lines
+
+
+def simulate(corner, source, folder):
+    """{edge: (delay, input slew, energy, charge into the load)} of the measured stage's output edges, in s, J and C.
+
+    The energy of an edge is VDD times the mean of the charge that the stage's VDD delivers and that its VSS takes in,
+    which is how the characteriser splits a cycle's energy between the two edges.
+    """
+    ports = spice.ports(source, CELL)
+    if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
+        raise CharError(f"{CELL} has ports {' '.join(ports)}, not A, Y, VDD and VSS")
+    folder = spice.fresh(folder)
+    vdd, ramp = corner.vdd, round(measure.ramp_length(INPUT_SLEW), 15)
+    fall = round(characterise.LEAD + ramp + SETTLE, 15)
+    end = round(fall + ramp + SETTLE, 15)
+    points = [(0, 0), (characterise.LEAD, 0), (characterise.LEAD + ramp, vdd), (fall, vdd), (fall + ramp, 0), (2 * end, 0)]
+    body = characterise.template("fo4.sp").substitute(
+        netlist=spice.prepared(source, folder), vdd=f"{vdd:g}", ramp=" ".join(f"{at:.15g} {volts:g}" for at, volts in points),
+        stages="\n".join(chain(ports, ["A"], "Y", vdd)), options=characterise.OPTIONS, probes=" ".join(PROBES),
+        step=f"{end / characterise.STEPS / 10:.4g}", end=f"{end:.15g}", longest=f"{end / characterise.STEPS:.4g}")
+    done = spice.run(folder / "chain", f"FO4 chain of {CELL}", corner, body)
+    times, (before, after, current_vdd, current_vss, current_load) = spice.waves(done.folder / "fo4.txt", len(PROBES))
+
+    rising = MEASURED % 2 == 1  # The stage input moves with the source for an odd stage, as two inversions come before it.
+    found = {}
+    for start, stop, input_rising in ((characterise.LEAD, fall, rising), (fall, end, not rising)):
+        window = slice(measure.breakpoint_index(times, start, "fo4.txt"), measure.breakpoint_index(times, stop, "fo4.txt") + 1)
+        what = f"stage {MEASURED} with its input {'rising' if input_rising else 'falling'}"
+        delay, _ = measure.edge(times[window], before[window], after[window], vdd, input_rising, not input_rising, what)
+        slew = measure.transition(times[window], before[window], vdd, input_rising, f"the input of {what}")
+        supplied = measure.charge(times[window], -current_vdd[window])
+        returned = measure.charge(times[window], current_vss[window])
+        found["fall" if input_rising else "rise"] = (delay, slew, vdd * (supplied + returned) / 2,
+                                                     abs(measure.charge(times[window], current_load[window])))
+    return found
 
 
 def predicted(library, capacitance_load, slews):
@@ -59,29 +102,9 @@ def main(argv=None):
         lib = args.lib or f"lib/mt_{corner.name}.lib"
         library = liberty.read(spice.ROOT / lib)
         source = spice.netlist_path(CELL, args.schematic)
-        ports = spice.ports(source, CELL)
-        if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
-            raise CharError(f"{CELL} has ports {' '.join(ports)}, not A, Y, VDD and VSS")
-        folder = spice.fresh(characterise.BUILD / "fo4" / corner.name)
-        netlist = spice.prepared(source, folder)
-        vdd, ramp = corner.vdd, round(measure.ramp_length(INPUT_SLEW), 15)
-        fall = round(characterise.LEAD + ramp + SETTLE, 15)
-        end = round(fall + ramp + SETTLE, 15)
-        points = [(0, 0), (characterise.LEAD, 0), (characterise.LEAD + ramp, vdd), (fall, vdd), (fall + ramp, 0), (2 * end, 0)]
-        body = characterise.template("fo4.sp").substitute(
-            netlist=netlist, vdd=f"{vdd:g}", ramp=" ".join(f"{at:.15g} {volts:g}" for at, volts in points), stages="\n".join(chain(ports, ["A"], "Y")),
-            options=characterise.OPTIONS, probes=" ".join(PROBES), step=f"{end / characterise.STEPS / 10:.4g}", end=f"{end:.15g}",
-            longest=f"{end / characterise.STEPS:.4g}")
-        done = spice.run(folder / "chain", f"FO4 chain of {CELL}", corner, body)
-        times, (before, after) = spice.waves(done.folder / "fo4.txt", len(PROBES))
-        rising = MEASURED % 2 == 1  # The stage input moves with the source for an odd stage, as two inversions come before it.
-        delays, slews = {}, {}
-        for start, stop, input_rising in ((characterise.LEAD, fall, rising), (fall, end, not rising)):
-            window = slice(measure.breakpoint_index(times, start, "fo4.txt"), measure.breakpoint_index(times, stop, "fo4.txt") + 1)
-            what = f"stage {MEASURED} with its input {'rising' if input_rising else 'falling'}"
-            edge = "fall" if input_rising else "rise"
-            delays[edge], _ = measure.edge(times[window], before[window], after[window], vdd, input_rising, not input_rising, what)
-            slews[edge] = measure.transition(times[window], before[window], vdd, input_rising, f"the input of {what}")
+        found = simulate(corner, source, characterise.BUILD / "fo4" / corner.name)
+        delays = {edge: delay for edge, (delay, _, _, _) in found.items()}
+        slews = {edge: slew for edge, (_, slew, _, _) in found.items()}
         capacitance = float(library.one("cell", CELL).one("pin", "A").get("capacitance")) * liberty.CAPACITANCE
         table = predicted(library, FANOUT * capacitance, slews)
         print(f"FO4 of {CELL} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {lib}")
@@ -90,6 +113,10 @@ def main(argv=None):
             print(f"{edge:6}{slews[edge] * 1e12:15.1f}{delays[edge] * 1e12:14.1f}{table[edge] * 1e12:12.1f}{100 * (table[edge] / delays[edge] - 1):+11.1f}%")
         simulated, expected = sum(delays.values()) / 2, sum(table.values()) / 2
         print(f"{'mean':6}{'':15}{simulated * 1e12:14.1f}{expected * 1e12:12.1f}{100 * (expected / simulated - 1):+11.1f}%")
+        print(f"{'edge':6}{'energy fJ':>15}{'load fF':>14}")
+        for edge in ("rise", "fall"):
+            _, _, energy, charge = found[edge]
+            print(f"{edge:6}{energy * 1e15:15.1f}{charge / corner.vdd * 1e15:14.2f}")
     except CharError as error:
         print(f"fo4: {error}", file=sys.stderr)
         return 1

@@ -36,7 +36,7 @@ class Corner:
 
 def corners(path=CONFIG):
     """Every [[corner]] of the configuration and the files that it includes, merged by name as signoff merges them."""
-    entries = corner_entries(ROOT / path, ())
+    entries = corner_entries(ROOT / path)
     if not entries:
         raise CharError(f"{shown(ROOT / path)} and the files that it includes have no [[corner]]")
     found = []
@@ -55,13 +55,13 @@ def corners(path=CONFIG):
 ADDABLE = {"lib", "extra_lib", "rcx"}
 
 
-def corner_entries(path, parents):
-    """The corner tables of one file, its includes' first, each name once."""
+def configuration(path, parents=()):
+    """[(path, its TOML)] of a signoff configuration and of every file that it includes, the included ones first."""
     where = shown(path)
     if path.resolve() in parents:
         raise CharError(f"{where} includes itself")
     if not path.is_file():
-        raise CharError(f"{where} is missing; the corners are read from it")
+        raise CharError(f"{where} is missing")
     try:
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
@@ -70,15 +70,21 @@ def corner_entries(path, parents):
     included = [included] if isinstance(included, str) else included
     if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
         raise CharError(f"{where}: include must be a path or a list of paths")
-    whole = {}
+    found = []
     for other in included:
-        for entry in corner_entries(ROOT / other, (*parents, path.resolve())):
-            add_corner(whole, entry, other)
-    own = data.get("corner", [])
-    if not isinstance(own, list) or not all(isinstance(entry, dict) for entry in own):
-        raise CharError(f"{where}: corner must be written as [[corner]] tables")
-    for entry in own:
-        add_corner(whole, entry, where)
+        found += configuration(ROOT / other, (*parents, path.resolve()))
+    return found + [(path, data)]
+
+
+def corner_entries(path):
+    """The corner tables of a configuration and its includes, each name once."""
+    whole = {}
+    for part, data in configuration(path):
+        own = data.get("corner", [])
+        if not isinstance(own, list) or not all(isinstance(entry, dict) for entry in own):
+            raise CharError(f"{shown(part)}: corner must be written as [[corner]] tables")
+        for entry in own:
+            add_corner(whole, entry, shown(part))
     return list(whole.values())
 
 

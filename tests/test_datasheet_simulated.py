@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "views"))
 
 import make_datasheet as sheets  # noqa: E402
-from char import characterise, fo4, liberty, measure, spice  # noqa: E402
+from char import fo4, liberty, spice  # noqa: E402
 
 TYPICAL = "typ_3p30V_25C"
 LIBERTY = ROOT / "lib" / f"mt_{TYPICAL}.lib"
@@ -21,7 +21,6 @@ ENERGY_TOLERANCE = 0.02
 # The tables are taken with a straight input ramp, which makes a buffer's fall some 2 % slower than behind a real
 # buffer (Characterisation, section Clock-buffer and tie benches), so the balance is held within 2.5 points
 BALANCE_POINTS = 2.5
-PROBES = ("v(n2)", "v(n3)", "i(vvdd3)", "i(vvss3)", "i(vload3)")
 
 
 @pytest.fixture(scope="module")
@@ -29,59 +28,11 @@ def typical():
     return next(corner for corner in spice.corners() if corner.name == TYPICAL)
 
 
-def chain_lines(ports):
-    """char/fo4.py's chain of five, with its third stage on supplies of its own and its load behind an ammeter."""
-    def instance(name, driven_by, driving, vdd="vdd", vss="vss"):
-        nodes = {"A": driven_by, "Y": driving, "VDD": vdd, "VSS": vss}
-        return f"x{name} {' '.join(nodes[port] for port in ports)} {fo4.CELL}"
-
-    lines = []
-    for stage in range(1, fo4.STAGES + 1):
-        driven_by = "n3load" if stage == fo4.MEASURED + 1 else f"n{stage - 1}"
-        if stage == fo4.MEASURED:
-            lines += [instance(f"s{stage}", driven_by, f"n{stage}", "vdd3", "vss3"), f"vload3 n{stage} n{stage}load 0"]
-            driving = f"n{stage}load"
-        else:
-            lines.append(instance(f"s{stage}", driven_by, f"n{stage}"))
-            driving = f"n{stage}"
-        lines += [instance(f"s{stage}_{other}", driving, f"open{stage}_{other}") for other in range(1, fo4.FANOUT)]
-    return lines
-
-
-def stage_energies(corner, folder):
-    """{edge: (fJ, fC)} of the third stage's output edges: VDD times the mean of the charge that its VDD delivers and that
-    its VSS takes in, and the charge that went into its load."""
-    source = spice.netlist_path(fo4.CELL)
-    ports = spice.ports(source, fo4.CELL)
-    assert sorted(ports) == ["A", "VDD", "VSS", "Y"], ports
-    folder = spice.fresh(folder)
-    vdd, ramp = corner.vdd, round(measure.ramp_length(fo4.INPUT_SLEW), 15)
-    fall = round(characterise.LEAD + ramp + fo4.SETTLE, 15)
-    end = round(fall + ramp + fo4.SETTLE, 15)
-    points = [(0, 0), (characterise.LEAD, 0), (characterise.LEAD + ramp, vdd), (fall, vdd), (fall + ramp, 0), (2 * end, 0)]
-    stages = [f"vvdd3 vdd3 0 {vdd:g}", "vvss3 vss3 0 0", *chain_lines(ports)]
-    body = characterise.template("fo4.sp").substitute(
-        netlist=spice.prepared(source, folder), vdd=f"{vdd:g}", ramp=" ".join(f"{at:.15g} {volts:g}" for at, volts in points),
-        stages="\n".join(stages), options=characterise.OPTIONS, probes=" ".join(PROBES), step=f"{end / characterise.STEPS / 10:.4g}",
-        end=f"{end:.15g}", longest=f"{end / characterise.STEPS:.4g}")
-    done = spice.run(folder / "chain", f"FO4 energy of {fo4.CELL}", corner, body)
-    times, (before, after, current_vdd, current_vss, current_load) = spice.waves(done.folder / "fo4.txt", len(PROBES))
-
-    found = {}
-    # The third stage's input moves with the source, so its output falls in the first window and rises in the second
-    for start, stop, edge in ((characterise.LEAD, fall, "fall"), (fall, end, "rise")):
-        window = slice(measure.breakpoint_index(times, start, "fo4.txt"), measure.breakpoint_index(times, stop, "fo4.txt") + 1)
-        level = after[window][-1] / vdd
-        assert abs(level - (edge == "rise")) < 0.002, f"the third stage's output ends at {level:.3f} VDD after its {edge}"
-        supplied = measure.charge(times[window], -current_vdd[window])
-        returned = measure.charge(times[window], current_vss[window])
-        found[edge] = (1e15 * vdd * (supplied + returned) / 2, 1e15 * abs(measure.charge(times[window], current_load[window])))
-    return found
-
-
 @pytest.fixture(scope="module")
 def simulated(typical, tmp_path_factory):
-    return stage_energies(typical, tmp_path_factory.mktemp("energy"))
+    """{edge: (fJ, fC)} of char/fo4.py's measured stage: its energy and the charge into its load."""
+    found = fo4.simulate(typical, spice.netlist_path(fo4.CELL), tmp_path_factory.mktemp("energy"))
+    return {edge: (1e15 * energy, 1e15 * charge) for edge, (_, _, energy, charge) in found.items()}
 
 
 @pytest.fixture(scope="module")
@@ -149,17 +100,3 @@ def test_clock_balance_against_the_bench(clock_bench, drive):
                                                   for edge in sheets.EDGES}), abs=0.01)
     assert sheets.balance(points) == pytest.approx(bench, abs=BALANCE_POINTS), (sheets.balance(points), bench)
 
-
-def main():
-    """Print the sheet's switching energy of mt_inv_1 beside the chain's, for the figures in doc/datasheets.md."""
-    corner = next(corner for corner in spice.corners() if corner.name == TYPICAL)
-    found = stage_energies(corner, characterise.BUILD / "fo4" / "energy")
-    points = sheets.cell_fo4(liberty.read(LIBERTY).one("cell", fo4.CELL), LIBERTY, energy=True)[("A", "Y")]
-    print(f"{'edge':6}{'sheet fJ':>10}{'chain fJ':>10}{'difference':>12}{'chain load fF':>15}")
-    for edge in sheets.EDGES:
-        ours = 1000 * sheets.switching_energy(points[edge], corner.vdd)
-        print(f"{edge:6}{ours:10.1f}{found[edge][0]:10.1f}{100 * (ours / found[edge][0] - 1):+11.1f}%{found[edge][1] / corner.vdd:15.2f}")
-
-
-if __name__ == "__main__":
-    main()

@@ -24,6 +24,7 @@ from char.cells import lef_size as macro_size  # noqa: E402
 from char.spice import CharError  # noqa: E402
 from mt import cells as cell_list  # noqa: E402
 from mt import kit, shown  # noqa: E402
+import tech  # noqa: E402
 import template  # noqa: E402
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
@@ -417,25 +418,21 @@ class Spec:
     config: Path = None
 
 
-def config_tables(path, parents=()):
+def config_tables(path):
     """{'spec': [...], 'bench': [...]} of a signoff configuration and the files it includes."""
-    where = shown(path)
-    if Path(path).resolve() in parents:
-        raise SheetError(f"{where} includes itself")
-    data = read_toml(path, "signoff configuration")
-    included = data.get("include", [])
-    included = [included] if isinstance(included, str) else included
-    if not isinstance(included, list) or not all(isinstance(other, str) for other in included):
-        raise SheetError(f"{where}: include must be a path or a list of paths")
+    if not Path(path).is_file():
+        raise SheetError(f"no signoff configuration {shown(path)}")
+    try:
+        parts = spice.configuration(Path(path))
+    except CharError as error:
+        raise SheetError(f"cannot read the configuration: {error}") from None
     found = {"spec": [], "bench": []}
-    for other in included:
-        for key, rows in config_tables(ROOT / other, (*parents, Path(path).resolve())).items():
+    for part, data in parts:
+        for key in found:
+            rows = data.get(key, [])
+            if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
+                raise SheetError(f"{shown(part)}: {key} must be written as [[{key}]] tables")
             found[key] += rows
-    for key in found:
-        rows = data.get(key, [])
-        if not isinstance(rows, list) or not all(isinstance(row, dict) for row in rows):
-            raise SheetError(f"{where}: {key} must be written as [[{key}]] tables")
-        found[key] += rows
     return found
 
 
@@ -503,7 +500,7 @@ def read_tap_pitch(tapcell, rules_path):
     if not Path(rules_path).is_file():
         raise SheetError(f"no rule table {shown(rules_path)}")
     try:
-        table = json.loads(Path(rules_path).read_text())["drc_rules"]
+        table = tech.rules(Path(rules_path))
         rules = {well: (name, float(table[name])) for well, (name, _) in LATCH_UP.items()}
     except (json.JSONDecodeError, KeyError, TypeError, ValueError):
         raise SheetError(f"{shown(rules_path)} gives no drc_rules with LU_a and LU_b as numbers") from None
@@ -852,15 +849,11 @@ def layer_styles(path):
     if not Path(path).is_file():
         raise SheetError(f"no layer properties {shown(path)}")
     try:
-        entries = ElementTree.parse(path).getroot().iter("properties")
-        found = {}
-        for entry in entries:
-            match = re.fullmatch(r"\s*(\d+)/(\d+)\s*", entry.findtext("source") or "")
-            colours = [entry.findtext(key) or "" for key in ("fill-color", "frame-color")]
-            if match and entry.findtext("name") and all(re.fullmatch(r"#[0-9a-fA-F]{6}", colour) for colour in colours):
-                found[(int(match[1]), int(match[2]))] = Style(entry.findtext("name").strip(), *colours)
+        entries = tech.properties(Path(path))
     except ElementTree.ParseError as error:
         raise SheetError(f"cannot read {shown(path)}: {error}") from None
+    found = {key: Style(name, fill, frame) for name, key, fill, frame in entries
+             if all(re.fullmatch(r"#[0-9a-fA-F]{6}", colour or "") for colour in (fill, frame))}
     if not found:
         raise SheetError(f"{shown(path)} gives no layer with a name and colours")
     return found
