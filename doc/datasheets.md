@@ -42,7 +42,7 @@ A sheet gives, for each output edge and corner, the energy that power analysis c
 
 Note that an edge's figure is not what VDD delivers during that edge. VDD charges the load on the rising edge only, and the input's gate charge flows partly through the stage's own supplies, so a per-edge VDD energy would need the input's share as well, which a Liberty does not give.
 
-tests/test_datasheet_simulated.py checks the figure against a second simulation. It builds char/fo4.py's chain again with the third stage on supplies of its own and its load behind a zero-volt source, and takes VDD times the mean of the stage's supply charges over each edge. `python3 tests/test_datasheet_simulated.py` printed this at commit 12ab845 on the committed netlists and Liberty:
+tests/test_datasheet_simulated.py checks the figure against a second simulation, the FO4 chain of char/fo4.py. Its measured stage sits on supplies of its own and drives its load through a zero-volt source, and char/fo4.py gives each edge VDD times the mean of the stage's supply charges over it, as the characteriser does. The chain's figures below were printed by `python3 char/fo4.py` at commit 27737a4 on the committed netlists and Liberty, and the datasheet's by `make datasheets`:
 
 | edge | datasheet (fJ) | chain (fJ) | difference | load in the chain (fF) |
 |---|---|---|---|---|
