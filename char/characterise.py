@@ -22,8 +22,9 @@ from char.spice import ROOT, CharError  # noqa: E402
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 BUILD = ROOT / "build/char"
-# A stored result is reused only while these and the netlist are unchanged, so that make reruns just the cells it must.
-CHARACTERISER = sorted([*Path(__file__).resolve().parent.glob("*.py"), *TEMPLATES.iterdir()])
+# A stored result is reused only while the files that simulate and measure it, and the netlist, are unchanged
+CHARACTERISER = sorted([Path(module.__file__).resolve() for module in (cells, logic, measure, spice)]
+                       + [Path(__file__).resolve(), TEMPLATES / "arcs.sp", TEMPLATES / "leakage.sp"])
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-17 trtol=0.15 abstol=1e-12"
 # At ngspice's default gmin of 1e-12 S a junction can pass more than a thick-oxide transistor leaks.
 LEAKAGE_OPTIONS = "klu gmin=1e-15 abstol=1e-16 vntol=1e-7 itl1=1000"

@@ -71,6 +71,21 @@ class Array:
         return round(self.pitch * SITE_WIDTH, 6)
 
 
+def refusal(pitch, h, rows, periods):
+    """What is wrong with these parameters of an array, or None. A pitch too short for the cells fails in the drawing."""
+    def whole(value):
+        return isinstance(value, int) and not isinstance(value, bool)
+
+    if not whole(pitch) or pitch < 2 or pitch % 2:
+        return f"pitch = {pitch!r}: it takes an even count of sites"
+    if not isinstance(h, (int, float)) or isinstance(h, bool) or h <= 0:
+        return f"h = {h!r}: it takes a distance above 0 um"
+    for name, value in (("rows", rows), ("periods", periods)):
+        if not whole(value) or value < 1:
+            return f"{name} = {value!r}: it takes one or more"
+    return None
+
+
 def read(path=DESCRIPTION):
     """[Array] of the description, in its order."""
     path = Path(path)
@@ -86,11 +101,8 @@ def read(path=DESCRIPTION):
             raise ArrayError(f"{shown(path)}: an [[array]] has name, pitch, h and optionally rows and periods, "
                              f"not {sorted(entry)}")
         array = Array(**entry)
-        whole = all(isinstance(value, int) and not isinstance(value, bool) and value > 0
-                    for value in (array.pitch, array.rows, array.periods))
-        if not whole or array.pitch % 2 or not isinstance(array.h, (int, float)) or array.h <= 0:
-            raise ArrayError(f"{shown(path)}: {array.name} needs an even pitch in sites, whole rows and periods "
-                             f"and h > 0")
+        if fault := refusal(array.pitch, array.h, array.rows, array.periods):
+            raise ArrayError(f"{shown(path)}: {array.name} has {fault}")
         if array.name in {other.name for other in found}:
             raise ArrayError(f"{shown(path)}: {array.name} is described twice")
         found.append(array)

@@ -153,16 +153,8 @@ class LatchUpArray(Declaration):
     def display_text_impl(self):
         return f"mt_lu (Xp {self.pitch} sites, h {self.h:g} um)"
 
-    # What arrays.read refuses in structures/arrays.toml. A pitch too short for the cells fails in the drawing
     def refusal(self):
-        if not whole(self.pitch) or self.pitch < 2 or self.pitch % 2:
-            return f"pitch = {self.pitch!r}: it takes an even count of sites"
-        if not number(self.h) or self.h <= 0:
-            return f"h = {self.h!r}: it takes a distance above 0 um"
-        for name in ("rows", "periods"):
-            if not whole(getattr(self, name)) or getattr(self, name) < 1:
-                return f"{name} = {getattr(self, name)!r}: it takes one or more"
-        return None
+        return arrays.refusal(self.pitch, self.h, self.rows, self.periods)
 
     def produce_impl(self):
         arrays.PCELLS["mt_lu"](self.layout, "mt_lu", self.pitch, self.h, self.rows, self.periods, cell=self.cell)

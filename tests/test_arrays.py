@@ -161,7 +161,9 @@ def test_a_row_whose_head_is_out_of_reach_is_refused():
 
 
 @pytest.mark.parametrize("text, message", [
-    ('[[array]]\nname = "a"\npitch = 21\nh = 15.0\n', "even pitch"),
+    ('[[array]]\nname = "a"\npitch = 21\nh = 15.0\n', "a has pitch = 21: it takes an even count of sites"),
+    ('[[array]]\nname = "a"\npitch = 20\nh = 0\n', "a has h = 0: it takes a distance above 0 um"),
+    ('[[array]]\nname = "a"\npitch = 20\nh = 15.0\nrows = 0\n', "a has rows = 0: it takes one or more"),
     ('[[array]]\nname = "a"\npitch = 20\n', "name, pitch, h"),
     ('[[array]]\nname = "a"\npitch = 20\nh = 15.0\n[[array]]\nname = "a"\npitch = 40\nh = 15.0\n', "twice"),
     ("[[array]\n", "cannot read"),

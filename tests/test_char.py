@@ -704,3 +704,10 @@ def test_verilog_refuses_pins_that_the_list_lacks(tmp_path):
 def test_specify_load_just_either_side_of_the_midpoint(capacitance, column):
     slews, loads = [0.02, 0.1, 0.4], [1e-3, 4.5e-3, 23e-3]
     assert verilog.specify_point(slews, loads, capacitance) == (1, column)
+
+
+def test_the_setup_covers_what_simulates_and_measures_only():
+    names = {path.name for path in characterise.CHARACTERISER}
+    assert {"characterise.py", "measure.py", "spice.py", "arcs.sp", "leakage.sp"} <= names
+    assert not names & {"fo4.py", "liberty.py", "fo4.sp"}
+    assert all(path.is_file() for path in characterise.CHARACTERISER)

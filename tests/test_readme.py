@@ -56,9 +56,9 @@ def table(header):
     return rows
 
 
-def run(argv):
+def run(argv, folder=ROOT):
     assert shutil.which(argv[0]), f"{argv[0]} is not on the PATH"
-    result = subprocess.run(argv, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=120)
     return result.returncode, result.stdout + result.stderr
 
 
@@ -240,12 +240,6 @@ def workspace(folder):
     return folder
 
 
-def run_in(folder, argv):
-    assert shutil.which(argv[0]), f"{argv[0]} is not on the PATH"
-    result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=120)
-    return result.returncode, result.stdout + result.stderr
-
-
 def stat_counts(output):
     """Cells by type in the last statistics that Yosys printed."""
     found = re.findall(r"^ +(\d+) cells\n((?: +\d+ +\S+\n)*)", output, re.M)
@@ -265,7 +259,7 @@ def test_yosys_places_tie_cells_and_buffers(tmp_path):
     library = liberty.read(ROOT / re.search(r"abc -liberty ([^\s;]+)", script)[1])
     ours = {cell.name for cell in library.all("cell") if cell.attributes.get("dont_use") != "true"}
 
-    code, output = run_in(folder, argv)
+    code, output = run(argv, folder)
     assert code == 0, output
     shown = stat_counts(block("text", "mt_tielo"))
     assert stat_counts(output) == shown == {"mt_buf_2": 1, "mt_inv_1": 1, "mt_tiehi": 1, "mt_tielo": 1}, output
@@ -279,7 +273,7 @@ def test_yosys_places_tie_cells_and_buffers(tmp_path):
     steps = "hilomap -hicell mt_tiehi HI -locell mt_tielo LO; opt_clean; insbuf"
     assert steps in script, script
     for changed, buffers in ((steps.replace("opt_clean; ", ""), 5), ("opt_clean; " + steps.replace("opt_clean; ", ""), 3)):
-        code, output = run_in(folder, [word.replace(steps, changed) for word in argv])
+        code, output = run([word.replace(steps, changed) for word in argv], folder)
         assert code == 0, output
         assert stat_counts(output)["mt_buf_2"] == buffers, (changed, output)
 
@@ -363,7 +357,7 @@ def inline(command):
 def simulate(folder, commands):
     output = ""
     for argv in commands:
-        code, text = run_in(folder, argv)
+        code, text = run(argv, folder)
         assert code == 0, text
         output += text
     return output
@@ -460,7 +454,7 @@ def test_icarus_takes_opensta_delays_with_tmax(tmp_path):
     folder = workspace(tmp_path)
     script = block("tcl", "write_sdf")
     (folder / "sdf.tcl").write_text(script)
-    code, report = run_in(folder, inline("sta -no_init -exit sdf.tcl"))
+    code, report = run(inline("sta -no_init -exit sdf.tcl"), folder)
     assert code == 0 and not re.search(r"^(Error|Warning)", report, re.M), report
     timed = edge_arrivals(report)
     sdf = (folder / "chain.sdf").read_text()
@@ -497,7 +491,7 @@ def test_include_typ_fills_the_typical_field(tmp_path):
     folder = workspace(tmp_path)
     script = block("tcl", "write_sdf")
     (folder / "sdf.tcl").write_text(script.replace("write_sdf ", "write_sdf -include_typ "))
-    code, report = run_in(folder, inline("sta -no_init -exit sdf.tcl"))
+    code, report = run(inline("sta -no_init -exit sdf.tcl"), folder)
     assert code == 0, report
     sdf = (folder / "chain.sdf").read_text()
     triples = re.findall(r"\((\d+\.\d+):(\d+\.\d+):(\d+\.\d+)\)", " ".join(re.findall(r"\(IOPATH .*$", sdf, re.M)))

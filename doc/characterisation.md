@@ -30,9 +30,9 @@ The cells come from the cell list, cells/cells.toml, which gives each logic cell
 
 `--jobs` defaults to the number of cores. Each ngspice run gets its own folder under build/char/CORNER/CELL/RUN with the deck (deck.sp), the log and the waveforms, and its own .spiceinit. That start-up file sets `num_threads=1`, because ngspice otherwise starts two OpenMP threads, and loads the kit's OSDI models. ngspice is started with SPICE_USERINIT_DIR pointing at the run folder and PDK=ihp-sg13g2.
 
-Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from and a hash of their setup: the characteriser's own files (char/*.py and char/templates), the corner, the table's slews and the cell's entry with its loads. A Liberty file holds every cell of the table unless `--subset` is given, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or if either hash has changed since. `--cells` with no name simulates nothing and writes the Liberty files from stored results alone.
+Every cell's results are kept in build/char/CORNER/CELL/result.json with a hash of the netlist they came from and a hash of their setup: the files that simulate and measure them (char/characterise.py, cells.py, logic.py, measure.py and spice.py, and the arcs and leakage decks in char/templates), the corner, the table's slews and the cell's entry with its loads. A Liberty file holds every cell of the table unless `--subset` is given, so a run with `--cells` takes the other cells from their stored results, and it stops if one is missing or if either hash has changed since. `--cells` with no name simulates nothing and writes the Liberty files from stored results alone.
 
-With `--reuse`, a chosen cell is simulated at a corner only where its stored result there is not current by both hashes. The Makefile always passes it, and the Liberty files are file targets that depend on the extracted netlists, the committed LEF (for the areas), the characteriser's files, the cell list and the corners' configuration. A second `make` with nothing changed therefore does nothing. After a change to one cell's schematic, make extracts that cell again, and after a change in pcells/ it draws and extracts every cell again (about a second a cell). The characteriser then simulates only the cells whose extracted netlist has changed, because an unchanged netlist leaves its results current. After a change to char/, every cell is simulated again. tests/test_build.py shows this on a copy of the project with its build: make has nothing to do, a comment added to cells/mt_tiehi.cdl extracts that cell alone and simulates nothing, and a wire capacitance changed in its extracted netlist gives three ngspice runs, its leakage run at each corner, and no other.
+With `--reuse`, a chosen cell is simulated at a corner only where its stored result there is not current by both hashes. The Makefile always passes it, and the Liberty files are file targets that depend on the extracted netlists, the committed LEF (for the areas), the characteriser's files, the cell list and the corners' configuration. A second `make` with nothing changed therefore does nothing. After a change to one cell's schematic, make extracts that cell again, and after a change in pcells/ it draws and extracts every cell again (about a second a cell). The characteriser then simulates only the cells whose extracted netlist has changed, because an unchanged netlist leaves its results current. After a change to one of those files, every cell is simulated again, and after one to char/liberty.py or char/fo4.py none is. tests/test_build.py shows this on a copy of the project with its build: make has nothing to do, a comment added to cells/mt_tiehi.cdl extracts that cell alone and simulates nothing, and a wire capacitance changed in its extracted netlist gives three ngspice runs, its leakage run at each corner, and no other.
 
 `make test` builds from clean. Its central half runs `make lib-central`, which simulates the central cells (those marked `central = true` in the cell list) and writes their own Liberty files to build/lib/central with `--subset`. These files are not committed, because lib/ already holds the same cells and signoff/central.toml judges the files just built. The library's half then runs `make lib`, which finds the central cells' results current and simulates only the other cells.
 
