@@ -23,7 +23,7 @@ VERILOG := build/verilog/meter_taps.v $(CELLS:%=build/verilog/%.v)
 CDL := build/cdl/meter_taps.cdl
 CHARACTERISER := $(wildcard char/*.py char/templates/*) char/tables.toml cells/cells.toml signoff/mt.toml signoff/mt.limits.toml
 
-.PHONY: all gds lef extract lib verilog cdl views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central signoff pending clean \
+.PHONY: all gds lef extract lib verilog cdl views datasheets arrays array-qa array-views block block-route block-platform block-gds test pytest qa pin-access pin-access-openroad tap-qa tap-qa-central tap-qa-case signoff pending clean \
 	central gds-central lef-central extract-central lib-central verilog-central block-central block-central-gds signoff-central
 
 all: gds lef extract lib verilog cdl
@@ -205,6 +205,13 @@ tap-qa:
 
 tap-qa-central:
 	$(MAKE) tap-qa BLOCK=build/block-central
+
+# One case of tests/cases/tap_qa, drawn with our PCells and checked at the pitch that the case declares
+CASE ?= at_limit
+TAP_QA_CASE := tests/cases/tap_qa/$(CASE).toml
+tap-qa-case:
+	$(PYTHON) pcells/rows.py $(TAP_QA_CASE) --out build/tap_qa/$(CASE).gds
+	$(PYTHON) qa/tap_distance.py build/tap_qa/$(CASE).gds --pitch $$($(PYTHON) pcells/rows.py $(TAP_QA_CASE) --pitch)
 
 # On-grid Via1 access points of every signal pin in the committed LEF
 pin-access:

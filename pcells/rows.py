@@ -92,10 +92,16 @@ def boundary(layout, cell):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("rows", help="a TOML description: pitch, and [[row]] tables with flip and cells")
-    parser.add_argument("--out", required=True, help="the GDS to write")
+    parser.add_argument("--out", help="the GDS to write")
+    parser.add_argument("--pitch", action="store_true", help="print the declared tap pitch in um and draw nothing")
     args = parser.parse_args(argv)
+    if not args.out and not args.pitch:
+        parser.error("give --out, or --pitch")
     try:
-        rows, _ = read(args.rows)
+        rows, pitch = read(args.rows)
+        if args.pitch:
+            print(f"{pitch:g}")
+            return 0
         layout = draw(rows)
     except (RowError, cell_list.ListError) as error:
         print(f"rows: {error}", file=sys.stderr)

@@ -41,7 +41,7 @@ For example, the block's rows are tapped every Xp = 38.4 um (80 sites). A PMOS d
 
 ## Cases
 
-The cases in tests/cases/tap_qa describe rows of library cells, a row as a string of cell names from left to right and a flag for a flipped row. pcells/rows.py draws them into a GDS with our PCells, row 0 at y = 0, and tests/test_qa_tap_distance.py draws and checks each one. Each row between two tap columns holds an mt_inv_8 across the midpoint.
+The cases in tests/cases/tap_qa describe rows of library cells, a row as a string of cell names from left to right and a flag for a flipped row. pcells/rows.py draws them into a GDS with our PCells, row 0 at y = 0, and tests/test_qa_tap_distance.py draws and checks each one. `make tap-qa-case CASE=at_limit` draws one case and checks it at the pitch the case declares (38.4 um in every case). Each row between two tap columns holds an mt_inv_8 across the midpoint.
 
 | case | rows, tap columns in sites | our check, worst NMOS and PMOS (um) | LU.a | LU.b |
 |---|---|---|---|---|
@@ -57,8 +57,7 @@ One tap column a site too far moves both of its ties, so in a single row both we
 
 The at-limit cases and past_rule were run once through the kit's deck as follows, with CASE in turn. The kit's default deck (run_drc.py) holds LU.b, and LU.a is only in its maximal deck.
 
-    python3 pcells/rows.py tests/cases/tap_qa/CASE.toml --out build/tap_qa/CASE.gds
-    python3 qa/tap_distance.py build/tap_qa/CASE.gds --pitch 38.4
+    make tap-qa-case CASE=CASE     # draws build/tap_qa/CASE.gds and checks it at the case's pitch
     python3 $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=build/tap_qa/CASE.gds \
         --run_dir=build/tap_qa/CASE.drc --table=latchup
     klayout -b -r $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc \
@@ -79,11 +78,14 @@ A diffusion in the block is thus never more than half its row's pitch from a tie
 
 ## Faults
 
-Two patches under tests/faults are planted by `signoff run signoff/mt.toml`, each with a `[[fault]]` entry whose command is `make tap-qa`.
+Three patches under tests/faults are planted by `signoff run signoff/mt.toml` with a `[[fault]]` entry whose command runs this check.
 
-| entry | patch | result |
-|---|---|---|
-| mt_tap_no_ptap_qa | mt_tap_no_ptap.patch draws mt_tap without its ptap1 | caught: the check stops with "the layout holds mt_tap but no ptap1 in it" |
-| tap_one_site_far | tap_one_site_far.patch moves the tap of row 12 at x = 67.2 um one site to the right, so that row is tapped 38.88 um apart | not caught |
+| entry | patch | command | result |
+|---|---|---|---|
+| mt_tap_no_ptap_qa | mt_tap_no_ptap.patch draws mt_tap without its ptap1 | `make tap-qa` | caught: the check stops with "the layout holds mt_tap but no ptap1 in it" |
+| tap_one_site_far_case | tap_qa_case_one_site_far.patch moves the middle tap column of the at_limit row one site to the right, so the row is tapped 38.88 um apart on its left | `make tap-qa-case CASE=at_limit` | caught: worst NMOS 19.233 um and PMOS 19.264 um, one diffusion of each well beyond 19.024 um |
+| tap_one_site_far | tap_one_site_far.patch moves the tap of row 12 at x = 67.2 um in the routed block one site to the right, so that row is tapped 38.88 um apart | `make tap-qa` | not caught: worst NMOS 9.692 um and PMOS 9.825 um |
 
-The second patch is not a fault to this check, because the neighbouring rows' columns still cover the moved tap's row. With the patch, `make block-route` and `make tap-qa` give worst distances of 9.692 um (NMOS) and 9.825 um (PMOS), far inside 19.024 um. The entry stays in as a listed miss (mt:faults:tap_one_site_far in signoff/pending). The row check of `make block`, block/check_rows.py, counts the taps of each row and does catch the patch ("taps too far apart"), in the entry tap_one_site_far_rows.
+The at-limit row has no neighbour, so the moved column widens its gap for both wells at once. The farthest points move 0.24 um further from the ties, and the NMOS reaches sqrt(19.23^2 + 0.33^2) = 19.233 um.
+
+The block's entry is a miss of the test and not of the check. The block is tapped in staggered columns, so a neighbouring row's column stands near the middle of every gap, and with the tap moved the worst diffusion of the block still lies 9.692 um (NMOS, mt_inv_2 mixed_28) and 9.825 um (PMOS, mt_clkbuf_4 mixed_34) from a tie. These figures come from a built tree of 44be3b3 with the patch applied, then `make block-route` and `make tap-qa`. Even against the ties of its own row alone, row 12's worst diffusion lies 18.835 um (PMOS) and 18.803 um (NMOS) from one, inside 19.024 um. Both belong to the mt_inv_8 mixed_30, which starts at x = 49.15 um, just past the one site (48.48 to 48.96 um) where a PMOS would be beyond the limit. That figure was taken once on the same faulted tree, by passing only row 12's placements from `from_def` to `gather` and `judge` of qa/tap_distance.py. The script is not kept. The check keeps its one measure against every tie of the well, as the kit's rules LU.a and LU.b count, so it has nothing to flag. The entry stays in as a listed miss (mt:faults:tap_one_site_far in signoff/pending). The row check of `make block`, block/check_rows.py, counts the taps of each row and catches the same patch ("taps too far apart") in the entry tap_one_site_far_rows.
