@@ -114,7 +114,10 @@ class Reader:
                 layer = words[0] if words else None
             elif word == "RECT":
                 words = self.statement()
-                if len(words) == 5 and words[0] == "MASK":
+                # LEF 5.8 may name the shape's mask ahead of its corners (RECT MASK 1 x1 y1 x2 y2)
+                if len(words) == 6 and words[0] == "MASK":
+                    if not re.fullmatch(r"[1-9]\d*", words[1]):
+                        raise InputError(f"{where}: '{words[1]}' is not a mask number")
                     words = words[2:]
                 if len(words) != 4:
                     raise InputError(f"{where}: a RECT needs four numbers, not '{' '.join(words)}'")

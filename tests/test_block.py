@@ -97,6 +97,8 @@ def test_size_stays_small(written):
 
 # Row check
 
+ROWS_CASES = ROOT / "tests" / "cases" / "rows"
+
 ROWS = """VERSION 5.8 ;
 UNITS DISTANCE MICRONS 1000 ;
 ROW ROW_0 mt_site {x} 9240 N DO 200 BY 1 STEP 480 0 ;
@@ -143,6 +145,17 @@ def test_other_cells_are_not_taps():
 def test_garbled_def_is_refused():
     with pytest.raises(check_rows.Garbled):
         check_rows.read("DESIGN x ;\n")
+
+
+@pytest.mark.parametrize("name", ["tapped", "tapped_right_to_left", "offset_tracks"])
+def test_a_tapped_row_passes(capsys, name):
+    assert check_rows.main([str(ROWS_CASES / f"{name}.def")]) == 0
+    assert "every one of 1 rows starts on the Metal1 and Metal2 tracks" in capsys.readouterr().out
+
+
+def test_an_unplaced_tap_fails(capsys):
+    assert check_rows.main([str(ROWS_CASES / "unplaced_tap.def")]) == 1
+    assert "TAP_9 is not placed" in capsys.readouterr().err
 
 
 def test_cell_with_two_outputs_is_refused():

@@ -106,6 +106,12 @@ def test_a_missing_layout_fails(tmp_path):
     assert code == 1 and "no layout" in output
 
 
+def test_a_missing_layout_before_a_good_one_fails_alone(tmp_path):
+    code, output = run(tmp_path / "absent.gds", placed("both_within", tmp_path))
+    assert code == 1 and "1 of 2 layouts fail" in output
+    assert "Traceback" not in output
+
+
 def test_a_garbled_layout_fails():
     code, output = run(CASES / "garbled_gds.txt")
     assert code == 1 and "cannot read" in output

@@ -70,6 +70,20 @@ def test_unreadable_netlist_fails(name, words):
     assert "can't be read" in output and words in output
 
 
+def test_an_unreadable_netlist_is_not_judged_further():
+    code, output = run(CASES / "stray_ends.spice")
+    assert code == 1
+    assert "can't be read: line 2: .ends without .subckt" in output and "thin-oxide" not in output
+
+
+@pytest.mark.parametrize("name, more", [("thin_three", ""), ("thin_four", " (and 1 more)")])
+def test_three_faults_are_named_and_the_rest_counted(name, more):
+    code, output = run(CASES / f"{name}.spice")
+    assert code == 1
+    line = output.splitlines()[0]
+    assert line.count("a thin-oxide device") == 3 and line.endswith(f"MN1 is sg13_lv_nmos, a thin-oxide device{more}")
+
+
 def test_missing_netlist_fails():
     code, output = run(CASES / "inv_schematic.spice", CASES / "no_such_cell.spice")
     assert code == 1

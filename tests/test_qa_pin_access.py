@@ -56,6 +56,12 @@ def test_nearest_obstruction_decides_in_either_order(tmp_path):
         assert points(run(path)[1]) == {"qa_short_obs/A": ["0.480,1.260"]}
 
 
+def test_a_point_that_fits_both_pads_counts_once():
+    code, output = run(CASES / "pin_both.lef")
+    assert code == 0
+    assert points(output) == {"qa_both/A": ["0.480,1.260", "0.480,1.680"]}
+
+
 def test_pad_turns_for_a_pin_along_the_track():
     code, output = run(CASES / "pin_two_across.lef")
     assert code == 0
@@ -87,6 +93,12 @@ def test_committed_library_by_default():
     assert "mt_tap" not in output and "VDD" not in output
 
 
+def test_a_rect_may_name_its_mask():
+    code, output = run(CASES / "pin_two_mask.lef")
+    assert code == 0, output
+    assert points(output) == {"qa_two_mask/A": ["0.480,1.260", "0.480,1.680"]}
+
+
 # Share of pins
 
 def test_share_at_target_passes():
@@ -108,6 +120,10 @@ def test_share_just_under_target_fails():
 @pytest.mark.parametrize("name, words", [
     ("pin_garbled", "a RECT needs four numbers"),
     ("pin_no_size", "qa_no_size has no SIZE"),
+    ("pin_mask_garbled", "pin_mask_garbled.lef:18: 'A' is not a mask number"),
+    ("pin_mask_short", "a RECT needs four numbers, not 'MASK 1 0.370 1.115 0.590'"),
+    ("pin_flat", "pin_flat.lef:18: the RECT is empty or reversed"),
+    ("pin_narrow", "pin_narrow.lef:18: the RECT is empty or reversed"),
     ("no_such_cell", "no LEF"),
 ])
 def test_unreadable_lef_fails(name, words):
@@ -138,7 +154,9 @@ METAL2 = "make_tracks Metal2 -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 
     (METAL1, METAL1.replace("-y_pitch 0.42", "-y_pitch 0,42"), "'0,42' is not a number"),
     (METAL1, METAL1.replace(" -y_pitch 0.42", ""), "Metal1 has no -y_pitch"),
     (METAL2, METAL2.replace("-x_offset 0.0 ", "-x_offset "), "make_tracks needs a layer and option pairs"),
-], ids=["no Metal1", "no Metal2", "comma", "no pitch", "odd words"])
+    (METAL1, METAL1.replace("-y_pitch 0.42", "-y_pitch 0"), "a track pitch is not positive"),
+    (METAL2, METAL2.replace("-x_pitch 0.48", "-x_pitch 0"), "a track pitch is not positive"),
+], ids=["no Metal1", "no Metal2", "comma", "no pitch", "odd words", "Metal1 pitch 0", "Metal2 pitch 0"])
 def test_garbled_tracks_fail(tmp_path, old, new, words):
     text = TRACKS.read_text()
     assert old in text

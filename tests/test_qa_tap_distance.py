@@ -78,6 +78,7 @@ def test_a_column_a_site_too_far_fails_on_nmos_only(drawn):
     # 81 sites between column centres: 19.44 - 0.21 across, 0.33 in y
     assert worst(output)["NMOS"] == pytest.approx(math.hypot(19.23, 0.33), abs=1e-3)
     assert worst(output)["PMOS"] < LIMIT
+    assert "1 NMOS and 0 PMOS diffusions beyond" in output
 
 
 def test_a_column_a_site_too_far_fails_on_pmos_only(drawn):
@@ -85,6 +86,7 @@ def test_a_column_a_site_too_far_fails_on_pmos_only(drawn):
     assert code == 1
     assert [well for well, _ in beyond(output)] == ["PMOS"]
     assert worst(output)["NMOS"] < LIMIT < worst(output)["PMOS"]
+    assert "0 NMOS and 1 PMOS diffusions beyond" in output
 
 
 @pytest.mark.parametrize("case, larger", [("shared_vdd", "NMOS"), ("shared_vss", "PMOS")])
@@ -117,6 +119,20 @@ def test_a_tap_without_its_ptap1_fails(drawn):
             tap.shapes(activ).erase(shape)
     with pytest.raises(tap_distance.TapError, match="no ptap1"):
         tap_distance.judge(*tap_distance.gather(layout, placements))
+
+
+@pytest.mark.parametrize("gone", ["NMOS", "PMOS"])
+def test_a_layout_without_diffusions_of_one_well_fails(drawn, gone):
+    # NMOS Activ lies in the lower half of a cell, PMOS Activ in the upper
+    layout, placements = tap_distance.from_gds(drawn[0]["at_limit"])
+    activ = layout.layer(*tech.layer("Activ"))
+    for cell in layout.each_cell():
+        if cell.name != "mt_tap":
+            for shape in list(cell.shapes(activ).each()):
+                if (shape.bbox().center().y * layout.dbu < ROW_HEIGHT / 2) == (gone == "NMOS"):
+                    cell.shapes(activ).erase(shape)
+    with pytest.raises(tap_distance.TapError, match=f"no {gone} diffusion"):
+        tap_distance.gather(layout, placements)
 
 
 def test_a_missing_gds_fails(tmp_path):

@@ -1,4 +1,5 @@
 import csv
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "stage.py"
+CASES = ROOT / "tests" / "cases" / "stage"
 PYTHON = sys.executable
 
 # A fixed count of iterations, about half a second of CPU here, which prints the CPU time it took.
@@ -110,6 +112,20 @@ def test_bad_stage_name_fails(tmp_path):
     assert code == 2
 
 
+def test_a_command_without_the_separator_is_a_usage_error(tmp_path):
+    code, output = stage(tmp_path, "plain", "true")
+    assert code == 2 and output.startswith("usage:")
+    assert not (tmp_path / "build").exists()
+
+
+def test_a_table_of_other_columns_fails_a_passing_command(tmp_path):
+    (tmp_path / "build").mkdir()
+    shutil.copy(CASES / "other_columns.csv", tmp_path / "build" / "stages.csv")
+    code, output = python_stage(tmp_path, "plain", "pass")
+    assert code == 1
+    assert "has other columns than stage,wall_s" in output
+
+
 # Reported runs
 
 def reporting(lines, file="runs.tsv"):
@@ -152,6 +168,12 @@ def test_garbled_runs_fail(tmp_path, file, text):
     assert code == 1
     assert "runs file garbled" in output
     assert not (tmp_path / "build" / "stages.csv").exists()
+
+
+def test_runs_in_a_file_of_another_suffix_fail(tmp_path):
+    code, output = python_stage(tmp_path, "report", reporting([(CASES / "notes.txt").read_text()], "notes.txt"))
+    assert code == 1
+    assert "notes.txt: not a .tsv, .csv or .jsonl file of runs" in output
 
 
 def test_garbled_runs_keep_the_command_code(tmp_path):

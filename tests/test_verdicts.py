@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "tools" / "verdicts.py"
+CASES = ROOT / "tests" / "cases" / "verdicts"
 
 
 def report(folder, name, content):
@@ -28,6 +30,14 @@ def test_each_run_in_the_order_given(tmp_path, names):
     assert code == 0
     wanted = {"mt-central": "SIGNOFF PASS", "mt": "SIGNOFF OPEN"}
     assert [line.split() for line in lines[1:]] == [[name, *wanted[name].split()] for name in names]
+
+
+@pytest.mark.parametrize("names", [("a", "longer_name"), ("longer_name", "a")])
+def test_verdicts_line_up_after_the_longest_name(tmp_path, names):
+    shutil.copytree(CASES, tmp_path / "build" / "signoff")
+    code, lines = verdicts(tmp_path, *names)
+    assert code == 0
+    assert [line.index("SIGNOFF") for line in lines[1:]] == [len("longer_name  ")] * 2
 
 
 @pytest.mark.parametrize("content, words", [
