@@ -2,7 +2,7 @@
 
 A signal pin can be reached from Metal2 at every crossing of a Metal2 track and a Metal1 track where a Via1 with its Metal1 pad lies inside both the pin's Metal1 and the cell outline, and the pad keeps M1.b from every other Metal1 shape of the cell (other pins, supplies and OBS). The pad is V1.a plus V1.c on all sides and V1.c1 at two opposite ends, 0.21 by 0.29 um, turned either way. The tracks are those of block/platform/make_tracks.tcl, which the routed block's floorplan also reads. `make pin-access` runs qa/pin_access.py over the committed LEF, and `make qa` includes it.
 
-Every signal pin should have at least two points. The check fails when fewer than 90 % of the pins do, and it prints every pin that falls short. A LEF, a SIZE, a RECT or a make_tracks line that can't be read stops the check with exit code 2.
+Every signal pin should have at least two points. The check fails when fewer than 90 % of the pins do, and it prints every pin that falls short. A LEF, a SIZE, a RECT or a make_tracks line that can't be read stops the check with exit code 2. A RECT may name its mask ahead of its corners (`RECT MASK 1 0.370 1.115 0.590 1.825 ;`), as LEF allows, and the mask number is dropped.
 
 ## Library
 
