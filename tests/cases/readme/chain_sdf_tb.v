@@ -7,7 +7,7 @@ module chain_sdf_tb;
   chain dut (.a(a), .y(y));
 
   initial begin
-    $sdf_annotate("chain.sdf", dut);
+    $sdf_annotate("build/chain.sdf", dut);
     $monitor("%.3f ns a = %b y = %b", $realtime, a, y);
     #10 a = 1;
     #10 a = 0;

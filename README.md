@@ -2,23 +2,45 @@
 
 meter-taps is a 3.3 V standard-cell library for IHP SG13G2, built only from the kit's thick-oxide devices (sg13_hv_nmos and sg13_hv_pmos), and a shuttle die with latch-up test arrays, ring oscillators and pads for a reliability group. Every cell is a KLayout PCell in Python. The library is characterised by our own ngspice runs on the extracted netlists and signed off with the `signoff` command.
 
-The library holds thirteen cells. Everything else in the plan is listed, a row each, in signoff/pending.
+The library holds thirteen cells. Everything else in the plan is listed, a row each, in signoff/pending. In KLayout a cell is one of five PCells of pcells/library.py with fixed parameters, so the PCell's name is not the cell's. The GDS, LEF, Liberty and Verilog views use the cell's name.
 
-| cell | function | size (um) |
-|---|---|---|
-| mt_inv_1 | Y = !A | 1.92 by 4.62 |
-| mt_inv_2 | Y = !A, two fingers | 2.88 by 4.62 |
-| mt_inv_4 | Y = !A, four fingers | 4.80 by 4.62 |
-| mt_inv_8 | Y = !A, eight fingers | 9.12 by 4.62 |
-| mt_buf_2 | X = A, one input finger and two output fingers | 3.84 by 4.62 |
-| mt_buf_4 | X = A, one input finger and four output fingers | 5.76 by 4.62 |
-| mt_buf_8 | X = A, two input fingers and eight output fingers | 11.04 by 4.62 |
-| mt_clkbuf_4 | X = A, as mt_buf_4 with 0.77 um NMOS for equal rise and fall | 5.76 by 4.62 |
-| mt_clkbuf_8 | X = A, as mt_buf_8 with 0.77 um NMOS for equal rise and fall | 11.04 by 4.62 |
-| mt_tiehi | HI = 1 | 1.92 by 4.62 |
-| mt_tielo | LO = 0 | 1.92 by 4.62 |
-| mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 |
-| mt_fill_1 | rails and wells, one site | 0.48 by 4.62 |
+| cell | function | size (um) | PCell | parameters |
+|---|---|---|---|---|
+| mt_inv_1 | Y = !A | 1.92 by 4.62 | mt_inv | fingers = 1 |
+| mt_inv_2 | Y = !A | 2.88 by 4.62 | mt_inv | fingers = 2 |
+| mt_inv_4 | Y = !A | 4.80 by 4.62 | mt_inv | fingers = 4 |
+| mt_inv_8 | Y = !A | 9.12 by 4.62 | mt_inv | fingers = 8 |
+| mt_buf_2 | X = A | 3.84 by 4.62 | mt_buf | fingers = 2 |
+| mt_buf_4 | X = A | 5.76 by 4.62 | mt_buf | fingers = 4 |
+| mt_buf_8 | X = A | 11.04 by 4.62 | mt_buf | fingers = 8, input_fingers = 2 |
+| mt_clkbuf_4 | X = A, equal rise and fall | 5.76 by 4.62 | mt_buf | fingers = 4, n_width = 0.77 |
+| mt_clkbuf_8 | X = A, equal rise and fall | 11.04 by 4.62 | mt_buf | fingers = 8, input_fingers = 2, n_width = 0.77 |
+| mt_tiehi | HI = 1 | 1.92 by 4.62 | mt_tie | level = 1 |
+| mt_tielo | LO = 0 | 1.92 by 4.62 | mt_tie | level = 0 |
+| mt_tap | one ptap1 under VSS, one ntap1 under VDD | 0.96 by 4.62 | mt_tap | none |
+| mt_fill_1 | rails and wells, one site | 0.48 by 4.62 | mt_fill | sites = 1 |
+
+fingers is the number of output fingers and input_fingers that of the buffer's input stage. The clock buffers are the buffers with the NMOS of every finger narrowed to 0.77 um, which balances rise and fall. A parameter left out takes the PCell's default. A script outside the project's root must put the clone's pcells folder on its import path before it imports the library. This one stands beside a clone named meter-taps and writes mt_inv_4 into mt_inv_4.gds in the folder that it is run from:
+
+```python
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "meter-taps" / "pcells"))
+import library
+
+layout = db.Layout()
+layout.dbu = 0.001
+inverter = library.create_cell(layout, "mt_inv", {"fingers": 4})
+inverter.name = "mt_inv_4"
+layout.write("mt_inv_4.gds")
+```
+
+Without the renaming, the cell would be written as mt_inv. Section KLayout, under Using the library, gives the values that each PCell takes and how to place the cells in KLayout's editor.
+
+The library has no two-input gate and no flip-flop yet. Until the two-input gates mt_nand2_1 and mt_nand2_4 come in with the ring oscillators, Yosys's ABC maps only inverters, buffers and ties, and on any other combinational logic it stops with "ABC failed with status 6". A register is left as Yosys's own flip-flop cell, which no library cell implements (section Yosys).
 
 Each cell has a one-page datasheet with its pins, area, FO4 delay, switching energy, leakage, load limits and a picture of its layout. The [Cell datasheets](doc/cells/index.md) index links them and gives every cell's area and FO4 delay beside those of the kit's nearest cell. How the sheets are made, and how their FO4 figures compare with a simulated chain, is in [Datasheets](doc/datasheets.md).
 
@@ -32,10 +54,23 @@ The machine needs the IHP SG13G2 kit in $PDK_ROOT, ngspice, KLayout with its Pyt
 
 $FLOW_HOME points at the `flow` folder of OpenROAD-flow-scripts, because the routed block's platform is copied from its platforms/ihp-sg13g2. Our LEF in lef/ holds only the site and the cells, so tools read the kit's technology LEF, $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef, before it.
 
-The rest is installed the way .ci/run installs it, with make and rsync from Debian's packages and the Python packages of requirements.txt (matplotlib draws the datasheets' plots):
+The rest is installed the way .ci/run installs it, with make and rsync from Debian's packages and the Python packages of requirements.txt (matplotlib draws the datasheets' plots). On a fresh machine apt-get has no package lists yet, so they are fetched before the first install:
 
+    apt-get update                                # as root
     apt-get install make rsync                    # as root
     python3 -m pip install -r requirements.txt
+
+The PCells, the checks and most tests also import KLayout's Python module, klayout. requirements.txt does not install it, because it comes with the tools (it is the standalone klayout package of PyPI). This command prints nothing when python3 finds the module, and a ModuleNotFoundError when it does not:
+
+    python3 -c "import klayout.db"
+
+signoff compares our locked limits, signoff/mt.limits.toml and signoff/structures.limits.toml, with their copies in the project's shared folder, which must stand beside the clone as ../shared. On our machine the shared folder is /work/shared, which a clone in /work finds as ../shared. A clone elsewhere needs a link, made from the clone's root with `ln -s /work/shared ../shared`. Without the folder the lock check has nothing to compare, and `signoff run` prints this line and carries on, so the run can still end SIGNOFF PASS:
+
+```text
+N/A   lock         there is no ../shared/lock, so nothing was compared
+```
+
+`signoff lock` compares the lock alone, and prints `LOCK N/A: there is no ../shared, so nothing was compared` in that case.
 
 The Makefile's main targets are:
 
@@ -50,11 +85,21 @@ The Makefile's main targets are:
 
 `make` rebuilds only what has changed. On a built tree with nothing changed it does nothing (0.34 s on a clone of 2c12002 after `bash .ci/run`), and after a change it simulates only the cells whose extracted netlist has changed, because every cell's results are stored with a hash of that netlist and of the characteriser ([Characterisation](doc/characterisation.md)). CI runs `make test` on a clean clone, so there it builds everything.
 
+`make` and `make test` run up to JOBS jobs at once, as the characteriser's ngspice runs and as pytest's workers. JOBS is a variable of the Makefile, its default is the number of cores that `nproc` gives, and it is set on the command line:
+
+    make test JOBS=4
+
+The routed block's flow runs one thread whatever JOBS is (BLOCK_CORES, section Routed block). Each signoff run ends with a verdict line, SIGNOFF PASS, OPEN, PARTIAL, FAIL or ERROR, whose meanings are in the table of section Signoff and open items.
+
 `make views` copies freshly built LEF, Liberty, Verilog and CDL over the committed ones in lef/, lib/, verilog/ and cdl/, and `make array-views` copies the arrays' schematics into structures/. signoff judges the committed views and holds them equal to the built ones, so a change to a cell is committed together with its regenerated views.
 
 ## Using the library
 
-The committed views in lib/, lef/, verilog/ and cdl/ are all that other tools need, so nothing has to be built first. The examples below are run from the project's root, and tests/test_readme.py runs each of them as it is written here.
+The committed views in lib/, lef/, verilog/ and cdl/ are all that other tools need, so nothing has to be built first. The examples below are run from the project's root. They write their scripts and results into build/, which git ignores and which a fresh clone makes with
+
+    mkdir -p build
+
+tests/test_readme.py runs each example as it is written here, in a clean copy of the project, and fails if `git status --porcelain` then shows a file.
 
 Each view of the whole library is one file, as in the kit: lef/meter_taps.lef (the site mt_site, then every cell), verilog/meter_taps.v and cdl/meter_taps.cdl with the `*.PININFO` line of every cell. signoff's checks read the files of single cells beside them in lef/ and verilog/, and hold the library files equal to the ones just built. The Verilog models have VDD and VSS as inout ports, after the signal ports, when USE_POWER_PINS is defined (`iverilog -DUSE_POWER_PINS`), so a netlist that connects the supplies reads as well as one that does not.
 
@@ -80,9 +125,9 @@ report_checks -corner slow -path_delay max
 report_checks -corner fast -path_delay max
 ```
 
-The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as corners.tcl, the script is run with `sta -no_init -exit corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line. The slow corner gives the longest data arrival time and the fast corner the shortest.
+The netlist tests/cases/readme/chain.v is an mt_inv_1 driving an mt_buf_4. Saved as build/corners.tcl, the script is run with `sta -no_init -exit build/corners.tcl`. The clock is virtual (it has no port). It is there because `report_checks` leaves out paths that no clock constrains. Each report names its corner in its `Corner:` line. The slow corner gives the longest data arrival time and the fast corner the shortest.
 
-`report_power` takes `-corner` as well, but with three corners defined only the corner that the first `report_power` of a run names gets figures, and a report for any other corner prints zeros (OpenSTA 3.1.0). Appended to corners.tcl, these lines print the typical corner's power and then two tables of zeros:
+`report_power` takes `-corner` as well, but with three corners defined only the corner that the first `report_power` of a run names gets figures, and a report for any other corner prints zeros (OpenSTA 3.1.0). Appended to build/corners.tcl, these lines print the typical corner's power and then two tables of zeros:
 
 ```tcl
 report_power -corner typ
@@ -131,7 +176,7 @@ ABC RESULTS:          mt_inv_1 cells:        1
 ABC places no tie cells or buffers, so a constant output is left tied to a constant and an output that copies an input is left as a plain connection. `hilomap` puts an mt_tiehi or mt_tielo behind each constant, and `insbuf` puts an mt_buf_2 in each connection that is left. tests/cases/readme/ties.v has a constant of each level, a copy of its input and an inversion:
 
 ```sh
-yosys -p "read_verilog tests/cases/readme/ties.v; synth -top ties; abc -liberty lib/mt_typ_3p30V_25C.lib; hilomap -hicell mt_tiehi HI -locell mt_tielo LO; opt_clean; insbuf -buf mt_buf_2 A X; stat; write_verilog -noattr ties_mapped.v"
+yosys -p "read_verilog tests/cases/readme/ties.v; synth -top ties; abc -liberty lib/mt_typ_3p30V_25C.lib; hilomap -hicell mt_tiehi HI -locell mt_tielo LO; opt_clean; insbuf -buf mt_buf_2 A X; stat; write_verilog -noattr build/ties_mapped.v"
 ```
 
 The last statistics that it prints count one cell of each kind:
@@ -144,7 +189,7 @@ The last statistics that it prints count one cell of each kind:
         1   mt_tielo
 ```
 
-ties_mapped.v holds these four instances and no `assign`. The `opt_clean` must come after hilomap. The abc and hilomap passes leave plain wires between their cells and the ports, and insbuf would put an mt_buf_2 in each of them, five in all here without opt_clean and three with opt_clean before hilomap.
+build/ties_mapped.v holds these four instances and no `assign`. The `opt_clean` must come after hilomap. The abc and hilomap passes leave plain wires between their cells and the ports, and insbuf would put an mt_buf_2 in each of them, five in all here without opt_clean and three with opt_clean before hilomap.
 
 ABC groups the cells of a Liberty file into classes by function. Ours has four (the inverters, the buffers and clock buffers, mt_tiehi and mt_tielo), and mt_tap and mt_fill_1 are marked dont_use and do not count. The warning says that no class is a two-input gate, and without one ABC cannot build any other logic. The AND of tests/cases/readme/both.v stops ABC on an internal assertion:
 
@@ -158,13 +203,24 @@ ERROR: ABC failed with status 6
 
 The plan's two-input gates are mt_nand2_1 and mt_nand2_4, which come with the ring oscillators as their enable stage (plan:cell:mt_nand2_1 and plan:cell:mt_nand2_4 in signoff/pending). Whether ABC maps RTL onto the library once they are in has not been tried.
 
+The library has no flip-flop either. ABC maps combinational logic only, so a register passes it and stays Yosys's internal cell, as the one of tests/cases/readme/register.v does:
+
+```sh
+yosys -p "read_verilog tests/cases/readme/register.v; synth -top register; abc -liberty lib/mt_typ_3p30V_25C.lib; stat"
+```
+
+```text
+        1 cells
+        1   $_DFF_P_
+```
+
 ### Gate-level simulation in Icarus
 
 The models in verilog/ give each cell's function as a continuous assignment and each timing arc as a specify path with a fixed rise and fall delay. views/make_verilog.py takes these from the typical Liberty, as the arc's cell_rise and cell_fall at 0.1 ns input slew and at the table's load nearest four times the cell's own input capacitance. mt_inv_1, for example, has `(A => Y) = (0.1880, 0.1599)` in ns. Icarus uses the specify paths only when it is given `-gspecify`, and `-y verilog` lets it find each cell's model by its name. tests/cases/readme/chain_tb.v gives the chain a rising and then a falling input and prints every change:
 
 ```sh
-iverilog -gspecify -y verilog -o chain_tb.vvp tests/cases/readme/chain_tb.v tests/cases/readme/chain.v
-vvp -n chain_tb.vvp
+iverilog -gspecify -y verilog -o build/chain_tb.vvp tests/cases/readme/chain_tb.v tests/cases/readme/chain.v
+vvp -n build/chain_tb.vvp
 ```
 
 ```text
@@ -178,7 +234,7 @@ vvp -n chain_tb.vvp
 
 When a rises, the inverter's output falls and then the buffer's, so y follows after the two fall delays, 0.160 + 0.246 = 0.406 ns. A falling a takes the two rise delays, 0.188 + 0.229 = 0.417 ns. Icarus rounds each delay to the models' precision of 1 ps before it adds them. Without `-gspecify`, y changes at the same time as a.
 
-The fixed delays do not depend on what a cell drives in the design. For delays at the design's own loads and slews, OpenSTA writes an SDF file that the testbench reads with `$sdf_annotate`. This script, saved as sdf.tcl and run with `sta -no_init -exit sdf.tcl`, reports the path from each edge of a and writes chain.sdf:
+The fixed delays do not depend on what a cell drives in the design. For delays at the design's own loads and slews, OpenSTA writes an SDF file that the testbench reads with `$sdf_annotate`. This script, saved as build/sdf.tcl and run with `sta -no_init -exit build/sdf.tcl`, reports the path from each edge of a and writes build/chain.sdf:
 
 ```tcl
 read_liberty lib/mt_typ_3p30V_25C.lib
@@ -192,21 +248,21 @@ set_load 0.01 [get_ports y]
 
 report_checks -rise_from [get_ports a] -digits 4
 report_checks -fall_from [get_ports a] -digits 4
-write_sdf chain.sdf
+write_sdf build/chain.sdf
 ```
 
-tests/cases/readme/chain_sdf_tb.v is chain_tb.v with `$sdf_annotate("chain.sdf", dut)` added:
+tests/cases/readme/chain_sdf_tb.v is chain_tb.v with `$sdf_annotate("build/chain.sdf", dut)` added:
 
 ```sh
-iverilog -Tmax -gspecify -ginterconnect -y verilog -o chain_sdf.vvp tests/cases/readme/chain_sdf_tb.v tests/cases/readme/chain.v
-vvp -n chain_sdf.vvp
+iverilog -Tmax -gspecify -ginterconnect -y verilog -o build/chain_sdf.vvp tests/cases/readme/chain_sdf_tb.v tests/cases/readme/chain.v
+vvp -n build/chain_sdf.vvp
 ```
 
 y now follows a rising a by 0.270 ns and a falling a by 0.266 ns. These are OpenSTA's data arrival times of the two paths (0.2697 and 0.2664 ns), each cell's delay rounded to the three decimals that write_sdf keeps. `-Tmax` is needed because OpenSTA writes every delay as a min::max pair with the typical field empty (unless write_sdf is given `-include_typ`). Icarus reads the typical field by default, and where that field is empty it keeps the delay from verilog/ without a warning. Without `-Tmax` the run therefore shows the fixed delays above, and the only sign of trouble is a "Chosen value not defined" error on the SDF's VOLTAGE and TEMPERATURE lines. `-ginterconnect` lets Icarus take the SDF's INTERCONNECT delays, which are zero here because no parasitics were read, and without it each of them is reported as an error.
 
-### Placement in OpenROAD
+### Placement, taps and routing in OpenROAD
 
-OpenROAD reads the kit's technology LEF, then lef/meter_taps.lef, then the typical Liberty and a structural netlist of our cells. This script places tests/cases/readme/row.v, a chain of seven logic cells with an mt_tiehi beside it, in four rows of 40 sites:
+OpenROAD reads the kit's technology LEF, then lef/meter_taps.lef, then the typical Liberty and a structural netlist of our cells. This script places tests/cases/readme/row.v, a chain of seven logic cells with an mt_tiehi beside it, in four rows of 80 sites, taps the rows as the routed block's are tapped, routes the signals on Metal1 to Metal5 and writes build/row.def:
 
 ```tcl
 read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
@@ -215,15 +271,30 @@ read_liberty lib/mt_typ_3p30V_25C.lib
 read_verilog tests/cases/readme/row.v
 link_design row
 
-initialize_floorplan -site mt_site -die_area {0 0 28.80 27.72} -core_area {4.80 4.62 24.00 23.10}
+initialize_floorplan -site mt_site -die_area {0 0 48.00 27.72} -core_area {4.80 4.62 43.20 23.10}
 make_tracks
+tapcell -distance 19.2 -tapcell_master mt_tap -endcap_master mt_tap
 place_pins -hor_layers Metal3 -ver_layers Metal2
 global_placement
 detailed_placement
 check_placement
+
+set_routing_layers -signal Metal1-Metal5
+global_route
+detailed_route -output_drc build/row_drc.rpt
+write_def build/row.def
 ```
 
-Saved as place.tcl, it is run with `openroad -exit -no_init -threads 1 place.tcl` and places all eight cells with no warning. The core starts ten sites and one row from the die's corner, so the floorplan has nothing to snap.
+Saved as build/route.tcl, it is run with `openroad -exit -no_init -threads 1 build/route.tcl`. The core starts ten sites and one row from the die's corner, so the floorplan has nothing to snap. The run places all eight cells, and tapcell prints these two lines:
+
+```text
+[INFO TAP-0004] Inserted 8 endcaps.
+[INFO TAP-0005] Inserted 3 tapcells.
+```
+
+build/row.def therefore holds 11 mt_tap, one at each end of every row and one 19.2 um from the core's left edge in the first, third and fourth rows. As in the routed block, tapcell taps the first and last rows every 19.2 um and the others every 38.4 um, shifting alternate rows by 19.2 um, so the second row needs no tap besides its end taps. The detailed router ends with no violation. Its only warnings are DRT-0349 (LEF58_ENCLOSURE with no CUTCLASS is not supported) for cut layers of the kit's technology LEF, and they are expected. The supply rails are left unconnected here. In the routed block, pdn.tcl joins them (section Routed block).
+
+`-endcap_master` must be given. Without it tapcell puts no tap at the row ends and prints no warning. For this script it then inserts only the three taps inside the rows, and the second row gets none.
 
 The cells must not be read from the files of single cells in name order. mt_site.lef then comes after ten cells that name the site, OpenROAD warns for each of them (ODB-0186, macro references unknown site mt_site) and for each instance (IFP-0052, no site found), and detailed placement fails (DPL-0036). Where the single files are wanted, mt_site.lef is read first.
 
@@ -233,37 +304,23 @@ Every cell is a PCell. To place the cells by hand in KLayout's editor, load the 
 
     klayout -e -rm pcells/library.py
 
-It registers a library named meter_taps with five PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers, input_fingers and n_width), mt_tie (level), mt_tap and mt_fill (sites). The library's cells are these parameter values, which cells/cells.toml gives for each cell and `make gds` draws with:
+It registers a library named meter_taps with five PCells: mt_inv (parameters fingers, n_width and p_width), mt_buf (fingers, input_fingers and n_width), mt_tie (level), mt_tap and mt_fill (sites). The library's cells are the parameter values of the cell table at the top, which cells/cells.toml gives for each cell and `make gds` draws with. Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. pcells/library.py also registers a second library, meter_taps_structures, with the latch-up array mt_lu (parameters pitch in sites, h, rows and periods) and its injection cell mt_inj.
 
-| PCell | parameters | library cell |
-|---|---|---|
-| mt_inv | fingers = 1, n_width and p_width at their defaults | mt_inv_1 |
-| mt_inv | fingers = 2 | mt_inv_2 |
-| mt_inv | fingers = 4 | mt_inv_4 |
-| mt_inv | fingers = 8 | mt_inv_8 |
-| mt_buf | fingers = 2 | mt_buf_2 |
-| mt_buf | fingers = 4 | mt_buf_4 |
-| mt_buf | fingers = 8, input_fingers = 2 | mt_buf_8 |
-| mt_buf | fingers = 4, n_width = 0.77 | mt_clkbuf_4 |
-| mt_buf | fingers = 8, input_fingers = 2, n_width = 0.77 | mt_clkbuf_8 |
-| mt_tie | level = 1 | mt_tiehi |
-| mt_tie | level = 0 | mt_tielo |
-| mt_tap | none | mt_tap |
-| mt_fill | sites = 1 | mt_fill_1 |
-
-pcells/library.py also registers a second library, meter_taps_structures, with the latch-up array mt_lu (parameters pitch in sites, h, rows and periods) and its injection cell mt_inj. Any other values draw cells that are not in the library. They have no LEF, Liberty or Verilog view and are not signed off. mt_inv draws one finger or any even number of fingers from two up, and its n_width and p_width narrow the single finger only, since several fingers always take the template's full widths. mt_buf takes an even number of output fingers and one or two input fingers. Every PCell refuses values that it cannot draw with a ValueError that names the parameter, and the editor shows that message on the PCell's parameter page and keeps placing the last values it accepted. A script does not see the error through KLayout's `layout.create_cell`, which catches it and returns an empty cell, so scripts import pcells/library.py and draw with `library.create_cell(layout, "mt_inv", {"fingers": 4})`. It takes the same parameters and raises the ValueError, also for a drawing that fails (an mt_lu pitch too short for its cells) and for a parameter name that the PCell does not declare. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
+mt_inv draws one finger or any even number of fingers from two up, and its n_width and p_width narrow the single finger only, since several fingers always take the template's full widths. mt_buf takes an even number of output fingers and one or two input fingers. Every PCell refuses values that it cannot draw with a ValueError that names the parameter, and the editor shows that message on the PCell's parameter page and keeps placing the last values it accepted. A script does not see the error through KLayout's `layout.create_cell`, which catches it and returns an empty cell, so scripts import pcells/library.py, with pcells on their import path as in the example at the top, and draw with `library.create_cell(layout, "mt_inv", {"fingers": 4})`. It takes the same parameters and raises the ValueError, also for a drawing that fails (an mt_lu pitch too short for its cells) and for a parameter name that the PCell does not declare. Note that a GDS streamed from the editor names each cell after its PCell (mt_inv, mt_inv$1, mt_buf and so on), not after the library cell, so the names must be mapped with the cell table before that GDS is used with our LEF or Liberty. `make gds` draws the library cells under their own names.
 
 ### Signoff and open items
 
-`make test` runs `signoff run signoff/mt.toml` and then `signoff run signoff/structures.toml`, and the last line that each run prints is its verdict:
+`make test` runs signoff three times, on the central cells (signoff/central.toml), on the library (signoff/mt.toml) and on the test structures (signoff/structures.toml). The last line that each run prints is its verdict:
 
 | verdict | meaning | exit code |
 |---|---|---|
-| SIGNOFF PASS | every check passed or had nothing to judge | 0 |
+| SIGNOFF PASS | every check passed, or had nothing to judge and says why (N/A) | 0 |
 | SIGNOFF OPEN | every check that failed has a row in signoff/pending | 0 |
-| SIGNOFF FAIL | a check failed that has no row | 1 |
+| SIGNOFF PARTIAL | `--only` or `--early` left checks out | 0 |
+| SIGNOFF FAIL | a check failed that has no row, or the run judged nothing | 1 |
+| SIGNOFF ERROR | the configuration cannot be read | 2 |
 
-`make test` therefore passes on an OPEN run of the library as well, although the run on the central cells before it must end SIGNOFF PASS (see Testing order). Its output ends with the three runs' verdicts, after the stage table. Only SIGNOFF PASS means signed off, and no release is cut while signoff/pending holds a row. To see what is still open:
+Only SIGNOFF PASS means signed off. make stops on a non-zero exit code, so `make test` fails on FAIL and ERROR. The central run goes through tools/gate.py, which passes SIGNOFF PASS only, and the library's and the structures' runs pass on OPEN as well (see Testing order). `make test` never gives `--only` or `--early`, so PARTIAL comes only from a run by hand such as `signoff run signoff/mt.toml --only lef`, when the checks that it selects pass. The output of `make test` ends with the three runs' verdicts after the stage table, as tools/verdicts.py reads them from each run's build/signoff/NAME/report.json. No release is cut while signoff/pending holds a row. To see what is still open:
 
     make pending
 
