@@ -929,6 +929,22 @@ def test_make_test_runs_the_three_configurations():
     assert named == order, (named, order)
 
 
+def test_make_tap_qa_case_checks_the_at_limit_case(tree):
+    argv = indented("make tap-qa-case CASE=at_limit", setting_up())
+    code, output = run(argv, tree)
+    assert code == 0, output
+    assert "every NMOS and PMOS diffusion lies within 19.024 um of a tie of mt_tap" in output
+
+
+def test_make_tap_qa_case_fails_the_case_a_site_too_far(tree):
+    sentence = re.search(r"so `(make tap-qa-case CASE=nmos_far)` fails on one NMOS diffusion ([\d.]+) um", chapter("Routed block"))
+    assert sentence, "the README does not say what make tap-qa-case gives on nmos_far"
+    code, output = run(shlex.split(sentence[1]), tree)
+    assert code != 0
+    assert re.search(rf"^NMOS\s+\d+\s+{re.escape(sentence[2])}\s", output, re.M), output
+    assert "1 NMOS and 0 PMOS diffusions beyond 19.024 um of a tie" in output
+
+
 def test_open_items_are_shown_by_make_pending(tree):
     argv = indented("make pending")
     code, output = run(argv, tree)

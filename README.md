@@ -80,6 +80,7 @@ The Makefile's main targets are:
     make pin-access            # counts the on-grid Via1 access points of every signal pin in lef/
     make pin-access-openroad   # compares them with OpenROAD's in the routed block (BLOCK_ODB=.../6_final.odb)
     make tap-qa                # measures every diffusion of the routed block against the distance its tap pitch allows
+    make tap-qa-case CASE=at_limit   # draws one case of tests/cases/tap_qa and measures it the same way
     make arrays                # draws the latch-up arrays and writes their schematics, in build/structures
     make array-qa              # measures every diffusion of each array against 20 um from its nearest tie or terminal
 
@@ -370,7 +371,7 @@ The default comes from these runs of `make block-route BLOCK_CORES=N` on commit 
 
 Threads gain at most 3 s on a quiet machine. Where other jobs hold the cores, global placement's threads wait on each other: with 8 threads its two steps took 38.8 s and 29.5 s, as in the second review (46 s and 32 s), and with 2 threads on 2 busy cores 15.7 s and 7.7 s. One thread never took more than 0.7 s a step, and it spends the least CPU time (13.3 s against 26.6 s with 8 threads, quiet), so it is the default.
 
-`make tap-qa` runs qa/tap_distance.py on the routed DEF with the cells' GDS. It measures, from any point of each NMOS and PMOS diffusion, the straight-line distance to the nearest ptap1 or ntap1 of an mt_tap, and fails when one is farther than 19.024 um, the farthest that a row tapped every 38.4 um leaves. In the block that `make block` builds at this commit, `make tap-qa` finds the worst NMOS 9.453 um and the worst PMOS 9.590 um from a tie, because the neighbouring rows' columns stand between each row's own. doc/tap_qa.md derives the limit and records its cases against the kit's LU.a and LU.b.
+`make tap-qa` runs qa/tap_distance.py on the routed DEF with the cells' GDS. It measures, from any point of each NMOS and PMOS diffusion, the straight-line distance to the nearest ptap1 or ntap1 of an mt_tap, and fails when one is farther than 19.024 um, the farthest that a row tapped every 38.4 um leaves. In the block that `make block` builds at this commit, `make tap-qa` finds the worst NMOS 9.453 um and the worst PMOS 9.590 um from a tie, because the neighbouring rows' columns stand between each row's own. doc/tap_qa.md derives the limit and records its cases against the kit's LU.a and LU.b. `make tap-qa-case CASE=NAME` draws the case tests/cases/tap_qa/NAME.toml into build/tap_qa with our PCells and checks it at the pitch the case declares, so `make tap-qa-case CASE=nmos_far` fails on one NMOS diffusion 19.233 um from its ptap1.
 
 `make block-central` builds the same kind of block from the central cells alone in build/block-central. Its platform holds only their LEF and layouts, and their own Liberty from build/lib/central (see Testing order). `make block-central-gds` restreams it.
 
