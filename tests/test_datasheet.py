@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "views"))
 
+import datasheet_figures as figures  # noqa: E402
+import datasheet_readers as readers  # noqa: E402
 import make_datasheet as sheets  # noqa: E402
 from char import fo4, liberty, spice  # noqa: E402
 from mt import cells  # noqa: E402
@@ -18,10 +20,10 @@ from mt import cells  # noqa: E402
 TYPICAL = ROOT / "lib" / "mt_typ_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "mt_slow_3p00V_125C.lib"
 CHAIN_CORNER = "typ_3p30V_25C"
-KNOWN = sheets.read_known_errors(sheets.KNOWN_ERRORS, cells.read(), [corner.name for corner in spice.corners()])
+KNOWN = readers.read_known_errors(sheets.KNOWN_ERRORS, cells.read(), [corner.name for corner in spice.corners()])
 # The simulated rise and fall of mt_inv_1 differ by 16 %, so the tolerance of 5 % catches a swapped edge.
 TOLERANCE = KNOWN.tolerance
-SHEET_FO4 = sheets.cell_fo4(liberty.read(TYPICAL).one("cell", fo4.CELL), TYPICAL)[("A", "Y")]
+SHEET_FO4 = figures.cell_fo4(liberty.read(TYPICAL).one("cell", fo4.CELL), TYPICAL)[("A", "Y")]
 
 
 def generate(tmp_path, *extra):
@@ -183,7 +185,7 @@ def hand_fo4(inverting, load):
 
 def flat_fo4(path):
     cell = liberty.read(path).one("cell", "flat_1")
-    return sheets.cell_fo4(cell, path)[("A", "Y")]
+    return figures.cell_fo4(cell, path)[("A", "Y")]
 
 
 @pytest.mark.parametrize("sense", ["negative_unate", "positive_unate"])
@@ -191,7 +193,7 @@ def test_fo4_against_a_hand_calculation(tmp_path, sense):
     # For the inverter, load 0.04 pF: rise 0.225 / 0.875 = 0.25714 ns, fall 0.09 + 0.25 x 0.25714 = 0.15429 ns
     points = flat_fo4(linear_library(tmp_path, sense, 0.01))
     slews, delays, transitions = hand_fo4(sense == "negative_unate", 0.04)
-    for edge in sheets.EDGES:
+    for edge in readers.EDGES:
         assert points[edge].load == pytest.approx(0.04)
         assert points[edge].slew == pytest.approx(slews[edge], abs=1e-5)
         assert points[edge].delay == pytest.approx(delays[edge], abs=1e-5)
@@ -206,17 +208,17 @@ def test_an_fo4_load_past_the_table_fails(tmp_path, capacitance, passes):
     if passes:
         assert flat_fo4(path)["rise"].load == pytest.approx(0.04)
     else:
-        with pytest.raises(sheets.SheetError, match="lies outside"):
+        with pytest.raises(readers.SheetError, match="lies outside"):
             flat_fo4(path)
 
 
 def test_a_slew_that_never_settles_fails(tmp_path):
-    with pytest.raises(sheets.SheetError, match="does not settle"):
+    with pytest.raises(readers.SheetError, match="does not settle"):
         flat_fo4(linear_library(tmp_path, "negative_unate", 0.01, slopes=1.5))
 
 
 def test_an_arc_of_no_sense_fails(tmp_path):
-    with pytest.raises(sheets.SheetError, match="timing_sense 'non_unate'"):
+    with pytest.raises(readers.SheetError, match="timing_sense 'non_unate'"):
         flat_fo4(linear_library(tmp_path, "non_unate", 0.01))
 
 
@@ -228,7 +230,7 @@ def chain_run():
     done = subprocess.run([sys.executable, "char/fo4.py"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, f"char/fo4.py failed: {done.stderr.strip()}"
     found = {}
-    for edge in sheets.EDGES:
+    for edge in readers.EDGES:
         match = re.search(rf"^{edge}\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[-+][\d.]+%$", done.stdout, re.M)
         assert match, f"char/fo4.py prints no {edge} row:\n{done.stdout}"
         found[edge] = (float(match[1]) / 1000, float(match[2]) / 1000)
@@ -260,8 +262,8 @@ def listed(figure, edge):
 def against_the_chain():
     """Every figure and edge, each listed in doc/cells/known_errors.toml a strict miss with its figures."""
     cases = []
-    for figure in sheets.FIGURES:
-        for edge in sheets.EDGES:
+    for figure in readers.FIGURES:
+        for edge in readers.EDGES:
             miss, marks = listed(figure, edge), []
             if miss:
                 ours = getattr(SHEET_FO4[edge], figure)

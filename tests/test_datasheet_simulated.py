@@ -11,7 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "views"))
 
-import make_datasheet as sheets  # noqa: E402
+import datasheet_figures as figures  # noqa: E402
+import datasheet_readers as readers  # noqa: E402
 from char import fo4, liberty, spice  # noqa: E402
 
 TYPICAL = "typ_3p30V_25C"
@@ -37,18 +38,18 @@ def simulated(typical, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sheet_energy(typical):
-    points = sheets.cell_fo4(liberty.read(LIBERTY).one("cell", fo4.CELL), LIBERTY, energy=True)[("A", "Y")]
-    return {edge: 1000 * sheets.switching_energy(points[edge], typical.vdd) for edge in sheets.EDGES}, points
+    points = figures.cell_fo4(liberty.read(LIBERTY).one("cell", fo4.CELL), LIBERTY, energy=True)[("A", "Y")]
+    return {edge: 1000 * figures.switching_energy(points[edge], typical.vdd) for edge in readers.EDGES}, points
 
 
 def test_the_chain_loads_the_stage_as_the_sheet_does(typical, simulated, sheet_energy):
     # The charge into four inputs over a full swing, against four pin capacitances of the Liberty, in fF
     _, points = sheet_energy
-    for edge in sheets.EDGES:
+    for edge in readers.EDGES:
         assert simulated[edge][1] / typical.vdd == pytest.approx(1000 * points[edge].load, rel=0.02)
 
 
-@pytest.mark.parametrize("edge", sheets.EDGES)
+@pytest.mark.parametrize("edge", readers.EDGES)
 def test_switching_energy_against_the_chain(simulated, sheet_energy, edge):
     energies, _ = sheet_energy
     assert energies[edge] == pytest.approx(simulated[edge][0], rel=ENERGY_TOLERANCE)
@@ -62,7 +63,7 @@ def test_a_swapped_edge_would_be_caught(simulated, sheet_energy):
 
 def test_half_or_all_of_the_load_energy_would_be_caught(typical, simulated, sheet_energy):
     energies, points = sheet_energy
-    for edge in sheets.EDGES:
+    for edge in readers.EDGES:
         load = 1000 * points[edge].load * typical.vdd ** 2 / 2
         for wrong in (energies[edge] - load / 2, energies[edge] + load):
             assert wrong != pytest.approx(simulated[edge][0], rel=ENERGY_TOLERANCE)
@@ -94,9 +95,9 @@ def clock_bench():
 
 @pytest.mark.parametrize("drive", [4, 8])
 def test_clock_balance_against_the_bench(clock_bench, drive):
-    points = sheets.cell_fo4(liberty.read(LIBERTY).one("cell", f"mt_clkbuf_{drive}"), LIBERTY)[("A", "X")]
+    points = figures.cell_fo4(liberty.read(LIBERTY).one("cell", f"mt_clkbuf_{drive}"), LIBERTY)[("A", "X")]
     bench = clock_bench[f"clkbuf_{drive}_skew_pct"]
-    assert bench == pytest.approx(sheets.balance({edge: sheets.Point(0, 0, clock_bench[f"clkbuf_{drive}_{edge}_ps"], 0)
-                                                  for edge in sheets.EDGES}), abs=0.01)
-    assert sheets.balance(points) == pytest.approx(bench, abs=BALANCE_POINTS), (sheets.balance(points), bench)
+    assert bench == pytest.approx(figures.balance({edge: figures.Point(0, 0, clock_bench[f"clkbuf_{drive}_{edge}_ps"], 0)
+                                                  for edge in readers.EDGES}), abs=0.01)
+    assert figures.balance(points) == pytest.approx(bench, abs=BALANCE_POINTS), (figures.balance(points), bench)
 

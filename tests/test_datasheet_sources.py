@@ -1,6 +1,5 @@
 """The datasheets' other sources: known errors, specification rows, the tap pitch, energy, max_transition and the layout picture."""
 
-import io
 import json
 import re
 import sys
@@ -12,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "views"))
 
+import datasheet_figures as figures  # noqa: E402
+import datasheet_picture as picture  # noqa: E402
+import datasheet_readers as readers  # noqa: E402
 import make_datasheet as sheets  # noqa: E402
 from char import liberty  # noqa: E402
 from mt import kit  # noqa: E402
@@ -139,15 +141,15 @@ def test_the_tie_sheet_states_the_tested_load_and_limit(tmp_path):
 def test_balance_by_hand():
     # 200 ps and 300 ps: |200 - 300| / 250 = 40 %, whichever edge is the slower
     for rise, fall in ((0.2, 0.3), (0.3, 0.2)):
-        points = {"rise": sheets.Point(0.01, 0.05, rise, 0.05), "fall": sheets.Point(0.01, 0.05, fall, 0.05)}
-        assert sheets.balance(points) == pytest.approx(40.0)
+        points = {"rise": figures.Point(0.01, 0.05, rise, 0.05), "fall": figures.Point(0.01, 0.05, fall, 0.05)}
+        assert figures.balance(points) == pytest.approx(40.0)
 
 
 def test_the_clock_buffer_sheet_states_its_balance_and_limit(tmp_path):
     code, out = generate(tmp_path)
     assert code == 0
     text = section((out / "mt_clkbuf_8.md").read_text(), "Clock balance")
-    points = sheets.cell_fo4(liberty.read(TYPICAL).one("cell", "mt_clkbuf_8"), TYPICAL)[("A", "X")]
+    points = figures.cell_fo4(liberty.read(TYPICAL).one("cell", "mt_clkbuf_8"), TYPICAL)[("A", "X")]
     rise, fall = points["rise"].delay * 1000, points["fall"].delay * 1000
     assert f"| typ_3p30V_25C | {rise:.1f} | {fall:.1f} | {200 * abs(rise - fall) / (rise + fall):.2f} |" in text
     assert "| clkbuf_8_skew | \\|rise - fall\\| / mean delay of mt_clkbuf_8" in text
@@ -266,20 +268,20 @@ def test_switching_energy_by_hand(tmp_path):
     # 0.01 + 0.25 t + 0.08, so t = 0.12 ns. rise_power 0.001 + 0.002 x 0.36 + 0.05 x 0.04 = 0.00372 pJ and
     # fall_power 0.003 + 0.001 x 0.12 + 0.02 x 0.04 = 0.00392 pJ. At 3.3 V, half C V2 = 0.5 x 0.04 x 10.89 = 0.2178 pJ.
     path = planes_library(tmp_path, rise_power=(0.001, 0.002, 0.05), fall_power=(0.003, 0.001, 0.02))
-    points = sheets.cell_fo4(liberty.read(path).one("cell", "flat_1"), path, energy=True)[("A", "X")]
+    points = figures.cell_fo4(liberty.read(path).one("cell", "flat_1"), path, energy=True)[("A", "X")]
     assert points["rise"].slew == pytest.approx(0.36, abs=1e-5) and points["fall"].slew == pytest.approx(0.12, abs=1e-5)
     assert points["rise"].energy == pytest.approx(0.00372, abs=1e-8)
     assert points["fall"].energy == pytest.approx(0.00392, abs=1e-8)
-    assert sheets.switching_energy(points["rise"], 3.3) == pytest.approx(0.22152, abs=1e-8)
-    assert sheets.switching_energy(points["fall"], 3.3) == pytest.approx(0.22172, abs=1e-8)
+    assert figures.switching_energy(points["rise"], 3.3) == pytest.approx(0.22152, abs=1e-8)
+    assert figures.switching_energy(points["fall"], 3.3) == pytest.approx(0.22172, abs=1e-8)
 
 
 def test_the_energy_table_of_mt_inv_1(tmp_path):
     code, out = generate(tmp_path)
     assert code == 0
-    points = sheets.cell_fo4(liberty.read(TYPICAL).one("cell", "mt_inv_1"), TYPICAL, energy=True)[("A", "Y")]
+    points = figures.cell_fo4(liberty.read(TYPICAL).one("cell", "mt_inv_1"), TYPICAL, energy=True)[("A", "Y")]
     text = section((out / "mt_inv_1.md").read_text(), "Switching energy")
-    for edge in sheets.EDGES:
+    for edge in readers.EDGES:
         point = points[edge]
         half = 1000 * point.load * 3.3 ** 2 / 2
         assert (f"| typ_3p30V_25C | Y {edge} | 3.3 | {1000 * point.load:.2f} | {1000 * point.energy:.1f} | {half:.1f} "
@@ -350,14 +352,14 @@ def test_a_garbled_max_transition_fails(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def styles():
-    return sheets.layer_styles(kit.path(sheets.KIT_LAYERS))
+    return picture.layer_styles(kit.path(sheets.KIT_LAYERS))
 
 
 def test_the_picture_is_small_and_the_same_on_every_run(tmp_path, styles):
     gds = ROOT / "build" / "gds" / "mt_inv_1.gds"
     first, second = tmp_path / "one.png", tmp_path / "two.png"
-    sheets.layout_picture(gds, "mt_inv_1", styles, first)
-    sheets.layout_picture(gds, "mt_inv_1", styles, second)
+    picture.layout_picture(gds, "mt_inv_1", styles, first)
+    picture.layout_picture(gds, "mt_inv_1", styles, second)
     data = first.read_bytes()
     assert data == second.read_bytes()
     assert len(data) < 30_000
@@ -365,14 +367,14 @@ def test_the_picture_is_small_and_the_same_on_every_run(tmp_path, styles):
 
 
 def test_the_committed_picture_is_a_fresh_one(tmp_path, styles):
-    sheets.layout_picture(ROOT / "build" / "gds" / "mt_tap.gds", "mt_tap", styles, tmp_path / "mt_tap.png")
+    picture.layout_picture(ROOT / "build" / "gds" / "mt_tap.gds", "mt_tap", styles, tmp_path / "mt_tap.png")
     assert (tmp_path / "mt_tap.png").read_bytes() == (ROOT / "doc" / "cells" / "mt_tap_layout.png").read_bytes(), \
         "doc/cells/mt_tap_layout.png differs from a fresh picture; run make datasheets"
 
 
 def test_the_legend_names_every_layer_drawn_and_the_labels_are_the_pins(styles):
-    drawn, labels, _ = sheets.layout_shapes(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", styles)
-    assert [sheets.legend_name(item) for item in drawn] == [
+    drawn, labels, _ = picture.layout_shapes(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", styles)
+    assert [picture.legend_name(item) for item in drawn] == [
         "ThickGateOx (44/0)", "prBoundary.boundary (189/4)", "NWell (31/0)", "pSD (14/0)", "Activ (1/0)", "Metal1 (8/0)",
         "Metal1.pin (8/2)", "GatPoly (5/0)", "Cont (6/0)"]
     assert sorted(text for text, _, _ in labels) == ["A", "VDD", "VSS", "Y"]
@@ -381,8 +383,8 @@ def test_the_legend_names_every_layer_drawn_and_the_labels_are_the_pins(styles):
 
 def test_a_layer_the_kit_does_not_name_fails(tmp_path, styles):
     fewer = {key: style for key, style in styles.items() if key != (1, 0)}
-    with pytest.raises(sheets.SheetError, match="draws on 1/0, which the kit's layer properties do not name"):
-        sheets.layout_picture(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", fewer, tmp_path / "x.png")
+    with pytest.raises(readers.SheetError, match="draws on 1/0, which the kit's layer properties do not name"):
+        picture.layout_picture(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", fewer, tmp_path / "x.png")
 
 
 @pytest.mark.parametrize("text, words", [
@@ -393,8 +395,8 @@ def test_a_layer_the_kit_does_not_name_fails(tmp_path, styles):
 def test_garbled_layer_properties_fail(tmp_path, text, words):
     path = tmp_path / "kit.lyp"
     path.write_text(text)
-    with pytest.raises(sheets.SheetError, match=words):
-        sheets.layer_styles(path)
+    with pytest.raises(readers.SheetError, match=words):
+        picture.layer_styles(path)
 
 
 def test_missing_layer_properties_fail(tmp_path, capsys):
@@ -404,8 +406,8 @@ def test_missing_layer_properties_fail(tmp_path, capsys):
 
 
 def test_a_missing_layout_fails(tmp_path, styles):
-    with pytest.raises(sheets.SheetError, match="no layout .*none.gds; make gds draws it"):
-        sheets.layout_picture(tmp_path / "none.gds", "mt_inv_1", styles, tmp_path / "x.png")
+    with pytest.raises(readers.SheetError, match="no layout .*none.gds; make gds draws it"):
+        picture.layout_picture(tmp_path / "none.gds", "mt_inv_1", styles, tmp_path / "x.png")
 
 
 def test_a_commented_distance_is_not_read(tmp_path):
