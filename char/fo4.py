@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Simulate a fan-out-of-four chain of mt_inv_1 and compare its stage delay with the Liberty of the same corner."""
+"""Simulate a fan-out-of-four chain of one inverter or buffer and compare its stage delay with the Liberty of the same corner."""
 
 import argparse
 import sys
@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from char import characterise, liberty, measure, spice  # noqa: E402
 from char.spice import CharError  # noqa: E402
+from mt import cells as cell_list  # noqa: E402
 
 CELL = "mt_inv_1"
 STAGES = 5
@@ -20,11 +21,27 @@ SETTLE = 3e-9
 PROBES = [f"v(n{MEASURED - 1})", f"v(n{MEASURED})", "i(vvdd_measured)", "i(vvss_measured)", "i(vload_measured)"]
 
 
-def chain(ports, inputs, output, vdd):
+def stage_pins(cell):
+    """(input, output, inverting) of an inverter or buffer of the cell list."""
+    try:
+        listed = cell_list.read()
+    except cell_list.ListError as error:
+        raise CharError(str(error)) from None
+    found = listed.get(cell)
+    if found is None or found.kind != "logic" or len(found.inputs) != 1 or len(found.outputs) != 1:
+        raise CharError(f"{cell} is no logic cell of the cell list with one input and one output")
+    (input_pin,), (output,) = found.inputs, found.outputs
+    function = found.functions[output].replace(" ", "")
+    if function not in (input_pin, f"!{input_pin}"):
+        raise CharError(f"{cell} computes {output} = {found.functions[output]}, and a chain needs an inverter or a buffer")
+    return input_pin, output, function.startswith("!")
+
+
+def chain(ports, inputs, output, vdd, cell=CELL):
     """Instance lines: each stage drives the next one and FANOUT - 1 more of its own kind, whose outputs are left open."""
     def instance(name, driven_by, driving, supplies=("vdd", "vss")):
         nodes = {inputs[0]: driven_by, output: driving, "VDD": supplies[0], "VSS": supplies[1]}
-        return f"x{name} {' '.join(nodes[port] for port in ports)} {CELL}"
+        return f"x{name} {' '.join(nodes[port] for port in ports)} {cell}"
 
     lines = [f"vvdd_measured vdd_measured 0 {vdd:g}", "vvss_measured vss_measured 0 0",
              f"vload_measured n{MEASURED} n{MEASURED}_load 0"]
@@ -40,15 +57,16 @@ def chain(ports, inputs, output, vdd):
     return lines
 
 
-def simulate(corner, source, folder):
+def simulate(corner, source, folder, cell=CELL):
     """{edge: (delay, input slew, energy, charge into the load)} of the measured stage's output edges, in s, J and C.
 
     The energy of an edge is VDD times the mean of the charge that the stage's VDD delivers and that its VSS takes in,
     which is how the characteriser splits a cycle's energy between the two edges.
     """
-    ports = spice.ports(source, CELL)
-    if sorted(ports) != ["A", "VDD", "VSS", "Y"]:
-        raise CharError(f"{CELL} has ports {' '.join(ports)}, not A, Y, VDD and VSS")
+    input_pin, output, inverting = stage_pins(cell)
+    ports = spice.ports(source, cell)
+    if sorted(ports) != sorted([input_pin, output, "VDD", "VSS"]):
+        raise CharError(f"{cell} has ports {' '.join(ports)}, not {input_pin}, {output}, VDD and VSS")
     folder = spice.fresh(folder)
     vdd, ramp = corner.vdd, round(measure.ramp_length(INPUT_SLEW), 15)
     fall = round(characterise.LEAD + ramp + SETTLE, 15)
@@ -56,29 +74,31 @@ def simulate(corner, source, folder):
     points = [(0, 0), (characterise.LEAD, 0), (characterise.LEAD + ramp, vdd), (fall, vdd), (fall + ramp, 0), (2 * end, 0)]
     body = characterise.template("fo4.sp").substitute(
         netlist=spice.prepared(source, folder), vdd=f"{vdd:g}", ramp=" ".join(f"{at:.15g} {volts:g}" for at, volts in points),
-        stages="\n".join(chain(ports, ["A"], "Y", vdd)), options=characterise.OPTIONS, probes=" ".join(PROBES),
+        stages="\n".join(chain(ports, [input_pin], output, vdd, cell)), options=characterise.OPTIONS, probes=" ".join(PROBES),
         step=f"{end / characterise.STEPS / 10:.4g}", end=f"{end:.15g}", longest=f"{end / characterise.STEPS:.4g}")
-    done = spice.run(folder / "chain", f"FO4 chain of {CELL}", corner, body)
+    done = spice.run(folder / "chain", f"FO4 chain of {cell}", corner, body)
     times, (before, after, current_vdd, current_vss, current_load) = spice.waves(done.folder / "fo4.txt", len(PROBES))
 
-    rising = MEASURED % 2 == 1  # The stage input moves with the source for an odd stage, as two inversions come before it.
+    # An inverter chain's stage input moves with the source for an odd stage, as an even count of inversions comes before it
+    rising = MEASURED % 2 == 1 or not inverting
     found = {}
     for start, stop, input_rising in ((characterise.LEAD, fall, rising), (fall, end, not rising)):
         window = slice(measure.breakpoint_index(times, start, "fo4.txt"), measure.breakpoint_index(times, stop, "fo4.txt") + 1)
         what = f"stage {MEASURED} with its input {'rising' if input_rising else 'falling'}"
-        delay, _ = measure.edge(times[window], before[window], after[window], vdd, input_rising, not input_rising, what)
+        output_rising = input_rising != inverting
+        delay, _ = measure.edge(times[window], before[window], after[window], vdd, input_rising, output_rising, what)
         slew = measure.transition(times[window], before[window], vdd, input_rising, f"the input of {what}")
         supplied = measure.charge(times[window], -current_vdd[window])
         returned = measure.charge(times[window], current_vss[window])
-        found["fall" if input_rising else "rise"] = (delay, slew, vdd * (supplied + returned) / 2,
-                                                     abs(measure.charge(times[window], current_load[window])))
+        found["rise" if output_rising else "fall"] = (delay, slew, vdd * (supplied + returned) / 2,
+                                                      abs(measure.charge(times[window], current_load[window])))
     return found
 
 
-def predicted(library, capacitance_load, slews):
+def predicted(library, capacitance_load, slews, cell=CELL):
     """{edge: delay} from the tables at each edge's measured input slew and FANOUT pin capacitances."""
-    cell = library.one("cell", CELL)
-    timing = cell.one("pin", "Y").one("timing")
+    _, output, _ = stage_pins(cell)
+    timing = library.one("cell", cell).one("pin", output).one("timing")
     found = {}
     for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
         first, second, values = timing.one(kind).table()
@@ -90,7 +110,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="a corner of signoff/mt.toml (default: the typical one)")
     parser.add_argument("--lib", help="the Liberty to compare with (default: lib/mt_CORNER.lib)")
-    parser.add_argument("--schematic", action="store_true", help="simulate cells/mt_inv_1.cdl instead of the extracted netlist")
+    parser.add_argument("--cell", default=CELL, help=f"an inverter or buffer of the cell list (default: {CELL})")
+    parser.add_argument("--schematic", action="store_true", help="simulate cells/CELL.cdl instead of the extracted netlist")
+    parser.add_argument("--out", type=Path, help="the run folder (default: build/char/fo4/CELL/CORNER)")
     args = parser.parse_args(argv)
     try:
         if args.corner:
@@ -101,13 +123,14 @@ def main(argv=None):
                 raise CharError(f"{spice.CONFIG} has no typical (tt) corner")
         lib = args.lib or f"lib/mt_{corner.name}.lib"
         library = liberty.read(spice.ROOT / lib)
-        source = spice.netlist_path(CELL, args.schematic)
-        found = simulate(corner, source, characterise.BUILD / "fo4" / corner.name)
+        input_pin, _, _ = stage_pins(args.cell)
+        source = spice.netlist_path(args.cell, args.schematic)
+        found = simulate(corner, source, args.out or characterise.BUILD / "fo4" / args.cell / corner.name, args.cell)
         delays = {edge: delay for edge, (delay, _, _, _) in found.items()}
         slews = {edge: slew for edge, (_, slew, _, _) in found.items()}
-        capacitance = float(library.one("cell", CELL).one("pin", "A").get("capacitance")) * liberty.CAPACITANCE
-        table = predicted(library, FANOUT * capacitance, slews)
-        print(f"FO4 of {CELL} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {lib}")
+        capacitance = float(library.one("cell", args.cell).one("pin", input_pin).get("capacitance")) * liberty.CAPACITANCE
+        table = predicted(library, FANOUT * capacitance, slews, args.cell)
+        print(f"FO4 of {args.cell} at {corner.name} on {spice.shown(source)}; load {FANOUT} x {capacitance * 1e15:.4g} fF from {lib}")
         print(f"{'edge':6}{'input slew ps':>15}{'simulated ps':>14}{'Liberty ps':>12}{'difference':>12}")
         for edge in ("rise", "fall"):
             print(f"{edge:6}{slews[edge] * 1e12:15.1f}{delays[edge] * 1e12:14.1f}{table[edge] * 1e12:12.1f}{100 * (table[edge] / delays[edge] - 1):+11.1f}%")
