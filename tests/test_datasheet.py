@@ -14,16 +14,18 @@ sys.path.insert(0, str(ROOT / "views"))
 import datasheet_figures as figures  # noqa: E402
 import datasheet_readers as readers  # noqa: E402
 import make_datasheet as sheets  # noqa: E402
-from char import fo4, liberty, spice  # noqa: E402
+from char import liberty, spice  # noqa: E402
 from mt import cells  # noqa: E402
 
 TYPICAL = ROOT / "lib" / "mt_typ_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "mt_slow_3p00V_125C.lib"
-CHAIN_CORNER = "typ_3p30V_25C"
-KNOWN = readers.read_known_errors(sheets.KNOWN_ERRORS, cells.read(), [corner.name for corner in spice.corners()])
-# The simulated rise and fall of mt_inv_1 differ by 16 %, so the tolerance of 5 % catches a swapped edge.
+LISTED = cells.read()
+CHAINED = [name for name, cell in LISTED.items() if readers.chained(cell)]
+INVERTERS = [name for name in CHAINED if LISTED[name].functions[LISTED[name].outputs[0]].startswith("!")]
+KNOWN = readers.read_known_errors(sheets.KNOWN_ERRORS, LISTED)
+CHAIN = readers.read_chain(sheets.CHAIN, LISTED, [corner.name for corner in spice.corners()])
 TOLERANCE = KNOWN.tolerance
-SHEET_FO4 = figures.cell_fo4(liberty.read(TYPICAL).one("cell", fo4.CELL), TYPICAL)[("A", "Y")]
+SHEET_FO4 = {name: next(iter(figures.cell_fo4(liberty.read(TYPICAL).one("cell", name), TYPICAL).values())) for name in CHAINED}
 
 
 def generate(tmp_path, *extra):
@@ -224,99 +226,129 @@ def test_an_arc_of_no_sense_fails(tmp_path):
 
 # FO4 against the simulated chain
 
-@pytest.fixture(scope="module")
-def chain_run():
-    """{edge: (input slew, simulated delay)} in ns of char/fo4.py, which must run."""
-    done = subprocess.run([sys.executable, "char/fo4.py"], cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, f"char/fo4.py failed: {done.stderr.strip()}"
+def chain_run(cell, folder):
+    """{output edge: (input slew, simulated delay)} in ns of char/fo4.py for one cell, which must run."""
+    done = subprocess.run([sys.executable, "char/fo4.py", "--cell", cell, "--out", str(folder)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=300)
+    assert done.returncode == 0, f"char/fo4.py failed on {cell}: {done.stderr.strip()}"
+    return chain_rows(done.stdout)
+
+
+def chain_rows(output):
     found = {}
     for edge in readers.EDGES:
-        match = re.search(rf"^{edge}\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[-+][\d.]+%$", done.stdout, re.M)
-        assert match, f"char/fo4.py prints no {edge} row:\n{done.stdout}"
+        match = re.search(rf"^{edge}\s+([\d.]+)\s+([\d.]+)\s+([\d.]+)\s+[-+][\d.]+%$", output, re.M)
+        if not match:
+            raise ValueError(f"char/fo4.py prints no {edge} row:\n{output}")
         found[edge] = (float(match[1]) / 1000, float(match[2]) / 1000)
     return found
 
 
 @pytest.fixture(scope="module")
-def chain(chain_run):
-    return {edge: delay for edge, (_, delay) in chain_run.items()}
+def chains(tmp_path_factory):
+    """char/fo4.py's rows of a cell, simulated once a worker."""
+    found = {}
+
+    def run(cell):
+        if cell not in found:
+            found[cell] = chain_run(cell, tmp_path_factory.mktemp(cell))
+        return found[cell]
+    return run
 
 
-@pytest.fixture(scope="module")
-def sheet_fo4():
-    return SHEET_FO4
+def chain_figures(cell, rows):
+    """{figure: {edge: ns}} of the chain's third stage. An inverter's input falls on the output's rising edge, so the slew
+    that it receives on a rising edge is printed in the row of the falling output."""
+    other = {"rise": "fall", "fall": "rise"} if cell in INVERTERS else {"rise": "rise", "fall": "fall"}
+    return {"delay": {edge: delay for edge, (_, delay) in rows.items()},
+            "transition": {edge: rows[other[edge]][0] for edge in readers.EDGES}}
 
 
-def chain_figures(chain_run):
-    """{figure: {edge: ns}} of the chain's third stage. Its input falls on the output's rising edge, so the slew that it
-    receives on a rising edge is printed in the row of the falling output."""
-    return {"delay": {edge: delay for edge, (_, delay) in chain_run.items()},
-            "transition": {"rise": chain_run["fall"][0], "fall": chain_run["rise"][0]}}
+def test_chain_rows_are_read():
+    text = ("edge    input slew ps  simulated ps  Liberty ps  difference\nrise            212.2         229.1       228.6       -0.2%\n"
+            "fall            243.0         197.7       200.5       +1.4%\nmean                          213.4       214.6       +0.5%\n")
+    assert chain_rows(text) == {"rise": (0.2122, 0.2291), "fall": (0.243, 0.1977)}
+    assert chain_figures("mt_inv_1", chain_rows(text))["transition"] == {"rise": 0.243, "fall": 0.2122}
+    assert chain_figures("mt_buf_2", chain_rows(text))["transition"] == {"rise": 0.2122, "fall": 0.243}
+    with pytest.raises(ValueError, match="prints no fall row"):
+        chain_rows(text.replace("fall  ", "down  "))
 
 
-def listed(figure, edge):
-    found = [miss for miss in KNOWN.misses if (miss.cell, miss.corner, miss.figure, miss.edge) == (fo4.CELL, CHAIN_CORNER, figure, edge)]
-    return found[0] if found else None
+def listed(cell, figure, edge):
+    return readers.Miss(cell, figure, edge) in KNOWN.misses
 
 
 def against_the_chain():
-    """Every figure and edge, each listed in doc/cells/known_errors.toml a strict miss with its figures."""
+    """Every cell, figure and edge, each listed in doc/cells/known_errors.toml a strict miss with its figures."""
     cases = []
-    for figure in readers.FIGURES:
-        for edge in readers.EDGES:
-            miss, marks = listed(figure, edge), []
-            if miss:
-                ours = getattr(SHEET_FO4[edge], figure)
-                marks.append(pytest.mark.xfail(strict=True, reason=(
-                    f"miss: the datasheet's FO4 {edge} {figure} of {fo4.CELL} at {CHAIN_CORNER} is {ours * 1000:.1f} ps, "
-                    f"{100 * (ours / miss.chain - 1):+.1f} % against the chain's {miss.chain * 1000:.1f} ps, past {TOLERANCE * 100:g} % "
-                    "(doc/cells/known_errors.toml)")))
-            cases.append(pytest.param(figure, edge, marks=marks, id=f"{edge}-{figure}"))
+    for cell in CHAINED:
+        for figure in readers.FIGURES:
+            for edge in readers.EDGES:
+                marks = []
+                if listed(cell, figure, edge):
+                    ours, theirs = getattr(SHEET_FO4[cell][edge], figure), CHAIN.stages[cell][figure][edge]
+                    marks.append(pytest.mark.xfail(strict=True, reason=(
+                        f"miss: the datasheet's FO4 {edge} {figure} of {cell} at {CHAIN.corner} is {ours * 1000:.1f} ps, "
+                        f"{100 * (ours / theirs - 1):+.1f} % against the chain's {theirs * 1000:.1f} ps, past {TOLERANCE * 100:g} % "
+                        "(doc/cells/known_errors.toml)")))
+                cases.append(pytest.param(cell, figure, edge, marks=marks, id=f"{cell}-{edge}-{figure}"))
     return cases
 
 
-def test_the_tolerance_is_below_the_edges_difference(chain):
-    assert abs(chain["rise"] / chain["fall"] - 1) > 2 * TOLERANCE
+def test_the_chain_is_at_the_typical_corner():
+    assert CHAIN.corner == next(corner.name for corner in spice.corners() if corner.process == "tt")
+    assert CHAIN.run == "python3 char/fo4.py --cell CELL"
 
 
-@pytest.mark.parametrize("figure, edge", against_the_chain())
-def test_fo4_against_the_chain(chain_run, sheet_fo4, figure, edge):
-    assert getattr(sheet_fo4[edge], figure) == pytest.approx(chain_figures(chain_run)[figure][edge], rel=TOLERANCE)
+@pytest.mark.parametrize("cell", INVERTERS)
+def test_the_tolerance_is_below_the_edges_difference(chains, cell):
+    # An inverter's simulated rise and fall differ by some 16 %, so the tolerance catches a swapped edge there
+    delays = chain_figures(cell, chains(cell))["delay"]
+    assert abs(delays["rise"] / delays["fall"] - 1) > 2 * TOLERANCE
 
 
+@pytest.mark.parametrize("cell, figure, edge", against_the_chain())
+def test_fo4_against_the_chain(chains, cell, figure, edge):
+    assert getattr(SHEET_FO4[cell][edge], figure) == pytest.approx(chain_figures(cell, chains(cell))[figure][edge], rel=TOLERANCE)
+
+
+@pytest.mark.parametrize("cell", INVERTERS)
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
-def test_a_swapped_edge_would_be_caught(chain, sheet_fo4, edge, other):
-    assert sheet_fo4[edge].delay != pytest.approx(chain[other], rel=TOLERANCE)
+def test_a_swapped_edge_would_be_caught(chains, cell, edge, other):
+    assert SHEET_FO4[cell][edge].delay != pytest.approx(chain_figures(cell, chains(cell))["delay"][other], rel=TOLERANCE)
 
 
-# Known errors: the sheets, the listed misses and signoff/pending agree
+# The chain's figures, the sheets, the listed misses and signoff/pending agree
 
-def test_the_known_errors_are_a_fresh_run(chain_run):
+@pytest.mark.parametrize("cell", CHAINED)
+def test_the_chain_figures_are_a_fresh_run(chains, cell):
     # The file keeps the figures as char/fo4.py prints them, to 0.1 ps
-    found = chain_figures(chain_run)
-    assert KNOWN.run == "python3 char/fo4.py"
-    for miss in KNOWN.misses:
-        assert (miss.cell, miss.corner) == (fo4.CELL, CHAIN_CORNER), "char/fo4.py simulates only mt_inv_1 at the typical corner"
-        assert miss.chain == pytest.approx(found[miss.figure][miss.edge], abs=0.051e-3), miss
+    found = chain_figures(cell, chains(cell))
+    for figure in readers.FIGURES:
+        for edge in readers.EDGES:
+            assert CHAIN.stages[cell][figure][edge] == pytest.approx(found[figure][edge], abs=0.051e-3), (cell, figure, edge)
 
 
-def known_error_rows(text):
-    """[(corner, figure)] of a sheet's Known error section, None where it has none."""
-    if "## Known error of the Liberty" not in text:
+def chain_section_rows(text):
+    """[(figure, verdict)] of a sheet's section FO4 against a simulated chain, None where it has none."""
+    if "## FO4 against a simulated chain" not in text:
         return None
-    section = text.split("## Known error of the Liberty", 1)[1].split("\n## ", 1)[0]
-    return [tuple(row.split(" | ")[:2]) for row in re.findall(r"^\| (typ\S+ \| .*?) \|$", section, re.M)
-            if not row.startswith("corner")]
+    section = text.split("## FO4 against a simulated chain", 1)[1].split("\n## ", 1)[0]
+    rows = [[cell.strip() for cell in line.strip().strip("|").split("|")] for line in section.splitlines() if line.startswith("| ")]
+    return [(row[0], row[-1]) for row in rows if row[0] != "figure"]
 
 
 def test_each_sheet_states_exactly_its_listed_misses():
     for path in sorted((ROOT / "doc" / "cells").glob("mt_*.md")):
-        rows = known_error_rows(path.read_text())
-        wanted = [(miss.corner, f"Y {miss.edge} {miss.figure}") for miss in KNOWN.misses if miss.cell == path.stem]
-        if wanted:
-            assert rows == wanted, f"{path.name} states {rows}, doc/cells/known_errors.toml lists {wanted}; run make datasheets"
-        else:
-            assert rows is None, f"{path.name} states a known error that doc/cells/known_errors.toml does not list"
+        rows = chain_section_rows(path.read_text())
+        if path.stem not in CHAINED:
+            assert rows is None, f"{path.name} compares with a chain that doc/cells/chain.toml does not hold"
+            continue
+        (output,) = LISTED[path.stem].outputs
+        past = [figure for figure, verdict in rows if verdict.startswith("past")]
+        wanted = [f"{output} {miss.edge} {miss.figure}" for miss in KNOWN.misses if miss.cell == path.stem]
+        assert sorted(past) == sorted(wanted), f"{path.name} states {past}, doc/cells/known_errors.toml lists {wanted}"
+        assert len(rows) == 4, f"{path.name} gives {len(rows)} figures against the chain"
 
 
 def test_the_pending_row_stands_while_a_miss_is_listed():
@@ -324,31 +356,59 @@ def test_the_pending_row_stands_while_a_miss_is_listed():
     assert ("plan:figure:datasheet_fo4_chain" in pending) == bool(KNOWN.misses)
 
 
-def test_known_error_rows_are_read():
-    text = ("## Known error of the Liberty\n\n| corner | figure | this sheet (ps) |\n|---|---|---|\n"
-            "| typ_3p30V_25C | Y rise delay | 214.8 |\n\n## Switching energy\n| typ_3p30V_25C | Y rise | 3.3 |\n")
-    assert known_error_rows(text) == [("typ_3p30V_25C", "Y rise delay")]
-    assert known_error_rows("## Switching energy\n") is None
+def test_chain_section_rows_are_read():
+    text = ("## FO4 against a simulated chain\n\n| figure | this sheet (ps) | chain (ps) | difference | against 5 % |\n"
+            "|---|---|---|---|---|\n| Y rise delay | 214.8 | 229.1 | -6.3 % | past, a known error |\n"
+            "| Y fall delay | 191.5 | 197.7 | -3.1 % | within |\n\n## Switching energy\n| typ_3p30V_25C | Y rise | 3.3 |\n")
+    assert chain_section_rows(text) == [("Y rise delay", "past, a known error"), ("Y fall delay", "within")]
+    assert chain_section_rows("## Switching energy\n") is None
 
 
-# A listed miss that the sheet's figure has come within the tolerance of stops the generator, on either side
+# A figure on the wrong side of the tolerance for its listing stops the generator, on either side
+
+def chain_file(tmp_path, cell, key, value):
+    text = sheets.CHAIN.read_text()
+    start = text.index(f'cell = "{cell}"')
+    at = text.index(f"{key} = ", start)
+    stop = text.index("\n", at)
+    path = tmp_path / "chain.toml"
+    path.write_text(text[:at] + f"{key} = {value:.4f}" + text[stop:])
+    return path
+
+
+def chain_ps(ours, side, factor):
+    """The chain's figure that puts the sheet's a thousandth of the tolerance past it or short of it."""
+    return 1000 * ours / (1 + side * TOLERANCE * factor)
+
 
 @pytest.mark.parametrize("side", [-1, 1])
 @pytest.mark.parametrize("factor, passes", [(1.001, True), (0.999, False)])
 def test_a_listed_miss_within_the_tolerance_fails(tmp_path, capsys, side, factor, passes):
-    # The chain's figure that puts the sheet's rise delay a thousandth of the tolerance past it or short of it
-    ours = SHEET_FO4["rise"].delay
-    chain_ps = 1000 * ours / (1 - side * TOLERANCE * factor)
-    assert (abs(ours / (chain_ps / 1000) - 1) > TOLERANCE) == passes
-    path = tmp_path / "known_errors.toml"
-    path.write_text(re.sub(r"chain_ps = 229\.1", f"chain_ps = {chain_ps:.4f}", sheets.KNOWN_ERRORS.read_text()))
-    code, out = generate(tmp_path, "--known-errors", str(path))
+    ours = SHEET_FO4["mt_inv_1"]["rise"].delay
+    theirs = chain_ps(ours, side, factor)
+    assert (abs(ours / (theirs / 1000) - 1) > TOLERANCE) == passes
+    code, out = generate(tmp_path, "--chain", str(chain_file(tmp_path, "mt_inv_1", "delay_rise_ps", theirs)))
     if passes:
         assert code == 0
-        assert f"| {ps_text(ours)} | {ps_text(chain_ps / 1000)} |" in (out / "mt_inv_1.md").read_text()
+        assert f"| Y rise delay | {ps_text(ours)} | {ps_text(theirs / 1000)} |" in (out / "mt_inv_1.md").read_text()
     else:
         assert code == 1
         assert "so it is no longer a known error" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+@pytest.mark.parametrize("factor, passes", [(0.999, True), (1.001, False)])
+def test_an_unlisted_figure_past_the_tolerance_fails(tmp_path, capsys, side, factor, passes):
+    ours = SHEET_FO4["mt_buf_2"]["fall"].transition
+    theirs = chain_ps(ours, side, factor)
+    code, out = generate(tmp_path, "--chain", str(chain_file(tmp_path, "mt_buf_2", "transition_fall_ps", theirs)))
+    if passes:
+        assert code == 0
+        assert f"| X fall transition | {ps_text(ours)} | {ps_text(theirs / 1000)} |" in (out / "mt_buf_2.md").read_text()
+    else:
+        assert code == 1
+        assert re.search(r"fall transition of mt_buf_2 .* past 5 %, and doc/cells/known_errors\.toml does not list it",
+                         capsys.readouterr().err)
 
 
 def ps_text(ns):

@@ -17,6 +17,7 @@ import datasheet_readers as readers  # noqa: E402
 import make_datasheet as sheets  # noqa: E402
 from char import liberty  # noqa: E402
 from mt import kit  # noqa: E402
+import tech  # noqa: E402
 
 TYPICAL = ROOT / "lib" / "mt_typ_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "mt_slow_3p00V_125C.lib"
@@ -47,19 +48,18 @@ def section(text, heading):
     return text.split(f"## {heading}\n", 1)[1].split("\n## ", 1)[0]
 
 
-# Known errors
+# The chain's figures and the known errors
 
 @pytest.mark.parametrize("old, new, words", [
     ('figure = "delay"', 'figure = "slew"', "figure 'slew'"),
     ('edge = "rise"', 'edge = "up"', "edge 'up'"),
     ('cell = "mt_inv_1"', 'cell = "mt_inv_x"', "'mt_inv_x', which is not in the cell list"),
-    ('corner = "typ_3p30V_25C"', 'corner = "nokit_tt"', "the corner 'nokit_tt'"),
-    ("chain_ps = 229.1", 'chain_ps = "229.1"', "chain_ps '229.1', which is no time"),
-    ("chain_ps = 229.1", "chain_ps = -229.1", "chain_ps -229.1"),
-    ('commit = "74076e7"', 'commit = "latest"', "is no commit hash"),
     ("tolerance = 0.05", "tolerance = 5", "is not a fraction"),
-    ("[chain]", "[chain", "cannot read"),
-    ('edge = "rise"\nchain_ps', 'edge = "rise"\nnote = "x"\nchain_ps', "must give cell, corner, figure, edge and chain_ps"),
+    ("tolerance = 0.05", 'tolerance = "0.05"', "is not a fraction"),
+    ("tolerance = 0.05", "", "tolerance None"),
+    ("[[miss]]", "[[miss]", "cannot read"),
+    ('edge = "rise"\n', 'edge = "rise"\nnote = "x"\n', "must give cell, figure and edge"),
+    ('edge = "rise"\n', 'edge = "rise"\n[chain]\n', "unknown keys chain"),
 ])
 def test_a_garbled_list_of_known_errors_fails(tmp_path, capsys, old, new, words):
     path = edited(tmp_path, sheets.KNOWN_ERRORS, old, new)
@@ -78,12 +78,57 @@ def test_a_missing_list_of_known_errors_fails(tmp_path, capsys):
     fails_with(tmp_path, capsys, "no list of known errors", "--known-errors", str(tmp_path / "none.toml"))
 
 
-def test_an_empty_list_leaves_no_note(tmp_path):
+def test_an_empty_list_fails_on_the_first_figure_past_the_tolerance(tmp_path, capsys):
     path = tmp_path / "known_errors.toml"
-    path.write_text('[chain]\nrun = "python3 char/fo4.py"\ncommit = "74076e7"\ntolerance = 0.05\n')
+    path.write_text("tolerance = 0.05\n")
+    fails_with(tmp_path, capsys, r"rise delay of mt_inv_1 at typ_3p30V_25C is 214\.8 ps against the chain's 229\.1 ps \(-6\.3 %\), "
+               "past 5 %, and .*known_errors.toml does not list it", "--known-errors", str(path))
+
+
+def test_a_wide_tolerance_leaves_no_error_on_any_sheet(tmp_path):
+    path = tmp_path / "known_errors.toml"
+    path.write_text("tolerance = 0.5\n")
     code, out = generate(tmp_path, "--known-errors", str(path))
     assert code == 0
-    assert "Known error" not in (out / "mt_inv_1.md").read_text()
+    text = section((out / "mt_inv_1.md").read_text(), "FO4 against a simulated chain")
+    assert "| Y rise delay | 214.8 | 229.1 | -6.3 % | within |" in text
+    assert "Every figure lies within the 50 % that tests/test_datasheet.py allows." in text
+    assert not any("past, a known error" in path.read_text() for path in out.glob("*.md"))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('cell = "mt_inv_1"', 'cell = "mt_tiehi"', "'mt_tiehi', which is no inverter or buffer"),
+    ('cell = "mt_inv_2"', 'cell = "mt_inv_1"', "mt_inv_1 has two stages"),
+    ("delay_rise_ps = 229.1", 'delay_rise_ps = "229.1"', "delay_rise_ps '229.1', which is no time"),
+    ("delay_rise_ps = 229.1", "delay_rise_ps = -229.1", "delay_rise_ps -229.1, which is no time"),
+    ("delay_rise_ps = 229.1", "delay_rise = 229.1", "a \\[\\[stage\\]\\] must give cell, delay_fall_ps"),
+    ('commit = "2073abc"', 'commit = "latest"', "is no commit hash"),
+    ('corner = "typ_3p30V_25C"', 'corner = "nokit_tt"', "the corner 'nokit_tt'"),
+    ('run = "python3 char/fo4.py --cell CELL"', 'run = "by hand"', "run must be the char/fo4.py command"),
+    ('run = "python3 char/fo4.py --cell CELL"\n', "", "must give run, commit, corner and \\[\\[stage\\]\\] tables"),
+    ("[[stage]]", "[[stage]", "cannot read"),
+])
+def test_a_garbled_chain_file_fails(tmp_path, capsys, old, new, words):
+    path = edited(tmp_path, sheets.CHAIN, old, new)
+    fails_with(tmp_path, capsys, words, "--chain", str(path))
+
+
+def test_a_chain_file_without_a_cell_fails(tmp_path, capsys):
+    text = sheets.CHAIN.read_text()
+    start = text.index('[[stage]]\ncell = "mt_buf_8"')
+    path = tmp_path / "chain.toml"
+    path.write_text(text[:start] + text[text.index("[[stage]]", start + 1):])
+    fails_with(tmp_path, capsys, "has no stage of mt_buf_8; run python3 char/fo4.py --cell mt_buf_8", "--chain", str(path))
+
+
+def test_a_missing_chain_file_fails(tmp_path, capsys):
+    fails_with(tmp_path, capsys, "no chain figures", "--chain", str(tmp_path / "none.toml"))
+
+
+def test_a_known_error_of_a_cell_without_a_chain_fails(tmp_path, capsys):
+    path = tmp_path / "known_errors.toml"
+    path.write_text(sheets.KNOWN_ERRORS.read_text() + '\n[[miss]]\ncell = "mt_tiehi"\nfigure = "delay"\nedge = "rise"\n')
+    fails_with(tmp_path, capsys, "lists a known error of mt_tiehi, of which .*chain.toml has no stage", "--known-errors", str(path))
 
 
 # Specification rows
@@ -154,6 +199,7 @@ def test_the_clock_buffer_sheet_states_its_balance_and_limit(tmp_path):
     assert f"| typ_3p30V_25C | {rise:.1f} | {fall:.1f} | {200 * abs(rise - fall) / (rise + fall):.2f} |" in text
     assert "| clkbuf_8_skew | \\|rise - fall\\| / mean delay of mt_clkbuf_8" in text
     assert "| at most 10 % | typ_3p30V_25C | benches/clkbuf_fo4.sp |" in text
+    assert "for a balanced buffer a rise and a fall swapped in the tables would move it by nothing" in text
     assert "Clock balance" not in (out / "mt_buf_8.md").read_text()
 
 
@@ -286,7 +332,63 @@ def test_the_energy_table_of_mt_inv_1(tmp_path):
         half = 1000 * point.load * 3.3 ** 2 / 2
         assert (f"| typ_3p30V_25C | Y {edge} | 3.3 | {1000 * point.load:.2f} | {1000 * point.energy:.1f} | {half:.1f} "
                 f"| {1000 * point.energy + half:.1f} |") in text
+    assert "plus half of C V², with C the FO4 load" in text and "| half C V² (fJ) |" in text
     assert "Switching energy" not in (out / "mt_tiehi.md").read_text()
+
+
+# Leakage at a cold corner
+
+COLD = "Each corner's leakage is simulated at its own temperature, and fast_3p60V_m40C is at -40 C against 25 C at typ_3p30V_25C."
+WARMER = "so its higher VDD (3.6 V against 3.3 V) and faster devices outweigh the cold"
+
+
+def test_the_cold_corner_is_named_with_where_it_leaks_less(tmp_path):
+    # mt_inv_1 at the fast corner: 0.0145 pW when !A against 0.0695 pW, but 3.41 pW when A against 0.553 pW
+    code, out = generate(tmp_path)
+    assert code == 0
+    text = (out / "mt_inv_1.md").read_text()
+    assert (f"{COLD} The cold is why its leakage is lower than typ_3p30V_25C's when !A. When A and in the mean it leaks more "
+            f"than typ_3p30V_25C all the same, {WARMER} there.") in text
+    assert f"{COLD} It leaks more than typ_3p30V_25C in every state, {WARMER}." in (out / "mt_buf_2.md").read_text()
+    assert f"{COLD}\n" in (out / "mt_tiehi.md").read_text()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("    temperature : -40;", "    temperature : 25;", None),  # no corner colder than the typical one
+    ("    temperature : -40;", "    temperature : 24.9;", "fast_3p60V_m40C is at 24.9 C against 25 C"),
+])
+def test_only_a_corner_colder_than_the_typical_one_gets_the_line(tmp_path, old, new, words):
+    fast = ROOT / "lib" / "mt_fast_3p60V_m40C.lib"
+    path = edited(tmp_path, fast, old, new)
+    code, out = generate(tmp_path, "--lib", str(TYPICAL), str(path))
+    assert code == 0
+    text = (out / "mt_inv_1.md").read_text()
+    if words is None:
+        assert "its own temperature" not in text
+    else:
+        assert words in text
+
+
+@pytest.mark.parametrize("cold, words", [
+    ((1.0, 2.0), "The cold is why its leakage is lower than typ's in every state."),
+    ((3.0, 4.0), "It leaks more than typ in every state, so its higher VDD (3.6 V against 3.3 V) and faster devices outweigh the cold."),
+    ((1.0, 4.0), "The cold is why its leakage is lower than typ's when !A. When A it leaks more than typ all the same,"),
+    ((3.0, 2.0), "The cold is why its leakage is lower than typ's when A. When !A it leaks more than typ all the same,"),
+    ((2.0, 3.0), "against 25 C at typ."),
+])
+def test_the_cold_corner_by_hand(cold, words):
+    corners = [readers.Corner("typ", None, None, "", 3.3, 25), readers.Corner("cold", None, None, "", 3.6, -40)]
+    states = {"!A": {"typ": 2.0, "cold": cold[0]}, "A": {"typ": 3.0, "cold": cold[1]}}
+    (line, blank) = sheets.cold_lines(states, corners, "typ")
+    assert line.startswith("Each corner's leakage is simulated at its own temperature, and cold is at -40 C against 25 C at typ.")
+    assert words in line and blank == ""
+    if cold == (2.0, 3.0):
+        assert line.endswith("at typ.")
+
+
+def test_a_liberty_without_a_temperature_fails(tmp_path, capsys):
+    path = edited(tmp_path, TYPICAL, "    temperature : 25;\n", "")
+    fails_with(tmp_path, capsys, "operating_conditions typ_3p30V_25C has no number temperature", "--lib", str(path), str(SLOW))
 
 
 def mt_inv_1_block(text):
@@ -332,9 +434,10 @@ def test_max_transition_falls_back_to_the_library_default(tmp_path):
     code, out = generate(tmp_path, "--lib", str(path), str(SLOW))
     assert code == 0
     text = (out / "mt_inv_1.md").read_text()
-    assert "| A | 1.60 | 1.60 | library default_max_transition, pin A |" in text
-    assert "| Y | 1.60 | 1.60 | library default_max_transition |" in text
-    assert "| A | 1.60 | 1.60 | pin A |" in (out / "mt_inv_2.md").read_text()
+    assert "| A | 1600 | 1600 | library default_max_transition, pin A |" in text
+    assert "| Y | 1600 | 1600 | library default_max_transition |" in text
+    assert "| A | 1600 | 1600 | pin A |" in (out / "mt_inv_2.md").read_text()
+    assert "max_transition at typ_3p30V_25C (ps)" in text
 
 
 def test_no_max_transition_at_all_fails(tmp_path, capsys):
@@ -352,7 +455,7 @@ def test_a_garbled_max_transition_fails(tmp_path, capsys):
 
 @pytest.fixture(scope="module")
 def styles():
-    return picture.layer_styles(kit.path(sheets.KIT_LAYERS))
+    return picture.layer_styles()
 
 
 def test_the_picture_is_small_and_the_same_on_every_run(tmp_path, styles):
@@ -379,6 +482,54 @@ def test_the_legend_names_every_layer_drawn_and_the_labels_are_the_pins(styles):
         "Metal1.pin (8/2)", "GatPoly (5/0)", "Cont (6/0)"]
     assert sorted(text for text, _, _ in labels) == ["A", "VDD", "VSS", "Y"]
     assert styles[(1, 0)].fill == "#00ff00"
+
+
+def drawn_and_legend(figure):
+    """({layer: set of patch properties drawn}, {layer: legend swatch properties}) of a layout figure."""
+    def properties(patch):
+        return (tuple(patch.get_facecolor()), tuple(patch.get_edgecolor()), patch.get_hatch(), patch.get_linewidth())
+
+    axes, = figure.axes
+    drawn = {}
+    for patch in axes.patches:
+        drawn.setdefault(patch.get_gid(), set()).add(properties(patch))
+    legend, = figure.legends
+    return drawn, {text.get_text(): properties(handle) for text, handle in zip(legend.get_texts(), legend.legend_handles)}
+
+
+def test_the_legend_shows_each_layer_as_it_is_drawn(styles):
+    from matplotlib import colors, pyplot
+
+    figure = picture.layout_figure(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", styles)
+    drawn, legend = drawn_and_legend(figure)
+    axes, = figure.axes
+    ground = colors.to_rgba(axes.get_facecolor())
+    frame = colors.to_rgba(figure.legends[0].get_frame().get_facecolor())
+    pyplot.close(figure)
+    assert sorted(drawn) == sorted(legend)
+    for name, swatch in legend.items():
+        assert drawn[name] == {swatch}, name
+    assert frame == ground, "the legend's swatches stand on another ground than the cell's shapes"
+    # ThickGateOx is the kit's #ffffcc, filled lightly on both
+    assert legend["ThickGateOx (44/0)"][:2] == (colors.to_rgba("#ffffcc", picture.WIDE_ALPHA), colors.to_rgba("#ffffcc"))
+
+
+def test_a_recoloured_layer_changes_shapes_and_legend_together(tmp_path):
+    from matplotlib import colors, pyplot
+
+    text = kit.path(tech.LAYER_PROPERTIES).read_text()
+    at = text.index("<name>ThickGateOx.drawing</name>")
+    start = text.rindex("<properties>", 0, at)
+    block = text[start:at].replace("#ffffcc", "#ff0000")
+    assert block.count("#ff0000") == 2
+    path = tmp_path / "kit.lyp"
+    path.write_text(text[:start] + block + text[at:])
+    figure = picture.layout_figure(ROOT / "build" / "gds" / "mt_inv_1.gds", "mt_inv_1", picture.layer_styles(path))
+    drawn, legend = drawn_and_legend(figure)
+    pyplot.close(figure)
+    red = (colors.to_rgba("#ff0000", picture.WIDE_ALPHA), colors.to_rgba("#ff0000"))
+    assert legend["ThickGateOx (44/0)"][:2] == red
+    assert {properties[:2] for properties in drawn["ThickGateOx (44/0)"]} == {red}
 
 
 def test_a_layer_the_kit_does_not_name_fails(tmp_path, styles):

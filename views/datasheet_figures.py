@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from datasheet_readers import EDGES, SheetError, number, tables
+from datasheet_readers import EDGES, FIGURES, SheetError, number, tables
 from char import liberty
 from mt import shown
 
@@ -137,20 +137,43 @@ def mean_delay(points):
     return sum(point.delay for point in points.values()) / len(points)
 
 
-def sheet_figure(points, miss):
-    return getattr(points[miss.edge], miss.figure)
+@dataclass
+class Against:
+    """One FO4 figure of a sheet beside the simulated chain's, in ns."""
+    figure: str
+    edge: str
+    sheet: float
+    chain: float
+    past: bool  # by more than the tolerance
+
+    @property
+    def difference(self):
+        return self.sheet / self.chain - 1
 
 
-def checked_misses(sheet, errors):
-    """[(Miss, the sheet's figure)] of one cell; each must still miss, so that its sheet never states an error that has gone."""
+def against_chain(sheet, chain, errors):
+    """[Against] of one cell at the chain's corner. A figure past the tolerance must be a listed miss and a listed miss must
+    be past it, so that a sheet never states an error that has gone or leaves one out."""
+    name = sheet.cell.name
+    listed = {(miss.figure, miss.edge) for miss in errors.misses if miss.cell == name}
+    if name not in chain.stages:
+        if listed:
+            raise SheetError(f"{shown(errors.path)} lists a known error of {name}, of which {shown(chain.path)} has no stage")
+        return []
+    arcs_found = sheet.fo4[chain.corner]
+    if len(arcs_found) != 1:
+        raise SheetError(f"the chain of {name} needs one timing arc, and the cell has {len(arcs_found)}")
+    (points,) = arcs_found.values()
     found = []
-    for miss in (miss for miss in errors.misses if miss.cell == sheet.cell.name):
-        arcs_found = sheet.fo4[miss.corner]
-        if len(arcs_found) != 1:
-            raise SheetError(f"a known error of {miss.cell} needs one timing arc, and the cell has {len(arcs_found)}")
-        value = sheet_figure(next(iter(arcs_found.values())), miss)
-        if abs(value / miss.chain - 1) <= errors.tolerance:
-            raise SheetError(f"the {miss.edge} {miss.figure} of {miss.cell} at {miss.corner} is {ps(value)} ps against the chain's "
-                             f"{ps(miss.chain)} ps, within {errors.tolerance * 100:g} %, so it is no longer a known error")
-        found.append((miss, value))
+    for figure in FIGURES:
+        for edge in EDGES:
+            ours, theirs = getattr(points[edge], figure), chain.stages[name][figure][edge]
+            row = Against(figure, edge, ours, theirs, abs(ours / theirs - 1) > errors.tolerance)
+            words = (f"the {edge} {figure} of {name} at {chain.corner} is {ps(row.sheet)} ps against the chain's "
+                     f"{ps(row.chain)} ps ({100 * row.difference:+.1f} %)")
+            if row.past and (figure, edge) not in listed:
+                raise SheetError(f"{words}, past {errors.tolerance * 100:g} %, and {shown(errors.path)} does not list it")
+            if not row.past and (figure, edge) in listed:
+                raise SheetError(f"{words}, within {errors.tolerance * 100:g} %, so it is no longer a known error")
+            found.append(row)
     return found

@@ -10,7 +10,7 @@ import numpy as np
 
 from datasheet_figures import arcs, look_up, ps
 from datasheet_readers import EDGES, SheetError, tables
-from mt import shown
+from mt import kit, shown
 import tech
 
 PICTURE_DPI = 100
@@ -18,6 +18,7 @@ INCHES_PER_UM = 0.6
 PICTURE_MARGIN_UM = 0.3
 PICTURE_COLOURS = 128
 FILL_ALPHA, WIDE_ALPHA = 0.45, 0.12
+GROUND = "black"
 # Wells and implants cover much of a cell, so they get a light fill that leaves the devices readable
 WIDE_LAYERS = ("NWell", "PWell", "nBuLay", "pSD", "nSD", "ThickGateOx")
 
@@ -29,12 +30,13 @@ class Style:
     frame: str
 
 
-def layer_styles(path):
-    """{(layer, datatype): Style} of the kit's layer properties."""
-    if not Path(path).is_file():
+def layer_styles(path=None):
+    """{(layer, datatype): Style} of a layer properties file, the kit's unless another is given."""
+    path = Path(path) if path else kit.path(tech.LAYER_PROPERTIES)
+    if not path.is_file():
         raise SheetError(f"no layer properties {shown(path)}")
     try:
-        entries = tech.properties(Path(path))
+        entries = tech.properties(path)
     except ElementTree.ParseError as error:
         raise SheetError(f"cannot read {shown(path)}: {error}") from None
     found = {key: Style(name, fill, frame) for name, key, fill, frame in entries
@@ -88,12 +90,22 @@ def legend_name(item):
     return f"{item.style.name.removesuffix('.drawing')} ({item.key[0]}/{item.key[1]})"
 
 
-def layout_picture(gds, name, styles, path):
+def look(style):
+    """The patch properties of one layer, which its shapes and its legend entry share."""
+    from matplotlib import colors
+
+    hollow = style.name.endswith((".boundary", ".pin"))
+    hatch = "////" if style.name.endswith(".pin") else None
+    alpha = WIDE_ALPHA if style.name.split(".")[0] in WIDE_LAYERS else FILL_ALPHA
+    return {"facecolor": "none" if hollow else colors.to_rgba(style.fill, alpha), "edgecolor": style.frame, "hatch": hatch,
+            "linewidth": 1.2 if hatch else 0.8}
+
+
+def layout_figure(gds, name, styles):
     import matplotlib
     matplotlib.use("Agg")
-    from matplotlib import colors, patches, patheffects, pyplot
+    from matplotlib import patches, patheffects, pyplot
     from matplotlib.path import Path as Outline
-    from PIL import Image
 
     drawn, labels, box = layout_shapes(gds, name, styles)
     across, up = ((size + 2 * PICTURE_MARGIN_UM) * INCHES_PER_UM for size in (box.width(), box.height()))
@@ -101,20 +113,16 @@ def layout_picture(gds, name, styles, path):
     width, height = left + across + legend, bottom + up + 0.1
     figure = pyplot.figure(figsize=(width, height), dpi=PICTURE_DPI)
     axes = figure.add_axes([left / width, bottom / height, across / width, up / height])
-    axes.set_facecolor("black")
+    axes.set_facecolor(GROUND)
 
     handles = []
     for item in drawn:
-        hollow = item.style.name.endswith((".boundary", ".pin"))
-        hatch = "////" if item.style.name.endswith(".pin") else None
-        alpha = WIDE_ALPHA if item.style.name.split(".")[0] in WIDE_LAYERS else FILL_ALPHA
-        face = "none" if hollow else colors.to_rgba(item.style.fill, alpha)
+        properties = look(item.style)
         for rings in item.polygons:
             points = [point for ring in rings for point in (*ring, ring[0])]
             codes = [code for ring in rings for code in (Outline.MOVETO, *[Outline.LINETO] * (len(ring) - 1), Outline.CLOSEPOLY)]
-            axes.add_patch(patches.PathPatch(Outline(points, codes), facecolor=face, edgecolor=item.style.frame,
-                                             linewidth=1.2 if hatch else 0.8, hatch=hatch))
-        handles.append(patches.Patch(facecolor=face, edgecolor=item.style.frame, hatch=hatch, label=legend_name(item)))
+            axes.add_patch(patches.PathPatch(Outline(points, codes), gid=legend_name(item), **properties))
+        handles.append(patches.Patch(label=legend_name(item), **properties))
     for text, x, y in labels:
         axes.text(x, y, text, color="white", fontsize=12, fontweight="bold", ha="center", va="center",
                   path_effects=[patheffects.withStroke(linewidth=3, foreground="black")])
@@ -124,8 +132,22 @@ def layout_picture(gds, name, styles, path):
     axes.set_aspect("equal")
     axes.tick_params(labelsize=7)
     axes.set_xlabel("um", fontsize=7)
-    figure.legend(handles=handles, loc="center left", bbox_to_anchor=((left + across + 0.1) / width, 0.5), fontsize=7,
-                  frameon=False, title="layer (GDS number)", title_fontsize=7)
+
+    # The legend sits on the picture's own ground, so that a light fill such as ThickGateOx's looks as it does in the cell
+    legend = figure.legend(handles=handles, loc="center left", bbox_to_anchor=((left + across + 0.1) / width, 0.5), fontsize=7,
+                           facecolor=GROUND, edgecolor=GROUND, framealpha=1, labelcolor="white", title="layer (GDS number)",
+                           title_fontsize=7)
+    legend.get_title().set_color("white")
+    return figure
+
+
+def layout_picture(gds, name, styles, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    from PIL import Image
+
+    figure = layout_figure(gds, name, styles)
 
     # A palette of PICTURE_COLOURS keeps the file at a third of its size. Pillow writes no text chunk, so reruns are identical.
     rendered = io.BytesIO()

@@ -1,6 +1,5 @@
 """Readers of the stored results that the datasheets state: Liberty, LEF, CDL, known errors, specification rows and the tap pitch."""
 
-import dataclasses
 import json
 import math
 import re
@@ -42,6 +41,7 @@ class Corner:
     library: object
     source: str  # the Liberty's first line, which names what wrote it
     vdd: float
+    temperature: float  # C
 
 
 # Liberty
@@ -79,7 +79,8 @@ def read_corner(path):
     vdd = number(conditions[0], "voltage", shown(path))
     if vdd <= 0:
         raise SheetError(f"{shown(path)}: operating_conditions {name} gives a voltage of {vdd:g} V")
-    return Corner(name, path, library, match[1], vdd)
+    temperature = number(conditions[0], "temperature", shown(path))
+    return Corner(name, path, library, match[1], vdd, temperature)
 
 
 def read_corners(paths):
@@ -170,23 +171,29 @@ def directions(path, cell):
         raise SheetError(str(error)) from None
 
 
-# Known errors, specification rows and the block's tap pitch
+# The simulated chain, known errors, specification rows and the block's tap pitch
 
 @dataclass
-class Miss:
-    """A figure of a sheet that misses the simulated FO4 chain by more than the tests allow."""
-    cell: str
+class Chain:
+    """The third stage of char/fo4.py's chain for each inverter and buffer, at one corner."""
+    path: Path
+    run: str
+    commit: str
     corner: str
+    stages: dict  # {cell: {figure: {edge: ns}}}
+
+
+@dataclass(frozen=True)
+class Miss:
+    """A figure of a sheet that misses the simulated chain by more than the tests allow."""
+    cell: str
     figure: str
     edge: str
-    chain: float  # ns
 
 
 @dataclass
 class KnownErrors:
     path: Path
-    run: str
-    commit: str
     tolerance: float
     misses: list
 
@@ -204,41 +211,70 @@ def positive(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
 
 
-def read_known_errors(path, cells, corner_names):
+def chained(cell):
+    """Whether char/fo4.py can build a chain of the cell: a logic cell with one input and one output."""
+    return cell.kind == "logic" and len(cell.inputs) == 1 and len(cell.outputs) == 1
+
+
+def read_chain(path, cells, corner_names):
+    data = read_toml(path, "chain figures")
+    where = shown(path)
+    if set(data) != {"run", "commit", "corner", "stage"}:
+        raise SheetError(f"{where} must give run, commit, corner and [[stage]] tables, not {', '.join(sorted(data)) or 'nothing'}")
+    if not isinstance(data["run"], str) or "char/fo4.py" not in data["run"]:
+        raise SheetError(f"{where}: run must be the char/fo4.py command that printed the figures")
+    if not isinstance(data["commit"], str) or not re.fullmatch(r"[0-9a-f]{7,40}", data["commit"]):
+        raise SheetError(f"{where}: commit {data['commit']!r} is no commit hash")
+    if data["corner"] not in corner_names:
+        raise SheetError(f"{where}: the corner {data['corner']!r} is none of whose Liberty is read")
+    entries = data["stage"]
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise SheetError(f"{where}: each stage must be a [[stage]] table")
+    keys = {"cell"} | {f"{figure}_{edge}_ps" for figure in FIGURES for edge in EDGES}
+    stages = {}
+    for entry in entries:
+        if set(entry) != keys:
+            raise SheetError(f"{where}: a [[stage]] must give {', '.join(sorted(keys))}, not {', '.join(sorted(entry))}")
+        name = entry["cell"]
+        if name not in cells or not chained(cells[name]):
+            raise SheetError(f"{where}: a [[stage]] names {name!r}, which is no inverter or buffer of the cell list")
+        if name in stages:
+            raise SheetError(f"{where}: {name} has two stages")
+        for key in sorted(keys - {"cell"}):
+            if not positive(entry[key]):
+                raise SheetError(f"{where}: the stage of {name} gives {key} {entry[key]!r}, which is no time")
+        stages[name] = {figure: {edge: entry[f"{figure}_{edge}_ps"] / 1000 for edge in EDGES} for figure in FIGURES}
+    for cell in cells.values():
+        if chained(cell) and cell.name not in stages:
+            raise SheetError(f"{where} has no stage of {cell.name}; run python3 char/fo4.py --cell {cell.name}")
+    return Chain(Path(path), data["run"], data["commit"], data["corner"], stages)
+
+
+def read_known_errors(path, cells):
     data = read_toml(path, "list of known errors")
     where = shown(path)
-    if stray := sorted(set(data) - {"chain", "miss"}):
+    if stray := sorted(set(data) - {"tolerance", "miss"}):
         raise SheetError(f"{where}: unknown keys {', '.join(stray)}")
-    chain = data.get("chain")
-    if not isinstance(chain, dict) or set(chain) != {"run", "commit", "tolerance"}:
-        raise SheetError(f"{where}: [chain] must give run, commit and tolerance")
-    if not isinstance(chain["run"], str) or not chain["run"].strip():
-        raise SheetError(f"{where}: [chain] run must be the command that printed the chain's figures")
-    if not isinstance(chain["commit"], str) or not re.fullmatch(r"[0-9a-f]{7,40}", chain["commit"]):
-        raise SheetError(f"{where}: [chain] commit {chain['commit']!r} is no commit hash")
-    if not positive(chain["tolerance"]) or chain["tolerance"] >= 1:
-        raise SheetError(f"{where}: [chain] tolerance {chain['tolerance']!r} is not a fraction between 0 and 1")
+    tolerance = data.get("tolerance")
+    if not positive(tolerance) or tolerance >= 1:
+        raise SheetError(f"{where}: tolerance {tolerance!r} is not a fraction between 0 and 1")
     entries = data.get("miss", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise SheetError(f"{where}: each miss must be a [[miss]] table")
     misses = []
     for entry in entries:
-        if set(entry) != {"cell", "corner", "figure", "edge", "chain_ps"}:
-            raise SheetError(f"{where}: a [[miss]] must give cell, corner, figure, edge and chain_ps, not {', '.join(sorted(entry))}")
+        if set(entry) != {"cell", "figure", "edge"}:
+            raise SheetError(f"{where}: a [[miss]] must give cell, figure and edge, not {', '.join(sorted(entry))}")
         if entry["cell"] not in cells:
             raise SheetError(f"{where}: a [[miss]] names {entry['cell']!r}, which is not in the cell list")
-        if entry["corner"] not in corner_names:
-            raise SheetError(f"{where}: a [[miss]] names the corner {entry['corner']!r}, of which no Liberty is read")
         if entry["figure"] not in FIGURES or entry["edge"] not in EDGES:
             raise SheetError(f"{where}: a [[miss]] gives figure {entry['figure']!r} and edge {entry['edge']!r}, "
                              f"not one of {', '.join(FIGURES)} and {', '.join(EDGES)}")
-        if not positive(entry["chain_ps"]):
-            raise SheetError(f"{where}: a [[miss]] gives chain_ps {entry['chain_ps']!r}, which is no time")
-        miss = Miss(entry["cell"], entry["corner"], entry["figure"], entry["edge"], entry["chain_ps"] / 1000)
-        if any(dataclasses.replace(other, chain=miss.chain) == miss for other in misses):
-            raise SheetError(f"{where}: the {miss.edge} {miss.figure} of {miss.cell} at {miss.corner} is listed twice")
+        miss = Miss(entry["cell"], entry["figure"], entry["edge"])
+        if miss in misses:
+            raise SheetError(f"{where}: the {miss.edge} {miss.figure} of {miss.cell} is listed twice")
         misses.append(miss)
-    return KnownErrors(Path(path), chain["run"], chain["commit"], chain["tolerance"], misses)
+    return KnownErrors(Path(path), tolerance, misses)
 
 
 @dataclass

@@ -9,21 +9,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from datasheet_figures import (FANOUT, balance, cell_fo4, checked_misses, ff, fj, mean_delay, ps, significant,  # noqa: E402
+from datasheet_figures import (FANOUT, against_chain, balance, cell_fo4, ff, fj, mean_delay, ps, significant,  # noqa: E402
                                switching_energy)
 from datasheet_picture import delay_plot, layer_styles, layout_picture  # noqa: E402
 from datasheet_readers import (EDGES, LATCH_UP, SheetError, Spec, TapPitch, directions, lef_size, liberty_cell,  # noqa: E402
-                               max_transition, number, read_corners, read_known_errors, read_liberty, read_specs,
-                               read_tap_pitch, site_width)
+                               max_transition, number, read_chain, read_corners, read_known_errors, read_liberty,
+                               read_specs, read_tap_pitch, site_width)
 from mt import cells as cell_list  # noqa: E402
 from mt import kit, shown  # noqa: E402
 
 KIT_LIBERTY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"
-KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
 KIT_RULES = "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 CONFIG = ROOT / "signoff" / "mt.toml"
 TAPCELL = ROOT / "block" / "platform" / "tapcell.tcl"
 KNOWN_ERRORS = ROOT / "doc" / "cells" / "known_errors.toml"
+CHAIN = ROOT / "doc" / "cells" / "chain.toml"
 GENERATOR = "views/make_datasheet.py"
 DIRECTIONS = {"I": "input", "O": "output", "B": "inout"}
 LIBERTY_FIGURES = {"logic": "Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition",
@@ -47,7 +47,7 @@ class Sheet:
     transitions: dict  # {pin: {corner: (ns, where the Liberty gives it)}}
     kit_area: float = None
     kit_fo4: dict = None
-    misses: list = field(default_factory=list)  # [(Miss, the sheet's figure)]
+    chain: list = field(default_factory=list)  # [Against] at the chain's corner
     spec: Spec = None
     tap: TapPitch = None
 
@@ -107,7 +107,6 @@ def table(head, rows):
     return lines + ["| " + " | ".join(cell(item) for item in row) + " |" for row in rows]
 
 
-
 def limit_words(spec):
     bound = "at most" if spec.bound == "max" else "at least"
     return f"{bound} {spec.limit:g} {spec.unit}".rstrip()
@@ -119,21 +118,28 @@ def spec_table(spec):
                  [[spec.name, spec.about, limit_words(spec), corners, spec.deck]])
 
 
-def known_error_lines(sheet, errors):
-    cell = sheet.cell.name
-    rows = []
-    for miss, value in sheet.misses:
-        (_, output), = sheet.fo4[miss.corner]
-        difference = f"{100 * (value / miss.chain - 1):+.1f} %"
-        rows.append([miss.corner, f"{output} {miss.edge} {miss.figure}", ps(value), ps(miss.chain), difference])
-    return ["## Known error of the Liberty", "",
-            f"char/fo4.py simulates a chain of five {cell}, each loaded by four of its own kind, on the extracted netlist "
-            "(Characterisation, section FO4 bench). Against the chain's third stage, these figures of this sheet miss by more than "
-            f"the {errors.tolerance * 100:g} % that tests/test_datasheet.py allows, and the test keeps each of them as a listed miss.", "",
-            *table(["corner", "figure", "this sheet (ps)", "chain (ps)", "difference"], rows), "",
-            "For a transition, the chain's figure is the slew that its third stage receives on that edge. "
-            f"The chain's figures were printed by `{errors.run}` at commit {errors.commit}. "
-            "Datasheets, section FO4 against a simulated chain, discusses the cause.", ""]
+def chain_lines(sheet, chain, errors):
+    cell = sheet.cell
+    (output,) = cell.outputs
+    allowed = f"{errors.tolerance * 100:g} %"
+    rows = [[f"{output} {row.edge} {row.figure}", ps(row.sheet), ps(row.chain), f"{100 * row.difference:+.1f} %",
+             "past, a known error" if row.past else "within"] for row in sheet.chain]
+    lines = ["## FO4 against a simulated chain", "",
+             f"char/fo4.py simulates a chain of five {cell.name}, each loaded by four of its own kind, on the extracted netlist at "
+             f"{chain.corner} and measures the third stage (Characterisation, section FO4 bench). The table sets this sheet's FO4 "
+             "figures at that corner beside the stage's. For a transition, the chain's figure is the slew that the stage receives "
+             "on that edge.", "",
+             *table(["figure", "this sheet (ps)", "chain (ps)", "difference", f"against {allowed}"], rows), ""]
+    past = [row for row in sheet.chain if row.past]
+    if past:
+        listing = joined([f"{output} {row.edge} {row.figure}" for row in past])
+        lines += [f"The {listing} {'misses' if len(past) == 1 else 'miss'} the chain by more than the {allowed} that "
+                  "tests/test_datasheet.py allows. Each is a known error of the Liberty and a listed miss of that test, and "
+                  "Datasheets, section FO4 against a simulated chain, discusses the cause."]
+    else:
+        lines += [f"Every figure lies within the {allowed} that tests/test_datasheet.py allows."]
+    lines[-1] += f" The chain's figures were printed by `{chain.run.replace('CELL', cell.name)}` at commit {chain.commit}."
+    return lines + [""]
 
 
 def balance_lines(sheet, names):
@@ -147,7 +153,10 @@ def balance_lines(sheet, names):
             *table(["corner", "FO4 rise (ps)", "FO4 fall (ps)", "balance (%)"], rows), "",
             *spec_table(spec), "",
             f"signoff judges the specification row on its own bench, where the driving {sheet.cell.name} carries only the stage under "
-            "test, so the stage's input slew is shorter there than at the FO4 point of this sheet.", ""]
+            "test, so the stage's input slew is shorter there than at the FO4 point of this sheet. "
+            "Note that the balance takes the size of the difference alone, so for a balanced buffer a rise and a fall swapped "
+            "in the tables would move it by nothing. tests/test_datasheet_simulated.py therefore compares each edge's delay "
+            "with the bench's on its own.", ""]
 
 
 def energy_lines(sheet, corners):
@@ -161,13 +170,47 @@ def energy_lines(sheet, corners):
                              fj(point.load * corner.vdd ** 2 / 2), fj(switching_energy(point, corner.vdd))])
     return ["## Switching energy", "",
             "The switching energy of an output edge is the energy that power analysis counts for one transition, which is the "
-            "Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V "
+            "Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V², with C the FO4 load and V "
             "the corner's VDD. "
             "A rising and a falling edge together add up to what VDD delivers over a whole cycle. "
             "Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising "
             "edge only. Only the sum of the two edges is the same.", "",
-            *table(["corner", "output edge", "VDD (V)", "load (fF)", "internal energy (fJ)", "half C V2 (fJ)",
+            *table(["corner", "output edge", "VDD (V)", "load (fF)", "internal energy (fJ)", "half C V² (fJ)",
                     "switching energy (fJ)"], rows), ""]
+
+
+def cold_lines(states, corners, typical):
+    """A sentence for each corner colder than the typical one, on where its leakage lies against the typical corner's."""
+    (base,) = (corner for corner in corners if corner.name == typical)
+    lines = []
+    for corner in corners:
+        if corner.temperature >= base.temperature:
+            continue
+        steps = {when: values[corner.name] - values[typical] for when, values in states.items()
+                 if corner.name in values and typical in values}
+        lower = [when for when, step in steps.items() if step < 0]
+        higher = [when for when, step in steps.items() if step > 0]
+        words = [f"Each corner's leakage is simulated at its own temperature, and {corner.name} is at {corner.temperature:g} C "
+                 f"against {base.temperature:g} C at {typical}."]
+        outweigh = f"so its higher VDD ({corner.vdd:g} V against {base.vdd:g} V) and faster devices outweigh the cold"
+        if lower and not higher:
+            words.append(f"The cold is why its leakage is lower than {typical}'s in every state.")
+        elif lower:
+            words.append(f"The cold is why its leakage is lower than {typical}'s {state_words(lower)}.")
+            lead = state_words(higher)
+            words.append(f"{lead[0].upper()}{lead[1:]} it leaks more than {typical} all the same, {outweigh} there.")
+        elif higher:
+            words.append(f"It leaks more than {typical} in every state, {outweigh}.")
+        lines.append(" ".join(words))
+    return lines + [""] if lines else []
+
+
+def state_words(states):
+    return joined(["in the mean" if when == "mean" else f"when {when}" if when else "in any state" for when in states])
+
+
+def joined(words):
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
 
 
 def tested_load_lines(sheet):
@@ -192,7 +235,7 @@ def tap_lines(tap):
             "A neighbouring row's column, staggered by half the pitch, brings most diffusions of a block much closer.", ""]
 
 
-def sheet_text(sheet, corners, typical, errors):
+def sheet_text(sheet, corners, typical, chain, errors):
     cell, names = sheet.cell, [corner.name for corner in corners]
     lines = [f"<!-- Generated by {GENERATOR} (make datasheets); do not edit. -->", f"# {cell.name}", ""]
     drawn = ", ".join(f"{key} = {value}" for key, value in cell.parameters.items())
@@ -250,9 +293,9 @@ def sheet_text(sheet, corners, typical, errors):
                   "The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, "
                   "and marks the FO4 load.", ""]
 
-    # Known error
-    if sheet.misses:
-        lines += known_error_lines(sheet, errors)
+    # Against the chain
+    if sheet.chain:
+        lines += chain_lines(sheet, chain, errors)
 
     # Clock balance
     if sheet.spec and sheet.cell.kind == "logic":
@@ -276,8 +319,10 @@ def sheet_text(sheet, corners, typical, errors):
                 states.setdefault(when, {})[name] = number(group, "value", f"{cell.name} at {name}")
         rows = [[f"when {when}" if when else "any state", *(significant(states[when][name]) if name in states[when] else "" for name in names)]
                 for when in states]
-        rows.append(["cell_leakage_power", *(significant(number(sheet.per_corner[name], "cell_leakage_power", name)) for name in names)])
+        states["mean"] = {name: number(sheet.per_corner[name], "cell_leakage_power", name) for name in names}
+        rows.append(["cell_leakage_power", *(significant(states["mean"][name]) for name in names)])
         lines += table(["leakage", *(f"{name} (pW)" for name in names)], rows) + [""]
+        lines += cold_lines(states, corners, typical)
         rows = []
         for output in cell.outputs:
             pins = [sheet.per_corner[name].one("pin", output) for name in names]
@@ -288,8 +333,8 @@ def sheet_text(sheet, corners, typical, errors):
         limits = []
         for pin, found in sheet.transitions.items():
             givers = list(dict.fromkeys(found[name][1] for name in names))
-            limits.append([pin, *(significant(found[name][0]) for name in names), ", ".join(givers)])
-        lines += table(["pin", *(f"max_transition at {name} (ns)" for name in names), "given by"], limits) + [""]
+            limits.append([pin, *(significant(found[name][0] * 1000) for name in names), ", ".join(givers)])
+        lines += table(["pin", *(f"max_transition at {name} (ps)" for name in names), "given by"], limits) + [""]
         notes = ["cell_leakage_power is the mean over the input states."]
         if rows:
             notes.append("max_capacitance is the load at which the slower output transition, with the input at the largest table slew, "
@@ -310,8 +355,9 @@ def sheet_text(sheet, corners, typical, errors):
                f"directions from the `*.PININFO` line of cells/{cell.name}.cdl."]
     if cell.kit:
         sources.append(f"The kit cell's figures are read from the kit's {Path(KIT_LIBERTY).name}.")
-    if sheet.misses:
-        sources.append(f"The chain's figures and the tolerance are read from {shown(errors.path)}.")
+    if sheet.chain:
+        sources.append(f"The chain's figures are read from {shown(chain.path)}, and the tolerance and the known errors from "
+                       f"{shown(errors.path)}.")
     if sheet.spec:
         sources.append(f"The specification row is read from {shown(sheet.spec.config)}.")
     if sheet.tap:
@@ -365,6 +411,7 @@ def main(argv=None):
     parser.add_argument("--kit-layers", type=Path, help="the kit's layer properties for the pictures (default: the kit's own)")
     parser.add_argument("--config", type=Path, default=CONFIG, help="the signoff configuration whose spec rows the sheets state")
     parser.add_argument("--tapcell", type=Path, default=TAPCELL, help="the block's tapcell script, whose -distance sets the tap pitch")
+    parser.add_argument("--chain", type=Path, default=CHAIN, help="the simulated FO4 chain's figures of every inverter and buffer")
     parser.add_argument("--known-errors", type=Path, default=KNOWN_ERRORS, help="the Liberty's known errors against the FO4 chain")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "cells")
     parser.add_argument("--text-only", action="store_true", help="write the Markdown and no pictures")
@@ -376,21 +423,22 @@ def main(argv=None):
         names = [corner.name for corner in corners]
         kit_path = args.kit_lib or kit.path(KIT_LIBERTY)
         kit_library = read_liberty(kit_path)
-        errors = read_known_errors(args.known_errors, listed, names)
+        chain = read_chain(args.chain, listed, names)
+        errors = read_known_errors(args.known_errors, listed)
         specs = read_specs(args.config, listed, names)
         tap = read_tap_pitch(args.tapcell, args.kit_rules or kit.path(KIT_RULES))
         folders = {"lef": args.lef, "schematics": args.schematics, "site": args.lef / "mt_site.lef"}
         sheets = [gather(cell, corners, kit_library, kit_path, folders) for cell in listed.values()]
         for sheet in sheets:
-            sheet.misses = checked_misses(sheet, errors)
+            sheet.chain = against_chain(sheet, chain, errors)
             sheet.spec = specs.get(sheet.cell.name)
             sheet.tap = tap if sheet.cell.kind == "tap" else None
-        layers = layer_styles(args.kit_layers or kit.path(KIT_LAYERS)) if not args.text_only else None
+        layers = layer_styles(args.kit_layers) if not args.text_only else None
 
         args.out.mkdir(parents=True, exist_ok=True)
         for sheet in sheets:
             name = sheet.cell.name
-            (args.out / f"{name}.md").write_text(sheet_text(sheet, corners, typical, errors))
+            (args.out / f"{name}.md").write_text(sheet_text(sheet, corners, typical, chain, errors))
             if not args.text_only:
                 layout_picture(args.gds / f"{name}.gds", name, layers, args.out / f"{name}_layout.png")
                 if any(sheet.fo4.values()):

@@ -42,11 +42,24 @@ sg13g2_buf_4, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
+## FO4 against a simulated chain
+
+char/fo4.py simulates a chain of five mt_buf_4, each loaded by four of its own kind, on the extracted netlist at typ_3p30V_25C and measures the third stage (Characterisation, section FO4 bench). The table sets this sheet's FO4 figures at that corner beside the stage's. For a transition, the chain's figure is the slew that the stage receives on that edge.
+
+| figure | this sheet (ps) | chain (ps) | difference | against 5 % |
+|---|---|---|---|---|
+| X rise delay | 243.1 | 243.6 | -0.2 % | within |
+| X fall delay | 258.9 | 254.7 | +1.7 % | within |
+| X rise transition | 83.3 | 84.0 | -0.8 % | within |
+| X fall transition | 81.0 | 80.7 | +0.4 % | within |
+
+Every figure lies within the 5 % that tests/test_datasheet.py allows. The chain's figures were printed by `python3 char/fo4.py --cell mt_buf_4` at commit 2073abc.
+
 ## Switching energy
 
-The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V², with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
 
-| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V² (fJ) | switching energy (fJ) |
 |---|---|---|---|---|---|---|
 | typ_3p30V_25C | X rise | 3.3 | 26.86 | 217.1 | 146.3 | 363.4 |
 | typ_3p30V_25C | X fall | 3.3 | 26.86 | 231.4 | 146.3 | 377.7 |
@@ -63,20 +76,22 @@ The switching energy of an output edge is the energy that power analysis counts 
 | when A | 0.804 | 127 | 3.47 |
 | cell_leakage_power | 1.54 | 240 | 8.57 |
 
+Each corner's leakage is simulated at its own temperature, and fast_3p60V_m40C is at -40 C against 25 C at typ_3p30V_25C. It leaks more than typ_3p30V_25C in every state, so its higher VDD (3.6 V against 3.3 V) and faster devices outweigh the cold.
+
 | output | max_capacitance at typ_3p30V_25C (fF) | max_capacitance at slow_3p00V_125C (fF) | max_capacitance at fast_3p60V_m40C (fF) |
 |---|---|---|---|
 | X | 858.29 | 543.62 | 1000.00 |
 
-| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+| pin | max_transition at typ_3p30V_25C (ps) | max_transition at slow_3p00V_125C (ps) | max_transition at fast_3p60V_m40C (ps) | given by |
 |---|---|---|---|---|
-| A | 1.60 | 1.60 | 1.60 | pin A |
-| X | 1.60 | 1.60 | 1.60 | library default_max_transition |
+| A | 1600 | 1600 | 1600 | pin A |
+| X | 1600 | 1600 | 1600 | library default_max_transition |
 
 cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_buf_4.lef and the pin directions from the `*.PININFO` line of cells/mt_buf_4.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_buf_4.lef and the pin directions from the `*.PININFO` line of cells/mt_buf_4.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The chain's figures are read from doc/cells/chain.toml, and the tolerance and the known errors from doc/cells/known_errors.toml.
 
 | Liberty file | its first line |
 |---|---|

@@ -42,6 +42,19 @@ sg13g2_buf_8, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
+## FO4 against a simulated chain
+
+char/fo4.py simulates a chain of five mt_clkbuf_8, each loaded by four of its own kind, on the extracted netlist at typ_3p30V_25C and measures the third stage (Characterisation, section FO4 bench). The table sets this sheet's FO4 figures at that corner beside the stage's. For a transition, the chain's figure is the slew that the stage receives on that edge.
+
+| figure | this sheet (ps) | chain (ps) | difference | against 5 % |
+|---|---|---|---|---|
+| X rise delay | 245.2 | 246.7 | -0.6 % | within |
+| X fall delay | 251.4 | 248.0 | +1.4 % | within |
+| X rise transition | 81.3 | 83.0 | -2.0 % | within |
+| X fall transition | 80.1 | 80.2 | -0.1 % | within |
+
+Every figure lies within the 5 % that tests/test_datasheet.py allows. The chain's figures were printed by `python3 char/fo4.py --cell mt_clkbuf_8` at commit 2073abc.
+
 ## Clock balance
 
 The balance of a clock buffer is |rise - fall| as a percentage of the mean of the two, here of the FO4 delays above.
@@ -56,13 +69,13 @@ The balance of a clock buffer is |rise - fall| as a percentage of the mean of th
 |---|---|---|---|---|
 | clkbuf_8_skew | \|rise - fall\| / mean delay of mt_clkbuf_8, driven by one and loaded by four of its own kind | at most 10 % | typ_3p30V_25C | benches/clkbuf_fo4.sp |
 
-signoff judges the specification row on its own bench, where the driving mt_clkbuf_8 carries only the stage under test, so the stage's input slew is shorter there than at the FO4 point of this sheet.
+signoff judges the specification row on its own bench, where the driving mt_clkbuf_8 carries only the stage under test, so the stage's input slew is shorter there than at the FO4 point of this sheet. Note that the balance takes the size of the difference alone, so for a balanced buffer a rise and a fall swapped in the tables would move it by nothing. tests/test_datasheet_simulated.py therefore compares each edge's delay with the bench's on its own.
 
 ## Switching energy
 
-The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V², with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
 
-| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V² (fJ) | switching energy (fJ) |
 |---|---|---|---|---|---|---|
 | typ_3p30V_25C | X rise | 3.3 | 47.66 | 416.5 | 259.5 | 676.0 |
 | typ_3p30V_25C | X fall | 3.3 | 47.66 | 414.9 | 259.5 | 674.4 |
@@ -79,20 +92,22 @@ The switching energy of an output edge is the energy that power analysis counts 
 | when A | 1.54 | 241 | 6.94 |
 | cell_leakage_power | 3.03 | 473 | 17.1 |
 
+Each corner's leakage is simulated at its own temperature, and fast_3p60V_m40C is at -40 C against 25 C at typ_3p30V_25C. It leaks more than typ_3p30V_25C in every state, so its higher VDD (3.6 V against 3.3 V) and faster devices outweigh the cold.
+
 | output | max_capacitance at typ_3p30V_25C (fF) | max_capacitance at slow_3p00V_125C (fF) | max_capacitance at fast_3p60V_m40C (fF) |
 |---|---|---|---|
 | X | 1715.76 | 1086.45 | 2000.00 |
 
-| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+| pin | max_transition at typ_3p30V_25C (ps) | max_transition at slow_3p00V_125C (ps) | max_transition at fast_3p60V_m40C (ps) | given by |
 |---|---|---|---|---|
-| A | 1.60 | 1.60 | 1.60 | pin A |
-| X | 1.60 | 1.60 | 1.60 | library default_max_transition |
+| A | 1600 | 1600 | 1600 | pin A |
+| X | 1600 | 1600 | 1600 | library default_max_transition |
 
 cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_clkbuf_8.lef and the pin directions from the `*.PININFO` line of cells/mt_clkbuf_8.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The specification row is read from signoff/mt.toml.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_clkbuf_8.lef and the pin directions from the `*.PININFO` line of cells/mt_clkbuf_8.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The chain's figures are read from doc/cells/chain.toml, and the tolerance and the known errors from doc/cells/known_errors.toml. The specification row is read from signoff/mt.toml.
 
 | Liberty file | its first line |
 |---|---|

@@ -42,23 +42,24 @@ sg13g2_inv_1, read in the same way at the kit's typical corner (1.2 V, 25 C), ha
 
 The plot gives cell_rise and cell_fall against load at each corner, each at its FO4 input slew from the table above, and marks the FO4 load.
 
-## Known error of the Liberty
+## FO4 against a simulated chain
 
-char/fo4.py simulates a chain of five mt_inv_1, each loaded by four of its own kind, on the extracted netlist (Characterisation, section FO4 bench). Against the chain's third stage, these figures of this sheet miss by more than the 5 % that tests/test_datasheet.py allows, and the test keeps each of them as a listed miss.
+char/fo4.py simulates a chain of five mt_inv_1, each loaded by four of its own kind, on the extracted netlist at typ_3p30V_25C and measures the third stage (Characterisation, section FO4 bench). The table sets this sheet's FO4 figures at that corner beside the stage's. For a transition, the chain's figure is the slew that the stage receives on that edge.
 
-| corner | figure | this sheet (ps) | chain (ps) | difference |
+| figure | this sheet (ps) | chain (ps) | difference | against 5 % |
 |---|---|---|---|---|
-| typ_3p30V_25C | Y rise delay | 214.8 | 229.1 | -6.3 % |
-| typ_3p30V_25C | Y rise transition | 205.9 | 243.0 | -15.3 % |
-| typ_3p30V_25C | Y fall transition | 171.9 | 212.2 | -19.0 % |
+| Y rise delay | 214.8 | 229.1 | -6.3 % | past, a known error |
+| Y fall delay | 191.5 | 197.7 | -3.1 % | within |
+| Y rise transition | 205.9 | 243.0 | -15.3 % | past, a known error |
+| Y fall transition | 171.9 | 212.2 | -19.0 % | past, a known error |
 
-For a transition, the chain's figure is the slew that its third stage receives on that edge. The chain's figures were printed by `python3 char/fo4.py` at commit 74076e7. Datasheets, section FO4 against a simulated chain, discusses the cause.
+The Y rise delay, Y rise transition and Y fall transition miss the chain by more than the 5 % that tests/test_datasheet.py allows. Each is a known error of the Liberty and a listed miss of that test, and Datasheets, section FO4 against a simulated chain, discusses the cause. The chain's figures were printed by `python3 char/fo4.py --cell mt_inv_1` at commit 2073abc.
 
 ## Switching energy
 
-The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V2, with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
+The switching energy of an output edge is the energy that power analysis counts for one transition, which is the Liberty's internal energy at the FO4 point (rise_power or fall_power) plus half of C V², with C the FO4 load and V the corner's VDD. A rising and a falling edge together add up to what VDD delivers over a whole cycle. Note that an edge's figure is not what VDD delivers during that edge, because VDD charges the load on the rising edge only. Only the sum of the two edges is the same.
 
-| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V2 (fJ) | switching energy (fJ) |
+| corner | output edge | VDD (V) | load (fF) | internal energy (fJ) | half C V² (fJ) | switching energy (fJ) |
 |---|---|---|---|---|---|---|
 | typ_3p30V_25C | Y rise | 3.3 | 25.39 | 19.5 | 138.3 | 157.8 |
 | typ_3p30V_25C | Y fall | 3.3 | 25.39 | 23.0 | 138.3 | 161.3 |
@@ -75,20 +76,22 @@ The switching energy of an output edge is the energy that power analysis counts 
 | when A | 0.553 | 86.7 | 3.41 |
 | cell_leakage_power | 0.311 | 48.5 | 1.71 |
 
+Each corner's leakage is simulated at its own temperature, and fast_3p60V_m40C is at -40 C against 25 C at typ_3p30V_25C. The cold is why its leakage is lower than typ_3p30V_25C's when !A. When A and in the mean it leaks more than typ_3p30V_25C all the same, so its higher VDD (3.6 V against 3.3 V) and faster devices outweigh the cold there.
+
 | output | max_capacitance at typ_3p30V_25C (fF) | max_capacitance at slow_3p00V_125C (fF) | max_capacitance at fast_3p60V_m40C (fF) |
 |---|---|---|---|
 | Y | 207.85 | 131.35 | 250.00 |
 
-| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+| pin | max_transition at typ_3p30V_25C (ps) | max_transition at slow_3p00V_125C (ps) | max_transition at fast_3p60V_m40C (ps) | given by |
 |---|---|---|---|---|
-| A | 1.60 | 1.60 | 1.60 | pin A |
-| Y | 1.60 | 1.60 | 1.60 | library default_max_transition |
+| A | 1600 | 1600 | 1600 | pin A |
+| Y | 1600 | 1600 | 1600 | library default_max_transition |
 
 cell_leakage_power is the mean over the input states. max_capacitance is the load at which the slower output transition, with the input at the largest table slew, reaches that slew, or the largest table load where it stays quicker. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
 ## Source of the figures
 
-This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_inv_1.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The chain's figures and the tolerance are read from doc/cells/known_errors.toml.
+This sheet was written by views/make_datasheet.py (`make datasheets`), which simulates nothing itself. Capacitance, delay, transition, internal energy, VDD, leakage, max_capacitance and max_transition are read from the Liberty files below, the size from lef/mt_inv_1.lef and the pin directions from the `*.PININFO` line of cells/mt_inv_1.cdl. The kit cell's figures are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib. The chain's figures are read from doc/cells/chain.toml, and the tolerance and the known errors from doc/cells/known_errors.toml.
 
 | Liberty file | its first line |
 |---|---|

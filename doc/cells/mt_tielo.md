@@ -28,9 +28,11 @@ mt_tielo takes 1.22 times the area of sg13g2_tielo, the nearest cell of the kit'
 |---|---|---|---|
 | cell_leakage_power | 0 | 0 | 0 |
 
-| pin | max_transition at typ_3p30V_25C (ns) | max_transition at slow_3p00V_125C (ns) | max_transition at fast_3p60V_m40C (ns) | given by |
+Each corner's leakage is simulated at its own temperature, and fast_3p60V_m40C is at -40 C against 25 C at typ_3p30V_25C.
+
+| pin | max_transition at typ_3p30V_25C (ps) | max_transition at slow_3p00V_125C (ps) | max_transition at fast_3p60V_m40C (ps) | given by |
 |---|---|---|---|---|
-| LO | 1.60 | 1.60 | 1.60 | library default_max_transition |
+| LO | 1600 | 1600 | 1600 | library default_max_transition |
 
 cell_leakage_power is the mean over the input states. max_transition is the pin's own where the Liberty gives one, else the library's default_max_transition.
 
