@@ -87,7 +87,7 @@ Each corner's leakage is simulated at the corner's own temperature, which the sh
 
 The clock buffers' sheets give |rise - fall| as a percentage of the mean FO4 delay at each corner, beside the specification rows clkbuf_4_skew and clkbuf_8_skew. signoff judges those rows on benches/clkbuf_fo4.sp, where the driving buffer carries only the stage under test, so the stage there sees a shorter input slew than at the sheet's FO4 point. At the typical corner the sheets that `make datasheets` wrote at commit 12ab845 give 2.32 % for mt_clkbuf_4 and 2.49 % for mt_clkbuf_8, and `signoff sim signoff/mt.toml clkbuf --corner typ_3p30V_25C` gave 0.03 % and 0.19 % at commit 74076e7. tests/test_datasheet_simulated.py holds each sheet within 2.5 points of the bench, as tests/test_benches.py holds the tables, because the tables come from a straight input ramp, which makes a buffer's fall some 2 % slower than behind a real buffer.
 
-The balance takes the size of the difference alone, so a factor of 2 on both edges, or a swapped edge of a balanced buffer, moves it by nothing. The test therefore also compares the sheet's rise and fall delays each with the bench's, keeping the sign, and holds each within 10 %. The same bench run gave these at commit 2073abc:
+The balance takes the size of the difference alone, so a factor of 2 on both edges, or a swapped edge of a balanced buffer, moves it by nothing. The test therefore also compares the sheet's rise and fall delays each with the bench's, keeping the sign, and holds each within 10 %. The same bench run gave these at commit 93d3b40:
 
 | cell | edge | sheet (ps) | bench (ps) | difference |
 |---|---|---|---|---|
