@@ -9,10 +9,11 @@ import klayout.db as db
 import klayout.lay as lay
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "pcells"))
 
+import tech  # noqa: E402
 from mt import kit, shown  # noqa: E402
 
-KIT_LAYERS = "libs.tech/klayout/tech/sg13g2.lyp"
 PIXELS_PER_UM = 12
 MARGIN_UM = 1.0
 
@@ -32,7 +33,7 @@ def main(argv=None):
     layout = view.cellview(0).layout()
     top = layout.top_cell()
     view.select_cell(top.cell_index(), 0)
-    view.load_layer_props(str(kit.path(KIT_LAYERS)))
+    view.load_layer_props(str(kit.path(tech.LAYER_PROPERTIES)))
     view.set_config("text-visible", "false")
     view.max_hier()
     whole = top.dbbox()

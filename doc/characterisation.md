@@ -118,6 +118,8 @@ views/make_verilog.py writes one behavioural module for each cell of the typical
 
 char/fo4.py is a second look at the tables as a whole. It simulates a chain of five mt_inv_1, each driving the next stage and three more mt_inv_1 whose outputs are left open, on the extracted netlist at one corner (the typical one unless `--corner` names another), and measures the third stage. It then looks up cell_rise and cell_fall of that corner's Liberty at the input slew that the third stage actually received and at four times the pin capacitance, with no wire added, because the extracted netlist holds the wiring of each cell's own output. It prints both figures and their difference for each edge and for the mean. The third stage sits on supplies of its own and drives its load through a zero-volt source, so the script also prints each output edge's energy, VDD times the mean of the charge that the stage's VDD delivers and its VSS takes in, and the load that the stage charged. The datasheets' switching energy is compared with that energy.
 
+`--cell` names another inverter or buffer of the cell list, whose chain is built the same way from five of its own kind, each loaded by four. The run folder is build/char/fo4/CELL/CORNER unless `--out` names another. Every logic cell's datasheet sets its FO4 figures beside its own chain's at the typical corner (Datasheets, section FO4 against a simulated chain).
+
 After `make all`, `python3 char/fo4.py --corner CORNER` printed this for each corner on the committed netlists and Liberty. The times are the mean of the rise and fall delays of the third stage.
 
 | corner | simulated (ps) | Liberty (ps) | difference |
