@@ -191,8 +191,11 @@ test:
 	$(STAGE) --summary
 	@$(PYTHON) tools/verdicts.py mt-central mt structures
 
+# A worker a core, then the tests marked alone one at a time. pytest exits 5 when it selects nothing, which is
+# no failure for the second run.
 pytest:
-	$(PYTHON) -m pytest -q -rx tests
+	$(PYTHON) -m pytest -q -rx -n $(JOBS) -m "not alone" tests
+	$(PYTHON) -m pytest -q -rx -m alone tests || test $$? -eq 5
 
 qa: extract pin-access
 	$(PYTHON) qa/hv_only.py

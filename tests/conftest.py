@@ -15,3 +15,10 @@ def built_arrays(tmp_path_factory):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return folder
+
+
+# A test marked alone writes into build/, so in a worker it fails at once rather than race another worker there
+def pytest_runtest_setup(item):
+    if item.get_closest_marker("alone") and hasattr(item.config, "workerinput"):
+        pytest.fail("this test is marked alone and must not run in an xdist worker: run it without -n, as make pytest does",
+                    pytrace=False)

@@ -29,9 +29,9 @@ def figures(output, bench, corner):
     return {name: float(value) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line[1])}
 
 
-def simulated(bench):
-    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", TYPICAL], cwd=ROOT, capture_output=True,
-                            text=True, timeout=600)
+def simulated(bench, folder):
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", TYPICAL, "--out", str(folder)], cwd=ROOT,
+                            capture_output=True, text=True, timeout=600)
     assert result.returncode == 0, result.stdout + result.stderr
     return figures(result.stdout, bench, TYPICAL)
 
@@ -72,7 +72,7 @@ def test_tie_levels_against_the_schematic(tmp_path, typical):
     assert sorted(resistors) == [("high", "vss", "100"), ("low", "vdd", "100")], resistors
     ohms = 1e3 * float(resistors[0][2])
 
-    bench = simulated("tie")
+    bench = simulated("tie", tmp_path / "sim")
     second = tie_offsets(typical, tmp_path, ohms)
     assert bench["tiehi_offset_pct"] == pytest.approx(second["HI"], rel=0.03)
     assert bench["tielo_offset_pct"] == pytest.approx(second["LO"], rel=0.03)
@@ -104,8 +104,8 @@ def skew(delays):
 
 
 @pytest.fixture(scope="module")
-def clock_bench():
-    return simulated("clkbuf")
+def clock_bench(tmp_path_factory):
+    return simulated("clkbuf", tmp_path_factory.mktemp("clkbuf"))
 
 
 @pytest.mark.parametrize("drive", [4, 8])

@@ -222,6 +222,7 @@ def test_an_arc_of_no_sense_fails(tmp_path):
 
 # FO4 against the simulated chain
 
+# char/fo4.py always runs its chain in build/char/fo4, so every test that reads that run is marked alone
 @pytest.fixture(scope="module")
 def chain_run():
     """{edge: (input slew, simulated delay)} in ns of char/fo4.py, which must run."""
@@ -273,15 +274,18 @@ def against_the_chain():
     return cases
 
 
+@pytest.mark.alone
 def test_the_tolerance_is_below_the_edges_difference(chain):
     assert abs(chain["rise"] / chain["fall"] - 1) > 2 * TOLERANCE
 
 
+@pytest.mark.alone
 @pytest.mark.parametrize("figure, edge", against_the_chain())
 def test_fo4_against_the_chain(chain_run, sheet_fo4, figure, edge):
     assert getattr(sheet_fo4[edge], figure) == pytest.approx(chain_figures(chain_run)[figure][edge], rel=TOLERANCE)
 
 
+@pytest.mark.alone
 @pytest.mark.parametrize("edge, other", [("rise", "fall"), ("fall", "rise")])
 def test_a_swapped_edge_would_be_caught(chain, sheet_fo4, edge, other):
     assert sheet_fo4[edge].delay != pytest.approx(chain[other], rel=TOLERANCE)
@@ -289,6 +293,7 @@ def test_a_swapped_edge_would_be_caught(chain, sheet_fo4, edge, other):
 
 # Known errors: the sheets, the listed misses and signoff/pending agree
 
+@pytest.mark.alone
 def test_the_known_errors_are_a_fresh_run(chain_run):
     # The file keeps the figures as char/fo4.py prints them, to 0.1 ps
     found = chain_figures(chain_run)

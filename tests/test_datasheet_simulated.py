@@ -85,9 +85,10 @@ def test_bench_figures_of_another_corner_or_none_fail(text):
 
 
 @pytest.fixture(scope="module")
-def clock_bench():
-    done = subprocess.run(["signoff", "sim", "signoff/mt.toml", "clkbuf", "--corner", TYPICAL], cwd=ROOT, capture_output=True,
-                          text=True, timeout=600)
+def clock_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("clkbuf")
+    done = subprocess.run(["signoff", "sim", "signoff/mt.toml", "clkbuf", "--corner", TYPICAL, "--out", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
     assert done.returncode == 0, done.stdout + done.stderr
     return bench_figures(done.stdout, "clkbuf", TYPICAL)
 
