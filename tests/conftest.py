@@ -17,8 +17,9 @@ def built_arrays(tmp_path_factory):
     return folder
 
 
-# A test marked alone writes into build/, so in a worker it fails at once rather than race another worker there
-def pytest_runtest_setup(item):
-    if item.get_closest_marker("alone") and hasattr(item.config, "workerinput"):
-        pytest.fail("this test is marked alone and must not run in an xdist worker: run it without -n, as make pytest does",
-                    pytrace=False)
+# A test marked alone writes into build/, so a worker refuses it rather than race another worker there
+def pytest_collection_finish(session):
+    alone = [item.nodeid for item in session.items if item.get_closest_marker("alone")]
+    if alone and hasattr(session.config, "workerinput"):
+        raise pytest.UsageError(f"{alone[0]} is marked alone and must not run in an xdist worker: run it without -n, "
+                                "as make pytest does")

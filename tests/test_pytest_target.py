@@ -98,6 +98,8 @@ def test_a_misspelt_marker_fails(tmp_path, recipe):
     assert code != 0 and "'alon' not found in `markers`" in output, output
 
 
-def test_a_test_marked_alone_fails_in_a_worker(tmp_path):
-    code, output = run(suite(tmp_path, {"test_alone.py": ALONE}), [sys.executable, "-m", "pytest", "-q", "-n", "2", "tests"])
-    assert code == 1 and "must not run in an xdist worker" in output, output
+# A listed miss fails on its own, so it must be refused before it runs or its refusal would count as the miss
+@pytest.mark.parametrize("text", [ALONE, ALONE.replace("@pytest.mark.alone", "@pytest.mark.alone\n@pytest.mark.xfail(strict=True)")])
+def test_a_test_marked_alone_is_refused_in_a_worker(tmp_path, text):
+    code, output = run(suite(tmp_path, {"test_alone.py": text}), [sys.executable, "-m", "pytest", "-q", "-n", "2", "tests"])
+    assert code == 4 and "test_alone is marked alone and must not run in an xdist worker" in output, output
