@@ -1,3 +1,4 @@
+import fcntl
 import subprocess
 import sys
 from pathlib import Path
@@ -15,6 +16,35 @@ def built_arrays(tmp_path_factory):
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     return folder
+
+
+def once_a_session(tmp_path_factory, worker_id, name, produce):
+    """The text that produce(folder) returns, made by the first worker to ask while the others wait on a lock.
+
+    A produce that raises keeps nothing, so the next worker to ask runs it again and fails in its turn.
+    """
+    session = tmp_path_factory.getbasetemp()
+    if worker_id != "master":
+        session = session.parent
+    kept = session / f"{name}.txt"
+    with open(session / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not kept.exists():
+            kept.write_text(produce(session / name))
+        return kept.read_text()
+
+
+# The clock-buffer bench runs half a minute on one core, and two test files read it
+@pytest.fixture(scope="session")
+def clock_bench_printed(tmp_path_factory, worker_id):
+    """What `signoff sim` prints for the clock-buffer bench at the typical corner."""
+    def simulate(folder):
+        done = subprocess.run(["signoff", "sim", "signoff/mt.toml", "clkbuf", "--corner", "typ_3p30V_25C", "--out", str(folder)],
+                              cwd=ROOT, capture_output=True, text=True, timeout=600)
+        assert done.returncode == 0, done.stdout + done.stderr
+        return done.stdout
+
+    return once_a_session(tmp_path_factory, worker_id, "clkbuf", simulate)
 
 
 # A test marked alone writes into build/, so a worker refuses it rather than race another worker there

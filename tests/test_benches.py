@@ -104,8 +104,8 @@ def skew(delays):
 
 
 @pytest.fixture(scope="module")
-def clock_bench(tmp_path_factory):
-    return simulated("clkbuf", tmp_path_factory.mktemp("clkbuf"))
+def clock_bench(clock_bench_printed):
+    return figures(clock_bench_printed, "clkbuf", TYPICAL)
 
 
 @pytest.mark.parametrize("drive", [4, 8])

@@ -1,7 +1,6 @@
 """The datasheets' switching energy and clock balance against a second simulation, at the typical corner."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -85,12 +84,8 @@ def test_bench_figures_of_another_corner_or_none_fail(text):
 
 
 @pytest.fixture(scope="module")
-def clock_bench(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("clkbuf")
-    done = subprocess.run(["signoff", "sim", "signoff/mt.toml", "clkbuf", "--corner", TYPICAL, "--out", str(folder)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return bench_figures(done.stdout, "clkbuf", TYPICAL)
+def clock_bench(clock_bench_printed):
+    return bench_figures(clock_bench_printed, "clkbuf", TYPICAL)
 
 
 @pytest.mark.parametrize("drive", [4, 8])

@@ -1,4 +1,4 @@
-"""make pytest on small suites of its own: the tests run in workers first, then the ones marked alone by themselves."""
+"""make pytest and the shared fixtures of tests/conftest.py, each on a small suite of its own."""
 
 import os
 import shutil
@@ -49,8 +49,8 @@ def suite(folder, files):
     return folder
 
 
-def run(folder, argv):
-    environment = CLEAN | {"PYTEST_ADDOPTS": f"--basetemp={folder / 'base'}"}
+def run(folder, argv, **variables):
+    environment = CLEAN | {"PYTEST_ADDOPTS": f"--basetemp={folder / 'base'}"} | variables
     result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, env=environment, timeout=120)
     return result.returncode, result.stdout + result.stderr
 
@@ -75,7 +75,7 @@ def test_workers_first_then_alone(tmp_path, recipe):
 def test_a_suite_with_nothing_alone_passes(tmp_path, recipe):
     code, output = make_pytest(suite(tmp_path, {"test_shared.py": SHARED}), recipe)
     assert code == 0, output
-    assert "no tests ran" in output or "deselected" in output, output
+    assert "1 passed" in output and "1 deselected" in output, output
 
 
 @pytest.mark.parametrize("files", [
@@ -103,3 +103,42 @@ def test_a_misspelt_marker_fails(tmp_path, recipe):
 def test_a_test_marked_alone_is_refused_in_a_worker(tmp_path, text):
     code, output = run(suite(tmp_path, {"test_alone.py": text}), [sys.executable, "-m", "pytest", "-q", "-n", "2", "tests"])
     assert code == 4 and "test_alone is marked alone and must not run in an xdist worker" in output, output
+
+
+# One run a session
+
+SHARING = """import os
+import pytest
+from conftest import once_a_session
+
+def produce(folder):
+    with open(os.environ["COUNT"], "a") as handle:
+        handle.write("run\\n")
+    if os.environ.get("BROKEN"):
+        raise RuntimeError("the run failed")
+    return "made in " + folder.name
+
+@pytest.mark.parametrize("index", range(4))
+def test_shared(tmp_path_factory, worker_id, index):
+    with open(os.environ["ASKED"], "a") as handle:
+        handle.write(worker_id + "\\n")
+    assert once_a_session(tmp_path_factory, worker_id, "thing", produce) == "made in thing"
+"""
+
+
+@pytest.mark.parametrize("workers", [[], ["-n", "2"]])
+def test_the_first_to_ask_runs_it_once(tmp_path, workers):
+    folder = suite(tmp_path, {"test_sharing.py": SHARING})
+    code, output = run(folder, [sys.executable, "-m", "pytest", "-q", *workers, "tests"], COUNT=str(tmp_path / "count"),
+                       ASKED=str(tmp_path / "asked"))
+    assert code == 0 and "4 passed" in output, output
+    assert (tmp_path / "count").read_text() == "run\n"
+    assert sorted(set((tmp_path / "asked").read_text().split())) == (["gw0", "gw1"] if workers else ["master"])
+
+
+def test_a_failed_run_is_not_kept(tmp_path):
+    folder = suite(tmp_path, {"test_sharing.py": SHARING})
+    code, output = run(folder, [sys.executable, "-m", "pytest", "-q", "-n", "2", "tests"], COUNT=str(tmp_path / "count"),
+                       ASKED=str(tmp_path / "asked"), BROKEN="1")
+    assert code == 1 and "4 failed" in output, output
+    assert (tmp_path / "count").read_text() == "run\n" * 4
