@@ -1,6 +1,7 @@
 import fcntl
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import pytest
@@ -34,9 +35,7 @@ def once_a_session(tmp_path_factory, worker_id, name, produce):
         return kept.read_text()
 
 
-# The clock-buffer bench runs half a minute on one core, and two test files read it
-@pytest.fixture(scope="session")
-def clock_bench_printed(tmp_path_factory, worker_id):
+def clock_bench(tmp_path_factory, worker_id):
     """What `signoff sim` prints for the clock-buffer bench at the typical corner."""
     def simulate(folder):
         done = subprocess.run(["signoff", "sim", "signoff/mt.toml", "clkbuf", "--corner", "typ_3p30V_25C", "--out", str(folder)],
@@ -45,6 +44,31 @@ def clock_bench_printed(tmp_path_factory, worker_id):
         return done.stdout
 
     return once_a_session(tmp_path_factory, worker_id, "clkbuf", simulate)
+
+
+# The clock-buffer bench runs half a minute on one core and two test files read it. One worker starts it beside its
+# first test, and the tests that read it run last, so that no worker waits for it.
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: "clock_bench_printed" in item.fixturenames)
+
+
+@pytest.fixture(scope="session", autouse=True)
+def clock_bench_started(request, tmp_path_factory, worker_id):
+    wanted = any("clock_bench_printed" in item.fixturenames for item in request.session.items)
+    started = None
+    if wanted and worker_id in ("master", "gw0"):
+        # The first call of getbasetemp empties the session's folder, so it must not race the thread's
+        tmp_path_factory.getbasetemp()
+        started = threading.Thread(target=clock_bench, args=(tmp_path_factory, worker_id))
+        started.start()
+    yield
+    if started:
+        started.join()
+
+
+@pytest.fixture(scope="session")
+def clock_bench_printed(tmp_path_factory, worker_id):
+    return clock_bench(tmp_path_factory, worker_id)
 
 
 # A test marked alone writes into build/, so a worker refuses it rather than race another worker there

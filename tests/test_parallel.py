@@ -142,3 +142,30 @@ def test_a_failed_run_is_not_kept(tmp_path):
                        ASKED=str(tmp_path / "asked"), BROKEN="1")
     assert code == 1 and "4 failed" in output, output
     assert (tmp_path / "count").read_text() == "run\n" * 4
+
+
+READERS = """import pytest
+
+@pytest.fixture
+def clock_bench_printed():
+    return "clkbuf typ_3p30V_25C: x=1"
+
+def test_first(clock_bench_printed):
+    pass
+
+def test_second():
+    pass
+
+def test_third(clock_bench_printed):
+    pass
+
+def test_fourth():
+    pass
+"""
+
+
+def test_the_clock_bench_readers_come_last(tmp_path):
+    code, output = run(suite(tmp_path, {"test_readers.py": READERS}), [sys.executable, "-m", "pytest", "-q", "--co", "tests"])
+    assert code == 0, output
+    order = [line.split("::")[1] for line in output.splitlines() if "::" in line]
+    assert order == ["test_second", "test_fourth", "test_first", "test_third"], output
