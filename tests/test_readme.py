@@ -137,9 +137,14 @@ def test_leftovers_are_seen(tree):
     git(tree, "checkout", "README.md")
 
 
+# Set by a make that runs pytest, and never by a shell where a user types the README's commands
+MAKE_SETTINGS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
 def run(argv, folder):
     assert shutil.which(argv[0]), f"{argv[0]} is not on the PATH"
-    result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=120)
+    shell = {key: value for key, value in os.environ.items() if key not in MAKE_SETTINGS}
+    result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, timeout=120, env=shell)
     return result.returncode, result.stdout + result.stderr
 
 
