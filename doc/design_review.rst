@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read in three reviews before most of its parts were built, and every finding below changed it. In the first review (R1 to R8) three reviewers each hunted one kind of fault (ordinary operation, limits and errors and mode changes, and the budgets), and every finding was checked against the kit's files or signoff's manual. The second review (C1 to C5) read the plan and the SG13G2 Process Specification, and nothing was simulated for it. The third review (S1 to S5) read the changed plan, worked the cases with the kit's netlists and Liberty, and ran ngspice where numbers were needed. The fourth review (T1 to T5) read the locked specification of the structures and the plan for the estimator, the NAND2 cells and the rings, and ran small solves and one ngspice run. Where a later review changed the fix of an earlier one, the row gives the plan as it now stands.
+The plan was read in three reviews before most of its parts were built, and every finding below changed it. In the first review (R1 to R8) three reviewers each hunted one kind of fault (ordinary operation, limits and errors and mode changes, and the budgets), and every finding was checked against the kit's files or signoff's manual. The second review (C1 to C5) read the plan and the SG13G2 Process Specification, and nothing was simulated for it. The third review (S1 to S5) read the changed plan, worked the cases with the kit's netlists and Liberty, and ran ngspice where numbers were needed. The fourth review (T1 to T5) read the locked specification of the structures and the plan for the estimator, the NAND2 cells and the rings, and ran small solves and one ngspice run. The fifth review (U1 to U5) read the landed tap QA and arrays, the kit's pad cells, filler script and OpenROAD platform, and worked the die's cases by hand. The sixth review (V1 to V4) worked the moved tap on a scratch copy of the routed block with the fault applied, and read the kit's IO Liberty for the reference ring's pad. Where a later review changed the fix of an earlier one, the row gives the plan as it now stands.
 
 A finding is critical when, left in, the die or the latch-up study would give a wrong answer that no check shows, serious when a check or CI would fail a correct design, pass a wrong one or break its budget, and minor when it only costs CPU time or breaks a rule of the project.
 
@@ -84,7 +84,7 @@ Where the part is built, the last column names the test or run that answers the 
    * - S1. The ring enables arrived at 1.2 V
      - IOPadIn's p2c is driven by a thin-oxide inverter on the 1.2 V core supply. A 3.3 V NAND2 (hv NMOS 0.90/0.60 twice in series, hv PMOS 1.74/0.50) with B at the core high level keeps Y at 3.13 V (tt), 2.89 V (ss, 125 C) and 3.33 V (ff, -40 C), because B must pass 1.45 to 1.65 V to switch it. A bench that drives EN from a 3.3 V source passes anyway.
      - critical
-     - The 3.3 V rings' enables come through IOPadAnalog pads, which pass 3.3 V, and IOPadIn serves only the reference ring. The structures configuration of signoff carries a die-level bench from each enable pad to its ring's first edge.
+     - The 3.3 V rings' enables come through IOPadAnalog pads, which pass 3.3 V, and IOPadIn serves only the reference ring. Each ring's bench joins the kit's pad netlists to the ring's extracted netlist, and there is no die-level bench (U4).
      - not built yet (plan:review:ring_enable)
    * - S2. The array pitches rested on two readings of "tie"
      - With supply ties only, a diffusion midway between taps at Xp = 38.4 um lies sqrt(19.0^2 + 14.1^2) = 23.6 um from a tie, and the limit is an Xp of about 28.9 um. With terminals as ties, the kit's deck passes even 76.8 um (LU.b by whole polygon, LU.a by max(\|dx\|, \|dy\|) at about 19.0 um), while the straight-line distance there is about 21.7 um. The plan had dropped 76.8 um under one reading and kept 38.4 um under the other.
@@ -131,3 +131,48 @@ Where the part is built, the last column names the test or run that answers the 
      - serious
      - The budget table was redone from the measured stages, giving the structures 60 core-minutes and 12 minutes. The stage count is chosen from one measured mt_inv_8 run at the slow corner with its pad chain, a larger time step is allowed only where one comparison moves the frequency by less than 0.5 %, and each ring bench sets ``minutes``.
      - not built yet (plan:part:rings)
+   * - U1. The moved-tap fault on the routed block is out of the distance check's reach
+     - The block is tapped in staggered columns 19.2 um apart, so its worst diffusion lies about 9.7 um from a tap. Moving one tap a site leaves it at about 9.8 um against a limit of 19.024 um, and the QA check passes the faulted block. block/check_rows.py does catch it ("taps too far apart").
+     - serious
+     - A second entry moves one tap column of the at-limit case a site, and the QA check must catch it. The block's entry stays as a listed miss, with the row check's entry catching the same patch (V1).
+     - The ``[[fault]]`` tap_one_site_far_case in signoff/mt.toml plants tests/faults/tap_qa_case_one_site_far.patch and runs ``make tap-qa-case CASE=at_limit``, which flags NMOS 19.233 um and PMOS 19.264 um against 19.024 um. tap_one_site_far (``make tap-qa`` on the faulted block) is not caught and stands in signoff/pending as mt:faults:tap_one_site_far, and tap_one_site_far_rows catches the same patch. doc/tap_qa.md, section Faults, gives the figures.
+   * - U2. The kit's filler would short the wells the estimator models
+     - The kit's filler places 3.4 um Activ squares about 5 um apart (about 46 % cover) wherever nothing keeps it out. In an array's aprons those are N+ islands that shunt the sheet that the strip model and the finite differences take from the unfilled GDS.
+     - critical
+     - Each array draws Activ.nofill and GatPoly.nofill over its outline, and a test shows that the filled die has no fill inside an array.
+     - not built yet. The arrays draw no nofill layer today, and the die's fill is not built (plan:review:arrays_nofill).
+   * - U3. The connectivity check traced IOPadAnalog from its bond-pad net
+     - Tracing every IOPadAnalog from ``pad`` puts a ring's enable on the unprotected net, ahead of the kit's secondary protection, and the check would pass a die whose enables bypass it.
+     - serious
+     - structures/die.toml names each pad's core pin: padres for an IOPadAnalog that feeds a gate, pad for supplies, outputs and injection, p2c for IOPadIn, c2p for IOPadOut16mA, and the supply pins of the supply pads.
+     - not built yet (plan:review:die_connectivity)
+   * - U4. The die-level enable benches had two homes and no netlist to run on
+     - The plan put one enable bench in signoff/structures.toml and the die's own benches in signoff/die.toml, while the die's netlist is written from its description and carries no extracted wires, and the kit's CDL reads its rppd lines as ideal elements.
+     - serious
+     - Each ring's bench joins the kit's SPICE netlist of its pads to the ring's extracted netlist (enable through IOPadAnalog's padres, output through its pad into 5 pF). Where the kit's pad netlist does not finish in ngspice-45, the output is loaded by a stated stand-in of the pad, checked against the kit's netlist at the fast corner. The die's sign-off simulates nothing.
+     - not built yet (plan:review:ring_enable)
+   * - U5. The budget could not hold the structures and the die
+     - Twelve ring runs take about 56 core-minutes, the reference ring with its divider and output pad about 12, and the die was unmeasured, against 60 core-minutes for the structures and 100 in all.
+     - serious
+     - The budget is cut only by measured methods, such as a larger time step shown to move a frequency by less than 0.5 %, and never by dropping a corner, a ring or a row. The die's row is set from the frame's first whole ``signoff run``.
+     - not yet run. The rings (plan:part:rings), the reference ring (plan:part:reference_ring) and the die (plan:part:die) will each time their runs.
+   * - V1. The own-row distance does not catch the moved tap in the routed block
+     - With the patch, row 12 is tapped at 28.80 and 67.68 um. A PMOS passes 19.024 um from both ties only inside x = 48.48 to 48.96 um, one site. The placer put an mt_inv_8 there whose PMOS starts at 49.15 um, 18.835 um from its own row's ties, so nothing is flagged.
+     - serious
+     - The own-row measure is dropped. The block's QA entry stays a listed miss with its figures, the row check's entry catches the patch, and the at-limit entry is the QA check's case.
+     - As U1. qa/tap_distance.py keeps its one measure against every tie of the well.
+   * - V2. An own-row measure would merge the NMOS and PMOS failing cases
+     - Measured against its own row only, nmos_far flags NMOS 19.233 and PMOS 19.264 um, and pmos_far the same. A tap cell moves both ties together, and a PMOS-only failure would need a gap between 18.990 and 19.021 um, which no site step (0.24 um) reaches.
+     - serious
+     - As V1. The QA check keeps its one measure against every tie, as the kit's rules count, and the cases stay as they are.
+     - tests/test_qa_tap_distance.py runs nmos_far and pmos_far with their different worst figures (19.233 against 18.851 um, and 18.782 against 19.263 um), and the at-limit fault flags both wells of its one row (U1).
+   * - V3. The budget did not fit 60 minutes on 2 cores
+     - Stages run one after another, and pytest and the block flow keep about one core busy. Summing the larger of core-minutes over busy cores and the longest run gives about 63 minutes on 2 cores.
+     - serious
+     - pytest runs a worker a core (pytest-xdist, each test in its own run folder), and the die's ``signoff run`` starts beside the structures' run.
+     - The library's pytest stage runs ``make pytest``, a worker a core, with each test in a run folder of its own. On a built tree it took 108.1 s at 44be3b3 (one process) and 38.5 s at f4b0a5e on eight cores, and 111.3 s and 106.5 s under ``taskset -c 0,1``. The suite grew in between from 741 to 894 tests, with nine FO4 chains in place of one, and run in one process it now takes 204.8 s. The die's run beside the structures' is not built yet (plan:part:die).
+   * - V4. The stated 5 pF is beyond IOPadOut16mA's rating
+     - The kit's IO Liberty rates the pad pin to 4.21 pF (typical), 2.10 pF (slow) and 6.50 pF (fast). At slow into 5.26 pF it rises in 2.17 ns (10 to 90 %) with 3.45 ns of delay, so the pad must stay under about 200 MHz, while a 21-stage loop at 44 ps a stage runs at 541 MHz.
+     - serious
+     - The bench and not the Liberty judges the pad, and the stated load is kept, because a lighter one would ease the row. The division is derived from every corner's transition. It is at least eight for 21 stages, because with four the pad swings only 89.5 % of iovdd at the fast corner.
+     - not built yet (plan:review:reference_ring_divider)
