@@ -407,27 +407,27 @@ Every test writes into a run folder of its own under pytest's temporary folder a
 
 signoff/central.toml is named mt-central and writes to build/signoff/mt-central. Like mt.toml, it includes the locked limits, and it judges the two locked corners and carries the same three mt_tap faults, with the central block restreamed for routed:lvs and measured by `make tap-qa-central`. The fast corner is in mt.toml only. signoff's liberty check wants every cell of a Liberty file listed, so the central configuration reads the Liberty files of build/lib/central. These are not committed, because lib/ already holds the same cells with the same figures. The central stage characterises its cells at all three corners, because the library's half builds its Liberty from the results stored in build/char, so build/lib/central also holds a fast file that nothing reads. The committed LEF and Verilog of each central cell are compared with the ones just built, a file at a time, since lef/ and verilog/ hold the other cells too. Only a run over every cell of the list writes meter_taps.lef and meter_taps.v, so the central stage removes any left in build/lef and build/verilog, and the library's stage writes them again.
 
-`make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit d871223 with all thirteen cells and the four latch-up arrays, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
+`make test` ends by printing the stage table with a line for each half. These are two runs of `bash .ci/run` on fresh clones of commit a9c5dc8 with all thirteen cells and the four latch-up arrays, one on all eight cores of this machine and one limited to two (`taskset -c 0,1`):
 
 | stage | 8 cores: wall s | core-min | 2 cores: wall s | core-min |
 |---|---|---|---|---|
-| central.build | 5.5 | 0.16 | 5.0 | 0.09 |
-| central.characterisation | 10.9 | 1.29 | 36.6 | 1.20 |
-| central.block | 17.7 | 0.33 | 17.1 | 0.29 |
-| central.signoff-run | 23.6 | 1.28 | 43.6 | 1.33 |
-| library.build | 9.4 | 0.26 | 11.1 | 0.20 |
-| library.characterisation | 34.5 | 4.31 | 133.2 | 4.40 |
-| library.block | 21.5 | 0.38 | 21.2 | 0.36 |
-| library.pytest | 117.6 | 2.46 | 110.8 | 1.91 |
-| library.qa | 2.4 | 0.05 | 1.8 | 0.03 |
-| library.signoff-run | 67.4 | 4.03 | 108.5 | 3.38 |
-| structures.build | 1.0 | 0.04 | 1.0 | 0.02 |
-| structures.signoff-run | 11.7 | 0.38 | 14.2 | 0.38 |
-| central.* | 57.8 | 3.05 | 102.3 | 2.91 |
-| library.* | 252.9 | 11.49 | 386.5 | 10.28 |
-| structures.* | 12.7 | 0.42 | 15.1 | 0.40 |
+| central.build | 5.3 | 0.15 | 5.5 | 0.10 |
+| central.characterisation | 10.8 | 1.27 | 37.6 | 1.23 |
+| central.block | 18.5 | 0.34 | 18.1 | 0.31 |
+| central.signoff-run | 23.9 | 1.42 | 41.0 | 1.25 |
+| library.build | 8.4 | 0.24 | 8.4 | 0.15 |
+| library.characterisation | 35.6 | 4.47 | 123.0 | 4.07 |
+| library.block | 22.0 | 0.39 | 26.5 | 0.45 |
+| library.pytest | 39.2 | 4.07 | 110.7 | 3.54 |
+| library.qa | 2.0 | 0.05 | 1.8 | 0.03 |
+| library.signoff-run | 65.0 | 3.93 | 127.0 | 4.01 |
+| structures.build | 1.1 | 0.04 | 1.1 | 0.02 |
+| structures.signoff-run | 11.8 | 0.39 | 15.2 | 0.40 |
+| central.* | 58.6 | 3.18 | 102.2 | 2.90 |
+| library.* | 172.2 | 13.14 | 397.6 | 12.26 |
+| structures.* | 12.9 | 0.43 | 16.3 | 0.42 |
 
-With the install step, the runs took 324.7 s (14.98 core-minutes) and 505.1 s (13.61 core-minutes). Each ended with the three verdicts below the table. The central sign-off run of each ended SIGNOFF PASS with its three faults caught. The library's ended SIGNOFF OPEN, because the tap QA entry of tap_one_site_far is not caught (doc/tap_qa.md, section Faults). The structures' run ended SIGNOFF OPEN on its nine ring rows, which are pending, after drc, lvs, pex and rebuilt passed on the four arrays and its one fault was caught. The clones had no ../shared beside them, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for every configuration.
+With the install step, the runs took 244.9 s (16.78 core-minutes) and 517.4 s (15.61 core-minutes). Each ended with the three verdicts below the table. The central sign-off run of each ended SIGNOFF PASS with its three faults caught. The library's ended SIGNOFF OPEN, because the tap QA entry of tap_one_site_far is not caught (doc/tap_qa.md, section Faults). The structures' run ended SIGNOFF OPEN on its nine ring rows, which are pending, after drc, lvs, pex and rebuilt passed on the four arrays and its one fault was caught. The clones had no ../shared beside them, so signoff's lock check had nothing to compare there (N/A). In the working tree it passes for every configuration. The pytest stage ran in one process before, 125.7 s on eight cores in a run of 44be3b3, and now runs a worker a core. It also simulates nine FO4 chains where it simulated one.
 
 ## Layout of the repository
 
