@@ -934,6 +934,14 @@ def test_make_test_runs_the_three_configurations():
     assert named == order, (named, order)
 
 
+# The targets of the list that need no build first, in the order a user would type them
+@pytest.mark.parametrize("targets", [["pin-access"], ["arrays", "array-qa"], ["datasheets"]])
+def test_make_targets_that_need_no_build(tree, targets):
+    for target in targets:
+        code, output = run(indented(f"make {target}", setting_up()), tree)
+        assert code == 0, output
+
+
 def test_make_tap_qa_case_checks_the_at_limit_case(tree):
     argv = indented("make tap-qa-case CASE=at_limit", setting_up())
     code, output = run(argv, tree)
