@@ -64,7 +64,7 @@ The PCells, the checks and most tests also import KLayout's Python module, klayo
 
     python3 -c "import klayout.db"
 
-signoff compares our locked limits, signoff/mt.limits.toml and signoff/structures.limits.toml, with their copies in the project's shared folder, which must stand beside the clone as ../shared. On our machine the shared folder is /work/shared, which a clone in /work finds as ../shared. A clone elsewhere needs a link, made from the clone's root with `ln -s /work/shared ../shared`. Without the folder the lock check has nothing to compare, and `signoff run` prints this line and carries on, so the run can still end SIGNOFF PASS:
+signoff compares our locked limits, signoff/mt.limits.toml and signoff/structures.limits.toml, with their copies in the project's shared folder, which must stand beside the clone as ../shared. A clone made beside the shared folder finds it there, and a clone elsewhere needs a link named ../shared to it. Without the folder the lock check has nothing to compare, and `signoff run` prints this line and carries on, so the run can still end SIGNOFF PASS:
 
 ```text
 N/A   lock         there is no ../shared/lock, so nothing was compared
