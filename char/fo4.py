@@ -24,17 +24,12 @@ PROBES = [f"v(n{MEASURED - 1})", f"v(n{MEASURED})", "i(vvdd_measured)", "i(vvss_
 def stage_pins(cell):
     """(input, output, inverting) of an inverter or buffer of the cell list."""
     try:
-        listed = cell_list.read()
+        found = cell_list.read().get(cell)
     except cell_list.ListError as error:
         raise CharError(str(error)) from None
-    found = listed.get(cell)
-    if found is None or found.kind != "logic" or len(found.inputs) != 1 or len(found.outputs) != 1:
-        raise CharError(f"{cell} is no logic cell of the cell list with one input and one output")
-    (input_pin,), (output,) = found.inputs, found.outputs
-    function = found.functions[output].replace(" ", "")
-    if function not in (input_pin, f"!{input_pin}"):
-        raise CharError(f"{cell} computes {output} = {found.functions[output]}, and a chain needs an inverter or a buffer")
-    return input_pin, output, function.startswith("!")
+    if found is None or found.stage is None:
+        raise CharError(f"{cell} is no inverter or buffer of the cell list")
+    return found.inputs[0], found.outputs[0], found.stage == "inverter"
 
 
 def chain(ports, inputs, output, vdd, cell=CELL):

@@ -47,6 +47,14 @@ class Cell:
     def signals(self):
         return [port for port in self.ports if port not in SUPPLIES]
 
+    @property
+    def stage(self):
+        """'inverter' or 'buffer' for a logic cell whose one output is !A or A of its one input, else None."""
+        if self.kind != "logic" or len(self.inputs) != 1 or len(self.outputs) != 1:
+            return None
+        function = self.functions[self.outputs[0]].replace(" ", "")
+        return {f"!{self.inputs[0]}": "inverter", self.inputs[0]: "buffer"}.get(function)
+
     def direction(self, port):
         """I, O or B, as *.PININFO writes it."""
         return "B" if port in SUPPLIES else "O" if port in self.functions else "I"

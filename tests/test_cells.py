@@ -68,6 +68,24 @@ def test_a_tie_gives_a_constant(tmp_path):
         read_text(tmp_path, tie % "!A")
 
 
+@pytest.mark.parametrize("kind, ports, functions, stage", [
+    ("logic", ("A", "Y", "VDD", "VSS"), {"Y": "!A"}, "inverter"),
+    ("logic", ("A", "X", "VDD", "VSS"), {"X": "A"}, "buffer"),
+    ("logic", ("A", "B", "Y", "VDD", "VSS"), {"Y": "!(A&B)"}, None),
+    ("logic", ("A", "Y", "Z", "VDD", "VSS"), {"Y": "!A", "Z": "A"}, None),
+    ("tie", ("HI", "VDD", "VSS"), {"HI": "1"}, None),
+])
+def test_the_stage_of_a_cell(kind, ports, functions, stage):
+    assert cells.Cell("mt_x", kind, ports, functions).stage == stage
+
+
+def test_the_listed_inverters_and_buffers():
+    listed = cells.read()
+    assert sorted(name for name, cell in listed.items() if cell.stage == "inverter") == ["mt_inv_1", "mt_inv_2", "mt_inv_4", "mt_inv_8"]
+    assert sorted(name for name, cell in listed.items() if cell.stage == "buffer") == \
+        ["mt_buf_2", "mt_buf_4", "mt_buf_8", "mt_clkbuf_4", "mt_clkbuf_8"]
+
+
 def test_a_cell_listed_twice_fails(tmp_path):
     with pytest.raises(cells.ListError, match="mt_inv_1 is listed twice"):
         read_text(tmp_path, INVERTER + "\n" + INVERTER)

@@ -3,6 +3,7 @@
 import dataclasses
 import json
 import re
+import subprocess
 import sys
 import types
 from pathlib import Path
@@ -711,3 +712,9 @@ def test_the_setup_covers_what_simulates_and_measures_only():
     assert {"characterise.py", "measure.py", "spice.py", "arcs.sp", "leakage.sp"} <= names
     assert not names & {"fo4.py", "liberty.py", "fo4.sp"}
     assert all(path.is_file() for path in characterise.CHARACTERISER)
+
+
+@pytest.mark.parametrize("cell", ["mt_tiehi", "mt_absent"])
+def test_the_fo4_chain_wants_an_inverter_or_buffer(cell):
+    done = subprocess.run([sys.executable, "char/fo4.py", "--cell", cell], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0 and f"{cell} is no inverter or buffer of the cell list" in done.stderr, done.stderr

@@ -21,7 +21,7 @@ TYPICAL = ROOT / "lib" / "mt_typ_3p30V_25C.lib"
 SLOW = ROOT / "lib" / "mt_slow_3p00V_125C.lib"
 LISTED = cells.read()
 CHAINED = [name for name, cell in LISTED.items() if readers.chained(cell)]
-INVERTERS = [name for name in CHAINED if LISTED[name].functions[LISTED[name].outputs[0]].startswith("!")]
+INVERTERS = [name for name in CHAINED if LISTED[name].stage == "inverter"]
 KNOWN = readers.read_known_errors(sheets.KNOWN_ERRORS, LISTED)
 CHAIN = readers.read_chain(sheets.CHAIN, LISTED, [corner.name for corner in spice.corners()])
 TOLERANCE = KNOWN.tolerance

@@ -212,8 +212,8 @@ def positive(value):
 
 
 def chained(cell):
-    """Whether char/fo4.py can build a chain of the cell: a logic cell with one input and one output."""
-    return cell.kind == "logic" and len(cell.inputs) == 1 and len(cell.outputs) == 1
+    """Whether char/fo4.py can build a chain of the cell."""
+    return cell.stage is not None
 
 
 def read_chain(path, cells, corner_names):

@@ -93,9 +93,7 @@ def describe(cell):
     (output, function), = cell.functions.items()
     if cell.kind == "tie":
         return f"a tie-{'high' if function == '1' else 'low'} cell ({output} = {function})"
-    kind = "logic cell"
-    if len(cell.inputs) == 1:
-        kind = "inverter" if function.replace(" ", "") == f"!{cell.inputs[0]}" else "buffer" if function.strip() == cell.inputs[0] else kind
+    kind = cell.stage or "logic cell"
     return f"{'an' if kind[0] in 'aeiou' else 'a'} {kind} ({output} = {function}) of drive {cell.drive:g}"
 
 
