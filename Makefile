@@ -191,11 +191,9 @@ test:
 	$(STAGE) --summary
 	@$(PYTHON) tools/verdicts.py mt-central mt structures
 
-# A worker a core, with the readers of each long simulation on one worker, then the tests marked alone one at a
-# time. pytest exits 5 when it selects nothing, which is no failure for the second run.
+# A worker a core, with the readers of each long simulation on one worker (tests/conftest.py)
 pytest:
-	$(PYTHON) -m pytest -q -rx -n $(JOBS) --dist loadgroup -m "not alone" tests
-	$(PYTHON) -m pytest -q -rx -m alone tests || test $$? -eq 5
+	$(PYTHON) -m pytest -q -rx -n $(JOBS) --dist loadgroup tests
 
 qa: extract pin-access
 	$(PYTHON) qa/hv_only.py

@@ -35,10 +35,3 @@ def pytest_collection_modifyitems(items):
         elif "chains" in item.fixturenames:
             item.add_marker(pytest.mark.xdist_group(f"chain_{item.callspec.params['cell']}"))
 
-
-# A test marked alone writes into build/, so a worker refuses it rather than race another worker there
-def pytest_collection_finish(session):
-    alone = [item.nodeid for item in session.items if item.get_closest_marker("alone")]
-    if alone and hasattr(session.config, "workerinput"):
-        raise pytest.UsageError(f"{alone[0]} is marked alone and must not run in an xdist worker: run it without -n, "
-                                "as make pytest does")

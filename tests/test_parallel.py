@@ -1,9 +1,8 @@
-"""make pytest and the marker alone of tests/conftest.py, each on a small suite of its own."""
+"""make pytest and the worker groups of tests/conftest.py, each on a small suite of its own."""
 
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -20,14 +19,6 @@ def test_shared():
     assert "PYTEST_XDIST_WORKER" in os.environ
 """
 
-ALONE = """import os
-import pytest
-
-@pytest.mark.alone
-def test_alone():
-    assert "PYTEST_XDIST_WORKER" not in os.environ
-"""
-
 
 @pytest.fixture(scope="module")
 def recipe():
@@ -35,8 +26,8 @@ def recipe():
                             text=True, env=CLEAN, timeout=60)
     assert result.returncode == 0, result.stderr
     lines = result.stdout.strip().splitlines()
-    assert len(lines) == 2 and all(" -m pytest " in line for line in lines), lines
-    return lines
+    assert len(lines) == 1 and " -m pytest " in lines[0], lines
+    return lines[0]
 
 
 def suite(folder, files):
@@ -49,60 +40,26 @@ def suite(folder, files):
     return folder
 
 
-def run(folder, argv, **variables):
+def make_pytest(folder, recipe, **variables):
+    """The exit code and output of the recipe, run in a shell as make runs it."""
     environment = CLEAN | {"PYTEST_ADDOPTS": f"--basetemp={folder / 'base'}"} | variables
-    result = subprocess.run(argv, cwd=folder, capture_output=True, text=True, env=environment, timeout=120)
+    result = subprocess.run(["sh", "-c", recipe], cwd=folder, capture_output=True, text=True, env=environment, timeout=120)
     return result.returncode, result.stdout + result.stderr
 
 
-def make_pytest(folder, recipe, **variables):
-    """The exit code and output of the recipe's lines, run as make runs them: each in a shell, up to the first failure."""
-    output = ""
-    for line in recipe:
-        code, printed = run(folder, ["sh", "-c", line], **variables)
-        output += printed
-        if code:
-            return code, output
-    return 0, output
-
-
-def test_workers_first_then_alone(tmp_path, recipe):
-    code, output = make_pytest(suite(tmp_path, {"test_shared.py": SHARED, "test_alone.py": ALONE}), recipe)
-    assert code == 0, output
-    assert output.count("1 passed") == 2, output
-
-
-def test_a_suite_with_nothing_alone_passes(tmp_path, recipe):
+def test_the_tests_run_in_workers(tmp_path, recipe):
     code, output = make_pytest(suite(tmp_path, {"test_shared.py": SHARED}), recipe)
-    assert code == 0, output
-    assert "1 passed" in output and "1 deselected" in output, output
+    assert code == 0 and "1 passed" in output, output
 
 
-@pytest.mark.parametrize("files", [
-    {"test_shared.py": SHARED.replace('" in', '" not in'), "test_alone.py": ALONE},
-    {"test_shared.py": SHARED, "test_alone.py": ALONE.replace('" not in', '" in')},
-    {"test_shared.py": SHARED, "test_alone.py": ALONE.replace("import pytest", "import pytest, nowhere")},
-])
-def test_a_failure_in_either_run_fails(tmp_path, recipe, files):
-    code, output = make_pytest(suite(tmp_path, files), recipe)
-    assert code != 0, output
+def test_a_failure_fails(tmp_path, recipe):
+    code, output = make_pytest(suite(tmp_path, {"test_shared.py": SHARED.replace('" in', '" not in')}), recipe)
+    assert code != 0 and "1 failed" in output, output
 
 
 def test_no_tests_fails(tmp_path, recipe):
     code, output = make_pytest(suite(tmp_path, {}), recipe)
     assert code != 0, output
-
-
-def test_a_misspelt_marker_fails(tmp_path, recipe):
-    code, output = make_pytest(suite(tmp_path, {"test_alone.py": ALONE.replace("mark.alone", "mark.alon")}), recipe)
-    assert code != 0 and "'alon' not found in `markers`" in output, output
-
-
-# A listed miss fails on its own, so it must be refused before it runs or its refusal would count as the miss
-@pytest.mark.parametrize("text", [ALONE, ALONE.replace("@pytest.mark.alone", "@pytest.mark.alone\n@pytest.mark.xfail(strict=True)")])
-def test_a_test_marked_alone_is_refused_in_a_worker(tmp_path, text):
-    code, output = run(suite(tmp_path, {"test_alone.py": text}), [sys.executable, "-m", "pytest", "-q", "-n", "2", "tests"])
-    assert code == 4 and "test_alone is marked alone and must not run in an xdist worker" in output, output
 
 
 # One worker for the readers of each long simulation

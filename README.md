@@ -393,7 +393,7 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 | library.build | GDS, LEF and extracted netlists of every cell, and the library's CDL |
 | library.characterisation | Liberty of every cell in build/lib, simulating only the cells that are not central, whose stored results are current |
 | library.block | the whole library's block in build/block |
-| library.pytest | `make pytest`, which runs the tests on JOBS workers (pytest-xdist) and then any marked `alone` without workers |
+| library.pytest | `make pytest`, which runs the tests on JOBS workers (pytest-xdist) |
 | library.qa | the thick-oxide check, pin access against OpenROAD and the tap-distance check on the routed block |
 | library.signoff-run | `signoff run signoff/mt.toml` |
 | structures.build | the latch-up arrays' layouts and schematics, and the distance check on them |
@@ -401,7 +401,7 @@ The five central cells (mt_inv_1, mt_inv_4, mt_buf_4, mt_tap and mt_fill_1, mark
 
 The library's half starts only after the central half has passed. signoff exits 0 on SIGNOFF OPEN, so the central run goes through tools/gate.py, which fails unless signoff's last line is SIGNOFF PASS. We accept no open item on the central cells, because every other cell and the block are built on them. The library's run passes on OPEN as described in Signoff and open items.
 
-Every test writes into a run folder of its own under pytest's temporary folder and never into the tree, so the tests run a worker a core. The clock-buffer bench and each cell's FO4 chain take up to half a minute, and several tests read each of them, so tests/conftest.py puts the readers of one simulation on one worker (`--dist loadgroup`) and it runs once. A test that must write into build/ is marked `alone` and runs after the others with no worker beside it, and a worker refuses it. No test is marked so at present.
+Every test writes into a run folder of its own under pytest's temporary folder and never into the tree, so the tests run a worker a core. The clock-buffer bench and each cell's FO4 chain take up to half a minute, and several tests read each of them, so tests/conftest.py puts the readers of one simulation on one worker (`--dist loadgroup`) and it runs once.
 
 `make test` ends with the stage table and then the verdict of each sign-off run, read from its build/signoff/NAME/report.json by tools/verdicts.py, so the last lines of its output are the verdicts of mt-central, mt and structures in the order they ran.
 
