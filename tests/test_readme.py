@@ -947,6 +947,7 @@ def test_make_tap_qa_case_checks_the_at_limit_case(tree):
     code, output = run(argv, tree)
     assert code == 0, output
     assert "every NMOS and PMOS diffusion lies within 19.024 um of a tie of mt_tap" in output
+    assert re.search(r"^NMOS\s+\d+\s+18\.993\s", output, re.M) and re.search(r"^PMOS\s+\d+\s+19\.024\s", output, re.M), output
 
 
 def test_make_tap_qa_case_fails_the_case_a_site_too_far(tree):

@@ -1,4 +1,4 @@
-"""`make tap-qa-case` draws one case of tests/cases/tap_qa and checks it at the pitch that the case declares."""
+"""`make tap-qa-case` on cases it cannot draw (tests/test_readme.py runs it on good ones), and rows.py --pitch."""
 
 import re
 import shutil
@@ -31,25 +31,7 @@ def make(folder, case):
     return result.returncode, result.stdout + result.stderr
 
 
-def worst(output):
-    return {well: float(value) for well, value in re.findall(r"^(NMOS|PMOS)\s+\d+\s+([\d.]+)", output, re.M)}
-
-
 # The target
-
-def test_the_at_limit_case_passes(project):
-    code, output = make(project, "at_limit")
-    assert code == 0, output
-    assert "every NMOS and PMOS diffusion lies within 19.024 um" in output
-    assert worst(output) == pytest.approx({"NMOS": 18.993, "PMOS": 19.024}, abs=1e-3)
-    assert (project / "build" / "tap_qa" / "at_limit.gds").is_file()
-
-
-def test_a_case_a_site_too_far_fails(project):
-    code, output = make(project, "nmos_far")
-    assert code != 0, output
-    assert "1 NMOS and 0 PMOS diffusions beyond 19.024 um of a tie" in output
-
 
 def test_a_missing_case_fails(project):
     code, output = make(project, "absent")
