@@ -64,7 +64,7 @@ The library header states the thresholds, and char/measure.py uses the same cons
 | internal energy | for each output edge, half the sum of the energy that VDD delivers and the charge that VSS takes in times VDD, less half of C V2 of the load, each charge less its standing current |
 | leakage | DC power from all sources (supplies and input), in each input state with `when`, and cell_leakage_power as their mean |
 
-The energy definition gives each edge its own short-circuit and inner energy, both positive, and a rise plus a fall adds up to what the supply gave less C V2, which is the sum that signoff compares. This holds up to max_capacitance. At the slow corner the largest table load lies past it, and there the output is still charging at the end of the wait, so the current taken off as standing current holds part of the load's charge, and rise_power plus fall_power there fall short of what the supply gave less C V2. For example, lib/mt_typ_3p30V_25C.lib (from `make lib`) gives mt_inv_1 at 20 ps and 1 fF a rise_power of 13.7 fJ and a fall_power of 16.2 fJ, about 30 fJ together, while C V2 of the load itself is about 11 fJ.
+The energy definition gives each edge its own short-circuit and inner energy, both positive, and a rise plus a fall adds up to what the supply gave less C V2, which is the sum that signoff compares. For example, lib/mt_typ_3p30V_25C.lib (from `make lib`) gives mt_inv_1 at 20 ps and 1 fF a rise_power of 13.7 fJ and a fall_power of 16.2 fJ, about 30 fJ together, while C V2 of the load itself is about 11 fJ. The sum holds up to max_capacitance. At the slow corner the largest table load lies past it, and there the output is still charging at the end of the wait, so the current taken off as standing current holds part of the load's charge, and rise_power plus fall_power there fall short of what the supply gave less C V2.
 
 The leakage operating points run at gmin = 1e-15 S. At ngspice's default of 1e-12 S the junction conductances carry picoamperes, which is more than a thick-oxide inverter leaks at 25 C.
 
